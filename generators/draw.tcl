@@ -1,0 +1,82 @@
+# Layout plans: rectangles in nanometres, painted into Magic in one pass.
+
+namespace eval tunrung::draw {}
+
+proc tunrung::draw::rect {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    return [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc tunrung::draw::bounds {shapes} {
+    set first 1
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        if {$first} {
+            lassign [list $x1 $y1 $x2 $y2] left bottom right top
+            set first 0
+            continue
+        }
+        set left [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right [expr {max($right, $x2)}]
+        set top [expr {max($top, $y2)}]
+    }
+    if {$first} {error "no shapes"}
+    return [list $left $bottom $right $top]
+}
+
+proc tunrung::draw::box_um {x1 y1 x2 y2} {
+    box [tunrung::params::um $x1]um [tunrung::params::um $y1]um \
+        [tunrung::params::um $x2]um [tunrung::params::um $y2]um
+}
+
+# Paint a plan into a new Magic cell: wells first, then diffusion, gates, contacts and metal.
+proc tunrung::draw::paint_cell {plan} {
+    set cell [dict get $plan cell]
+    load $cell -silent
+    select top cell
+    erase
+    set order {nwell ndiff pdiff psd nsd poly ndc pdc psc nsc pc li mcon m1 via1 m2}
+    foreach layer $order {
+        foreach shape [dict get $plan shapes] {
+            if {[lindex $shape 0] eq $layer} {
+                box_um {*}[lrange $shape 1 4]
+                paint $layer
+            }
+        }
+    }
+    foreach shape [dict get $plan shapes] {
+        if {[lindex $shape 0] ni $order} {
+            error "$cell: the layer '[lindex $shape 0]' is not drawn by the generators"
+        }
+    }
+    set index 0
+    foreach port [dict get $plan ports] {
+        lassign $port name layer x1 y1 x2 y2
+        box_um $x1 $y1 $x2 $y2
+        label $name c $layer
+        select area label
+        port make [incr index]
+        port class inout
+        if {$name eq "VSS"} {port use ground} elseif {$name eq "VDD"} {port use power} else {port use signal}
+        select clear
+    }
+    dict for {key value} [dict get $plan properties] {
+        property $key $value
+    }
+}
+
+# Magic's DRC errors over the whole cell, one line a rule with its count and first place in um.
+proc tunrung::draw::drc_errors {} {
+    select top cell
+    drc check
+    drc catchup
+    set lines {}
+    foreach {why boxes} [drc listall why] {
+        set place [lmap value [lindex $boxes 0] {expr {$value * 0.005}}]
+        lappend lines "[llength $boxes] x $why, first at $place"
+    }
+    return $lines
+}

@@ -1,0 +1,1 @@
+package ifneeded tunrung 0.1 [list source [file join $dir tunrung.tcl]]
