@@ -56,6 +56,9 @@ proc tunrung::fingers::row {device w l gates} {
 
 # Device centroids from a placement record of {owner x} pairs; dummies are left out.
 proc tunrung::fingers::centroids {record} {
+    if {[catch {llength $record} length] || $length % 2} {
+        error "placement record: not a list of owners and positions"
+    }
     set sums [dict create]
     set counts [dict create]
     foreach {owner x} $record {
@@ -83,4 +86,15 @@ proc tunrung::fingers::centroid_spread {record} {
     set low [tcl::mathfunc::min {*}$values]
     set high [tcl::mathfunc::max {*}$values]
     return [expr {$high - $low}]
+}
+
+# A row is common-centroid when its matched devices' centroids lie within one grid step.
+proc tunrung::fingers::check_centroid {record} {
+    set spread [centroid_spread $record]
+    if {$spread > $tunrung::rules::grid} {
+        set parts {}
+        dict for {owner x} [centroids $record] {lappend parts "$owner at [format %.1f $x]"}
+        error "centroids differ by [format %.1f $spread] nm: [join $parts {, }]"
+    }
+    return $spread
 }

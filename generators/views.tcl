@@ -57,3 +57,28 @@ proc tunrung::build {parameter_file build} {
     cd $here
     return $plan
 }
+
+# Read back one subcircuit written by spice_text: its name, ports and devices with their sizes in um.
+proc tunrung::read_subckt {text} {
+    set name ""
+    set devices [dict create]
+    set ended 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} continue
+        if {[regexp {^\.ends} $line]} {set ended 1; continue}
+        if {$name eq "" || $ended} {error "SPICE: the line '$line' is outside the subcircuit"}
+        if {![regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)$} $line \
+                -> device d g s b model w l]} {
+            error "SPICE: cannot read the line '$line'"
+        }
+        if {![string is double -strict $w] || ![string is double -strict $l]} {
+            error "SPICE: the sizes in '$line' are not numbers"
+        }
+        if {[dict exists $devices $device]} {error "SPICE: the device X$device appears twice"}
+        dict set devices $device [dict create pins [list $d $g $s $b] model $model w $w l $l]
+    }
+    if {$name eq "" || !$ended} {error "SPICE: no complete subcircuit"}
+    return [dict create name $name ports $ports devices $devices]
+}

@@ -1,6 +1,7 @@
 # Runs every tests/*.test in its own tclsh or Magic process and tallies the cases.
 # A test file whose first line is "# run: magic" runs in Magic batch mode with the kit's magicrc.
-# Cases named in tests/misses are known misses: they run, are reported, and do not fail the suite.
+# Cases named in tests/misses ("CASE reason" a line) are known misses: they run and are reported,
+# count as neither passed nor failed, and fail the suite once they pass, so that the list stays true.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -48,7 +49,6 @@ if {[llength $argv] > 0} {set files $argv}
 set passed 0
 set failed 0
 set missed {}
-set seen {}
 foreach path $files {
     lassign [run_file $path] status output
     set name [file tail $path]
@@ -75,14 +75,14 @@ foreach path $files {
         incr passed $pass
         continue
     }
+    set shown 0
     foreach case $names {
-        lappend seen $case
         if {[dict exists $misses $case]} {
             lappend missed "$case: [dict get $misses $case]"
-        } else {
-            puts $output
-            incr failed
+            continue
         }
+        if {!$shown} {puts $output; set shown 1}
+        incr failed
     }
     incr passed $pass
     foreach case [dict keys $misses] {
@@ -91,10 +91,10 @@ foreach path $files {
             incr failed
         }
     }
-    puts [format "%-32s %3d passed, %d failed" $name $pass $fail]
+    puts [format "%-32s %3d cases, %d failed" $name $total $fail]
 }
 if {[llength $missed] > 0} {
-    puts "Listed misses (they fail and do not fail the suite):"
+    puts "[llength $missed] listed misses, which fail and do not fail the suite:"
     foreach line $missed {puts "  $line"}
 }
 puts "unit: $passed passed, $failed failed"
