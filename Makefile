@@ -3,7 +3,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 GENERATORS := $(wildcard generators/*.tcl)
 PRIMITIVES := $(basename $(notdir $(wildcard primitives/*.params)))
 
-.PHONY: all primitives test unit signoff clean
+.PHONY: all primitives views test unit signoff clean
 
 all: primitives
 
@@ -19,3 +19,9 @@ build:
 
 clean:
 	rm -rf build
+
+# Committed hand-over views, refreshed from a build.
+views: primitives
+	mkdir -p views/lef views/spice
+	cp $(PRIMITIVES:%=build/lef/%.lef) views/lef/
+	cp $(PRIMITIVES:%=build/spice/%.spice) views/spice/

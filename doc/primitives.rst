@@ -1,0 +1,108 @@
+Primitive generators
+====================
+
+The generators are the Tcl package ``tunrung`` in ``generators/``. Each takes one parameter dictionary, plans
+the cell as rectangles on Magic's sky130A layer types, paints the plan in Magic batch mode and writes three
+views into ``build/``:
+
+=======================  ==================================================================
+View                     Contents
+=======================  ==================================================================
+build/mag/CELL.mag       the layout, with the placement record as cell properties
+build/spice/CELL.spice   a subcircuit written from the parameters, one line per finger
+build/lef/CELL.lef       the LEF abstract that Magic writes from the labelled ports
+=======================  ==================================================================
+
+No cell of the kit's device generator or of any kit library is placed. The rule values the generators use
+stand in one place, ``generators/rules.tcl``. The build stops when Magic's own DRC finds an error in the
+painted cell.
+
+Building a cell
+---------------
+
+A primitive is one parameter file in ``primitives/``, named after its cell. ``make`` builds every one of them.
+To build one by hand, run Magic with the kit's magicrc::
+
+    TUNRUNG_PARAMETERS=primitives/mirror_1to1_2u.params \
+        magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+        generators/build_cell.tcl
+
+Inside Magic the package loads with ``package require tunrung`` once ``generators/`` is on ``auto_path``,
+and ``tunrung::build FILE BUILD`` builds the views of one parameter file. ``tunrung::plan DICT`` only plans,
+and also works in plain tclsh, which is how the unit tests use it.
+
+Mirror
+------
+
+The mirror generator draws one row of fingers with shared diffusion. The first device named in ``fingers`` is
+the diode-connected input, and every device shares its gate. Fingers come in pairs that share a drain, and the
+pairs are ordered as a palindrome, so every device has its centroid at the row centre. A 1:1 mirror with four
+fingers a side is ABBA in pairs, or IN IN OUT OUT OUT OUT IN IN in fingers. Dummy fingers at both row ends have
+gate, source and drain on the rail. A guard ring encloses the row.
+
+==============  ========  =========================================================================
+Key             Default   Meaning
+==============  ========  =========================================================================
+generator       required  ``mirror``
+cell            required  the cell's name, equal to the parameter file's name
+device          required  ``nfet_01v8`` (rail VSS, ptap ring) or ``pfet_01v8`` (rail VDD, ntap ring in n-well)
+w               required  finger width in um, at least 0.42, on the 0.005 um grid
+l               required  gate length in um, at least 0.15, on the 0.005 um grid
+fingers         required  device names and finger counts, input first, such as ``{IN 4 OUT 4}``
+dummies         1         dummy fingers at each row end, at least 1
+tap_pitch       1.0       the ring's largest tap contact pitch in um, at least 0.34
+==============  ========  =========================================================================
+
+Each finger count must be even. At most one device may have an odd number of finger pairs, because only that
+one can sit at the centre of the palindrome. A 1:2 mirror is ``{IN 2 OUT 4}``, which gives OUT IN OUT in
+pairs.
+
+The ports are the device names and the rail. Each has a horizontal metal1 bus above the row, the input
+nearest to the row and the rail farthest. Drains and sources reach their buses on local interconnect. The
+gates join in a poly bar under the row, which a metal1 strap takes up to the input bus. The signal buses run
+across the ring to the cell edge, and the rail bus lands on the ring at both ends.
+
+Example
+~~~~~~~
+
+``primitives/mirror_1to1_2u.params``::
+
+    generator mirror
+    cell      mirror_1to1_2u
+    device    nfet_01v8
+    w         1.0
+    l         4.0
+    fingers   {IN 4 OUT 4}
+    dummies   1
+    tap_pitch 1.0
+
+A bad dictionary stops the build with an error that names the key, for example
+``mirror_1to1_2u: the key 'w' (0.415 um) is below the kit's minimum of 0.42 um for nfet_01v8``.
+
+Guard ring
+----------
+
+``tunrung::guard_ring::plan TAP PITCH X1 Y1 X2 Y2`` plans a closed ring whose inner edge is the given box.
+``ptap`` gives a p+ tap ring on the substrate, and ``ntap`` an n+ tap ring with an n-well that encloses it by
+0.18 um. The tap diffusion is 0.41 um wide, so that each contact is enclosed by 0.12 um across the ring, with
+local interconnect along its centre line. The tap pitch is the largest distance between neighbouring contact
+centres, measured along the centre line and round the corners. The generator spaces the contacts evenly
+between the corners, no further apart than the pitch, with a contact at each corner. The default pitch is
+1.0 um and the smallest is 0.34 um, one contact and one contact space.
+
+Placement record
+----------------
+
+Each cell carries its placement as string properties, which later checks read from the ``.mag`` file.
+
+=====================  ====================================================================
+Property               Contents
+=====================  ====================================================================
+tunrung_generator      the generator's name
+tunrung_fingers        each finger from left to right, as its owner and its centre x in nm
+tunrung_ring           the ring's name, tap kind, pitch in nm and the owners it encloses
+tunrung_parameters     the parameter dictionary the cell was built from
+=====================  ====================================================================
+
+``checks/placement.tcl`` reads ``tunrung_fingers`` and fails when the centroids of matched devices differ by
+more than the 5 nm grid.

@@ -1,0 +1,44 @@
+# tunrung
+
+tunrung is a Tcl library of Magic generators for matched SKY130 primitives, and an 8-bit single-slope ADC
+column built from them. The generators paint common-centroid current mirrors with dummies and guard rings from
+Magic's sky130A layer types with our own procedures, and write each cell's layout, a SPICE subcircuit written
+from its parameters and a LEF. The ADC column (reference, ramp, comparator and control) is planned but not
+built yet. The open items stand in `signoff/pending`.
+
+## Setting up
+
+A fresh machine needs the sky130A kit under `$PDK_ROOT`, Magic, Netgen, ngspice, KLayout, tclsh with tcllib,
+and the sign-off command `signoff` on the PATH. `.ci/run` installs the Debian packages that are missing. Then
+
+    make          # every primitive's layout, netlist and LEF into build/
+    make test     # unit tests, then signoff run on each configuration, then signoff/pending
+
+`make views` copies the built LEF and SPICE views into `views/`, where they are committed and compared with
+each new build.
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool the project needs and does not contain. `make test` runs
+`signoff run signoff/primitives.toml` and `signoff run signoff/adc.toml`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the
+pending list, and `make test` counts it as a run that did its job, not as sign-off.
+
+| Configuration | Cells | Limits |
+|---|---|---|
+| signoff/primitives.toml | mirror_1to1_2u, pmirror_1to1 | the specification's primitive rows |
+| signoff/adc.toml | adc_core (no layout yet) | the specification's column rows |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| generators/ | the Tcl package `tunrung` of Magic generators |
+| primitives/ | one parameter file per primitive cell |
+| benches/ | ngspice decks that signoff runs |
+| design/ | hand estimates and short studies |
+| checks/ | the project's own layout checks |
+| signoff/ | configurations, locked limits and the pending list |
+| views/ | committed LEF and SPICE views |
+| doc/ | generator manual and design review |
+| tests/ | unit tests, their inputs and planted faults |
