@@ -17,6 +17,9 @@ $(PRIMITIVES:%=build/mag/%.mag): | build
 build:
 	mkdir -p build
 
+test: all
+	tclsh tests/suite.tcl
+
 clean:
 	rm -rf build
 

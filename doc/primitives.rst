@@ -70,8 +70,8 @@ Example
     generator mirror
     cell      mirror_1to1_2u
     device    nfet_01v8
-    w         1.0
-    l         4.0
+    w         0.8
+    l         9.0
     fingers   {IN 4 OUT 4}
     dummies   1
     tap_pitch 1.0
@@ -106,3 +106,40 @@ tunrung_parameters     the parameter dictionary the cell was built from
 
 ``checks/placement.tcl`` reads ``tunrung_fingers`` and fails when the centroids of matched devices differ by
 more than the 5 nm grid.
+
+Cells
+-----
+
+Two mirrors are built and signed off in ``signoff/primitives.toml``.
+
+==================  =========  =====================  ===========  ============================================
+Cell                Device     Fingers (w x l, um)    Size (um)    Use
+==================  =========  =====================  ===========  ============================================
+mirror_1to1_2u      nfet_01v8  4 + 4 of 0.8 x 9.0     94.8 x 5.0   the specification's 1:1 mirror at 2 uA
+pmirror_1to1_25n    pfet_01v8  4 + 4 of 2.5 x 9.0     95.2 x 7.1   a 1:1 pFET mirror near the ramp's 25 nA
+==================  =========  =====================  ===========  ============================================
+
+The 2 uA mirror is long and narrow so that it runs near strong inversion, where gm/I is low (8.3 /V at
+tt) and the kit's threshold mismatch moves the current least. Its diode voltage is 0.77 V at tt. Both finger
+sizes lie inside one model bin of the kit, away from the bin edges at 1 and 3 um of width.
+
+Matching of the 2 uA mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``benches/mirror_match.sp`` drives 2 uA into IN, holds OUT at the diode's voltage and prints
+``error_pct = 100 (Iout/Iin - 1)``. The kit models mismatch as a threshold shift per finger, with a matching
+constant of 3.356 mV um for nfet_01v8, so each 0.8 x 9 um finger has a threshold sigma of 1.60 mV. Four
+fingers a side and gm/I of 8.31 /V from a single-device ngspice run give a hand estimate of 0.94 %
+(``tclsh design/mirror_sigma.tcl estimate``).
+
+=====================================================  ==========
+Run                                                    Sigma
+=====================================================  ==========
+hand estimate, design/mirror_sigma.tcl                 0.94 %
+signoff run signoff/primitives.toml, extracted, tt     1.13 %
+=====================================================  ==========
+
+The signoff figure is the sample deviation of 40 fixed-seed samples on the extracted netlist. It lies 1.20
+times above the estimate, inside the factor of 1.5 that ``make test`` checks after each sign-off run. Forty
+samples give the sigma itself to about 11 %, so most of that gap is sampling. The specification's limit is
+2 %.

@@ -197,7 +197,8 @@ proc built_subckt {cell} {
     close $f
     return [tunrung::read_subckt $text]
 }
-foreach cell {mirror_1to1_2u pmirror_1to1} {
+foreach path [lsort [glob [file join $root primitives *.params]]] {
+    set cell [file rootname [file tail $path]]
     test generators-spice-$cell "the SPICE of $cell has the parameters' ports, devices and sizes" -body {
         set p [tunrung::params::read_file [file join $root primitives $cell.params]]
         set subckt [built_subckt $cell]

@@ -1,0 +1,167 @@
+Design review
+=============
+
+This table is the project's record of the faults that reviews found in the plan. Each row gives the case that
+shows the fault, its severity, the fix now in the plan and the test or run that will cover it. Rows 1 to 10 come
+from *Design review of the architecture, first version*, whose fixes are folded into *Tunrung architecture*.
+Rows 11 and 12 are two cases from a second review, filed as an issue, which we worked for this table. Apart from
+the tail headroom run of row 12, no bench or test is built yet, so each row names the one that will cover it by its
+name in *Tunrung architecture*, section Verification, and marks it "not built yet".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 40 7 27 23
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - The nMOS pair behind the pFET followers had no headroom. At ss, -40 C and 1.62 V the follower VSG is 1.09 V
+       and the load VSG 0.97 V, so the pair left saturation near VIN = 0.4 V and the first-stage gain was 0.1 at
+       1.4 V. The locked corners never ran that point.
+     - high
+     - The first stage is folded into pFET current sources. The delay and linearity rows run every corner at -40,
+       27 and 125 C, so ss at -40 C and 1.62 V is in CI.
+     - Not built yet: the comparator_delay and linearity benches at ss, -40 C and 1.62 V, and the hand sizing
+       check.
+   * - 2
+     - The follower compressed at cold and low supply. At -40 C and 1.62 V its gain was 0.76 at 0.2 V, 0.41 at
+       0.35 V and 0.17 at 0.45 V, while the ramp top lay at 0.45 to 0.73 V.
+     - high
+     - The input is divided by five, the followers run in deep subthreshold, and their gain must be at least 0.5
+       up to 292 mV, the top of the judged range.
+     - Not built yet: the hand sizing check and the linearity bench at ss, -40 C.
+   * - 3
+     - Without trim the full scale spread over 0.7 to 1.5 of nominal. At ff only about 110 codes fell inside the
+       range, and DNL in the average code width hid a code 1.35 LSB wide.
+     - high
+     - A 5-bit ramp-current trim is set at 27 C. DNL and INL are measured in the ideal 4.6875 mV LSB, which bounds
+       the full scale to 1.32 to 1.74 V over 248 clocks. Row 11 finds that the lower end must be 1.37 V.
+     - Not built yet: the linearity bench's dnl row at every corner and temperature.
+   * - 4
+     - Clipping at either end of the range failed no row. At ss, -40 C and 1.62 V with 10 % low drift the top
+       transition lay at 0.352 V divided, so inputs from 1.38 V read 255.
+     - high
+     - A range margin row requires the first and last transitions to clear 0.2 and 1.4 V by three times the
+       offset limit, 12 mV at the comparator.
+     - Not built yet: the linearity bench's range_margin row.
+   * - 5
+     - The two-flop synchroniser made code 1 unreachable. A decision in the first ramp clock latched code 2, so
+       W(1) = 0 and the missing-code row would fail everywhere.
+     - high
+     - RAMP_RST is released two clocks before the first counted edge, so a decision in ramp clock k latches
+       code k.
+     - Not built yet: the Icarus test with CMP in each of the first four ramp clocks, and the transitions bench.
+   * - 6
+     - The behavioural loop took C from the extracted capacitors, which leave out the follower gate (52 to 59 fF,
+       2.6 % of the array). The loop would have missed the transistor-level code at T(192) by about 5.
+     - medium
+     - C(V) is the charge against voltage on the extracted ramp net, compared once with a hand sum of MiM, gate
+       and junction.
+     - Not built yet: the transitions bench, and a linearity unit test against a hand value.
+   * - 7
+     - The mirror law's 5 % tolerance failed a correct mirror with a 30 mV planted source (-5.5 % at -40 C),
+       because the kit's kappa moves from 0.56 to 0.61 over temperature.
+     - medium
+     - The planted source is 20 mV, the inversion coefficient 0.1 or less and the drains equal. Copies with the
+       scaling removed or inverted must fail.
+     - Not built yet: the mirror_law bench and its unit tests.
+   * - 8
+     - The shortened-cascode fault cannot fail INL. INL over the range was 0.000, 0.010 and 0.075 LSB with the
+       cascode, with it shortened to 0.15 um, and with none.
+     - medium
+     - The INL entry stays and is listed as a miss while it is not caught. The ramp flatness row (at most 0.03 %
+       over the judged range) catches the shortened copy at 0.085 %.
+     - Not built yet: the fault entries for spec:inl and spec:ramp_flatness.
+   * - 9
+     - The halved-MiM fault did not make codes go missing. The cascoded source stays flat to 1.2 V, so the faster
+       ramp never runs out of compliance inside the range.
+     - medium
+     - The missing-codes entry stays and is listed as a miss while it is not caught. The doubled slope, with the
+       trim at its end, fails DNL in the ideal LSB, which is the second entry.
+     - Not built yet: the fault entries for spec:missing_codes and spec:dnl.
+   * - 10
+     - With 8 reset clocks ahead of 256 counting clocks a conversion took 264 clocks, not 256.
+     - medium
+     - A conversion is 248 ramp clocks and 8 reset clocks. Codes 248 to 254 lie above 1.4 V plus the margin and
+       never occur, and 255 marks an input above the range.
+     - Not built yet: the Icarus test of the conversion length, and the datasheet.
+   * - 11
+     - The trim span only covers the corner spread. Corners spread the ramp slope over 0.7 to 1.5, a ratio of 2.14,
+       and the trim spans 58/27 = 2.15, so a slow part already needs the top code. A slow part 9 % low at three sigma
+       of mismatch trims to a full scale of 1.41 V instead of 1.55 V, and 1.27 V after the allowed 10 % drift.
+       Starting from V_L (0.1 V at the input) the ramp ends near 1.37 V, and a valid 1.4 V input reads 255. The
+       linearity bench runs without mismatch, so no row fails.
+
+       We worked this by hand, since the trim, reference and ramp are not built, and the arithmetic holds. The kit's
+       threshold matching constant for nfet_01v8 is 3.36 mV um per device. A reference pair with a unit of W = 4 um
+       and L = 2 um against eight units then has an offset sigma of 1.3 mV, which is 1.9 % of the 70 mV that sets the
+       current. The reference's pFET mirror (its error divided by ln 8, about 1 %), a res_xhigh_po resistor of about
+       30 squares 1 um wide (0.85 %) and the ramp mirror at the mirror primitive's 2 % limit bring the ramp current's
+       sigma to about 3 %, as the issue says.
+
+       The calculation showed two more things. With V_L at 0.1 V the range margin needs a full scale of at least
+       1.37 V, so the window is 1.37 to 1.74 V, not the plan's 1.32 to 1.74 V, which holds only with V_L at 0.14 V.
+       Inside that window the 10 % drift leaves room for trim steps of 4.5 % and nothing else. The threshold part of
+       the mismatch also scales as 1/T, as in the A^(T0/T) law of *Models and Techniques for Temperature Robust
+       Systems on a Reconfigurable Platform*, section 5.1. A part 9 % low at 27 C is 11.6 % low at -40 C and 6.8 %
+       low at 125 C, so after its trim it drifts a further 2.9 % down and 2.4 % up.
+     - high
+     - None yet. This row sets a requirement on the trim. Its span must be at least 2.14 (1 + 3 sigma) / (1 -
+       3 sigma), where sigma is the ramp current's mismatch at 27 C, which gives 2.6 for 3 %, with every step under
+       4 %. Binary legs on a base of at least 26 units then need six bits, since five bits reach at most 2.19 and
+       cover a sigma of only 0.4 %. For example, 27 base units with legs of 1 to 32 give 27 to 90 units, a span of
+       3.3 with a largest step of 3.7 %, and cover a sigma up to 7 %. The 10 % drift limit must hold on mismatch
+       samples, which leaves about 7.5 % for the drift without mismatch.
+     - The hand calculation in this row. Not built yet: the trim search and the linearity bench's range_margin and
+       dnl rows on 40 fixed-seed mismatch samples at ss and ff from -40 to 125 C, with the span checked against three
+       times the measured sigma, and the reference_drift bench on the same samples. The case stays open with the
+       trim.
+   * - 12
+     - Skewed process corners, the worst case for the comparator's tail source, are never run. The pFET followers
+       shift the input up by a pFET gate voltage and the nMOS pair drops an nMOS gate voltage, and the tail source
+       gets the difference. In ss and ff both move together, but with slow nMOS and fast pMOS the shifts add. The
+       issue estimated 0.3 V for the tail at tt and 40 mV input, and 0.1 V when each device shifts by 0.1 V, so that
+       the tail current falls and the delay grows at low inputs.
+
+       We ran this with single kit devices in the tail headroom run (``tclsh design/crossings/run.tcl WORKDIR``, one
+       ngspice run for each process). In the main set a pfet_01v8 follower of W = 100 um and L = 1 um carries 0.5 uA
+       from an ideal source with its well at VDD and is driven at 16 to 60 mV. Two nfet_01v8 of W = 8 um and L = 2 um
+       carry 1 uA each with their bulk at VSS and their drains 0.2 V below VDD, on a tail nfet_01v8 of the same size
+       mirrored at 2 uA. A deep set has a follower of W = 200 um and L = 0.5 um, four times deeper in subthreshold,
+       and a pair of W = 4 um and L = 4 um at four times the density. The least voltage left for the tail over -40 to
+       125 C falls at 16 mV and 125 C everywhere. The last column gives the tail current against the same device with
+       0.5 V across it.
+
+       ======= ========== ========== ========================
+       Process Main set   Main set   Deep set, 1.62 V
+               1.62 V     1.98 V
+       ======= ========== ========== ========================
+       tt      0.301 V    0.352 V    0.150 V, 0.94
+       ss      0.296 V    0.347 V    0.147 V, 0.94
+       ff      0.305 V    0.356 V    0.153 V, 0.94
+       sf      0.352 V    0.403 V    0.204 V, 0.96
+       fs      0.250 V    0.300 V    0.098 V, 0.88
+       ======= ========== ========== ========================
+
+       The case holds in direction but not in size. ss and ff stay within 5 mV of tt. The slow nMOS and fast pMOS
+       corner takes 50 mV (the pair's VGS rises 15 mV and the follower's VSG falls 35 mV). That is a quarter of the
+       issue's figure and as much as the step from 1.98 to 1.62 V, while going from -40 to 125 C takes 120 mV. The
+       main set keeps 0.25 V and a tail current within 1 % of tt's. The deep set keeps 0.1 V and loses 12 % of its
+       tail current, twice its loss at ss. The kit library's header comment calls sf slow nMOS and fast pMOS, but its
+       parameters (the nfet_01v8 threshold 27 mV lower, the pfet_01v8 threshold 37 mV larger) and this run show the
+       reverse, so the slow nMOS and fast pMOS case is the kit's fs section.
+     - medium
+     - None yet. This row sets the rule for the crossing study. It runs the kit's sf and fs sections outside CI at
+       1.62 and 1.98 V and at -40 and 125 C, with the comparator_delay and linearity benches held to the same limits.
+       fs at 1.62 V and 125 C is the tail's worst point. sf at 1.62 V and -40 C is the followers' worst point for
+       compliance at the top of the ramp, since its follower VSG there is 25 mV above that at ss. The hand sizing
+       check predicts the tail voltage at both.
+     - The tail headroom run in this row, for single devices. Not built yet: the crossing study with the
+       comparator_delay and linearity benches at sf and fs. The case stays open with the crossing study.
+
+The first review also found no fault in divider, kT/C and ramp noise, reset-switch leakage, area, or the mismatch
+budgets of 2 % for the mirror and 2 mV for the comparator. It did not show whether CI fits in 60 minutes, so only
+the transitions bench runs transistor-level conversions.

@@ -26,7 +26,7 @@ pending list, and `make test` counts it as a run that did its job, not as sign-o
 
 | Configuration | Cells | Limits |
 |---|---|---|
-| signoff/primitives.toml | mirror_1to1_2u, pmirror_1to1 | the specification's primitive rows |
+| signoff/primitives.toml | mirror_1to1_2u, pmirror_1to1_25n | the specification's primitive rows |
 | signoff/adc.toml | adc_core (no layout yet) | the specification's column rows |
 
 ## Layout of the repository
