@@ -7,6 +7,8 @@ namespace eval mirror_sigma {
     variable factor 1.5
     variable assignments_read [dict create]
 }
+lappend auto_path [file join $mirror_sigma::root generators]
+package require tunrung
 
 # A plain decimal number, as SPICE and signoff write them; rejects hex, NaN, Inf and padding.
 proc mirror_sigma::decimal {text what} {
@@ -187,33 +189,11 @@ proc mirror_sigma::gm_over_i {kit model w l fingers current folder} {
 # The cell and its bench
 
 proc mirror_sigma::read_params {path} {
-    set text [read_text $path "the parameter file"]
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string index [string trimleft $line] 0] ne "#"} {lappend lines $line}
-    }
-    set parameters [join $lines \n]
-    if {[catch {dict size $parameters}]} {
-        error "$path: not a dictionary of keys and values"
-    }
-    foreach key {device w l fingers} {
-        if {![dict exists $parameters $key]} {
-            error "$path: the key '$key' is missing"
-        }
-    }
-    set fingers [dict get $parameters fingers]
-    if {[catch {dict size $fingers} size] || $size != 2} {
+    set parameters [tunrung::params::read_file $path]
+    # the generator's own checks reject a bad dictionary
+    tunrung::plan $parameters
+    if {[dict size [dict get $parameters fingers]] != 2} {
         error "$path: the key 'fingers' must name the input and the output device with their counts"
-    }
-    dict for {net count} $fingers {
-        if {![string is integer -strict $count] || $count < 1} {
-            error "$path: the key 'fingers' gives $net '$count' fingers"
-        }
-    }
-    foreach key {w l} {
-        if {[decimal [dict get $parameters $key] "$path: $key"] <= 0} {
-            error "$path: the key '$key' must be positive"
-        }
     }
     return $parameters
 }

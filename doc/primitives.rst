@@ -50,7 +50,7 @@ w               required  finger width in um, at least 0.42, on the 0.005 um gri
 l               required  gate length in um, at least 0.15, on the 0.005 um grid
 fingers         required  device names and finger counts, input first, such as ``{IN 4 OUT 4}``
 dummies         1         dummy fingers at each row end, at least 1
-tap_pitch       1.0       the ring's largest tap contact pitch in um, at least 0.34
+tap_pitch       1.0       the ring's largest tap contact pitch in um, at least 0.69
 ==============  ========  =========================================================================
 
 Each finger count must be even. At most one device may have an odd number of finger pairs, because only that
@@ -88,7 +88,8 @@ Guard ring
 local interconnect along its centre line. The tap pitch is the largest distance between neighbouring contact
 centres, measured along the centre line and round the corners. The generator spaces the contacts evenly
 between the corners, no further apart than the pitch, with a contact at each corner. The default pitch is
-1.0 um and the smallest is 0.34 um, one contact and one contact space.
+1.0 um and the smallest is 0.69 um. Below twice the contact pitch of 0.34 um, even spacing between fixed
+corner contacts cannot always keep every contact a contact pitch from the next.
 
 Placement record
 ----------------
@@ -115,7 +116,7 @@ Two mirrors are built and signed off in ``signoff/primitives.toml``.
 ==================  =========  =====================  ===========  ============================================
 Cell                Device     Fingers (w x l, um)    Size (um)    Use
 ==================  =========  =====================  ===========  ============================================
-mirror_1to1_2u      nfet_01v8  4 + 4 of 0.8 x 9.0     94.8 x 5.0   the specification's 1:1 mirror at 2 uA
+mirror_1to1_2u      nfet_01v8  4 + 4 of 0.8 x 9.0     94.8 x 5.1   the specification's 1:1 mirror at 2 uA
 pmirror_1to1_25n    pfet_01v8  4 + 4 of 2.5 x 9.0     95.2 x 7.1   a 1:1 pFET mirror near the ramp's 25 nA
 ==================  =========  =====================  ===========  ============================================
 

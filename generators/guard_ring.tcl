@@ -3,14 +3,22 @@
 namespace eval tunrung::guard_ring {}
 
 # Contact centres along a side from a to b, ends included, no further apart than pitch.
+# With the pitch at least twice the contact pitch, the even spacing never brings two contacts too close.
 proc tunrung::guard_ring::positions {a b pitch} {
     set grid $tunrung::rules::grid
+    set least [expr {$tunrung::rules::licon + $tunrung::rules::licon_spacing}]
     set length [expr {$b - $a}]
     set count [expr {max(1, int(ceil(double($length) / $pitch)))}]
     set result {}
     for {set k 0} {$k <= $count} {incr k} {
         set offset [expr {int(floor(double($length) * $k / $count / $grid)) * $grid}]
         lappend result [expr {$a + $offset}]
+    }
+    for {set k 1} {$k <= $count} {incr k} {
+        if {[lindex $result $k] - [lindex $result [expr {$k - 1}]] < $least} {
+            error "guard ring: a side of [tunrung::params::um $length] um cannot hold contacts\
+                   [tunrung::params::um $least] to [tunrung::params::um $pitch] um apart"
+        }
     }
     return $result
 }
@@ -20,9 +28,10 @@ proc tunrung::guard_ring::positions {a b pitch} {
 proc tunrung::guard_ring::plan {tap pitch x1 y1 x2 y2} {
     namespace upvar ::tunrung::rules tap_width width licon licon licon_spacing spacing \
         well_enclosure well_enclosure li_width li_width
-    if {$pitch < $licon + $spacing} {
-        error "guard ring: the key 'tap_pitch' ([tunrung::params::um $pitch] um) is below the contact\
-               pitch of [tunrung::params::um [expr {$licon + $spacing}]] um"
+    set least [expr {2 * ($licon + $spacing) + 2 * $tunrung::rules::grid}]
+    if {$pitch < $least} {
+        error "guard ring: the key 'tap_pitch' ([tunrung::params::um $pitch] um) is below\
+               [tunrung::params::um $least] um, twice the contact pitch and a grid step each"
     }
     set kind [tunrung::rules::tap $tap]
     set X1 [expr {$x1 - $width}]

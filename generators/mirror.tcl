@@ -76,7 +76,7 @@ proc tunrung::mirror::plan {parameters} {
         if {$net ne $input} {lappend nets $net}
     }
     lappend nets $rail
-    set dummy_contact_y [expr {$w + $pc_to_diff + $c + 40}]
+    set dummy_contact_y [expr {$w + $pc_to_diff + $c + $poly_enclosure}]
     set first_bus [expr {$dummy_contact_y + $c + $poly_enclosure + 300}]
     set bus_y [dict create]
     set k 0
@@ -108,8 +108,9 @@ proc tunrung::mirror::plan {parameters} {
             set pad_left [expr {round($x - $pad / 2.0)}]
             set pad_right [expr {round($x + $pad / 2.0)}]
             set pc_bottom [expr {$dummy_contact_y - $c}]
-            lappend shapes [tunrung::draw::rect poly $left [expr {-$endcap}] $right $pc_bottom]
-            lappend shapes [tunrung::draw::rect poly $pad_left $pc_bottom $pad_right \
+            set pad_bottom [expr {$pc_bottom - $poly_enclosure}]
+            lappend shapes [tunrung::draw::rect poly $left [expr {-$endcap}] $right $pad_bottom]
+            lappend shapes [tunrung::draw::rect poly $pad_left $pad_bottom $pad_right \
                 [expr {$dummy_contact_y + $c + $poly_enclosure}]]
             set cx [expr {round($x)}]
             lappend shapes [tunrung::draw::rect pc [expr {$cx - $c}] $pc_bottom [expr {$cx + $c}] [expr {$dummy_contact_y + $c}]]

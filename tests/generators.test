@@ -72,12 +72,12 @@ test generators-params-rail-as-device {the rail cannot be a device} -body {
 test generators-params-no-dummies {a row without dummies is rejected} -body {
     plan_error [with dummies 0]
 } -match glob -result "*'dummies'*at least 1*"
-test generators-params-pitch-at-minimum {a tap pitch of one contact and one space plans} -body {
-    dict get [tunrung::plan [with tap_pitch 0.34]] cell
+test generators-params-pitch-at-minimum {the least tap pitch plans} -body {
+    dict get [tunrung::plan [with tap_pitch 0.69]] cell
 } -result m1
 test generators-params-pitch-below-minimum {a tap pitch one step tighter is rejected} -body {
-    plan_error [with tap_pitch 0.335]
-} -match glob -result "*'tap_pitch'*below the contact pitch*"
+    plan_error [with tap_pitch 0.685]
+} -match glob -result "*'tap_pitch' (0.685 um) is below 0.69 um*"
 
 set files [makeDirectory params]
 test generators-params-file-missing {a missing parameter file fails} -body {
@@ -152,7 +152,8 @@ test generators-placement-command {the placement check fails on a record with on
 foreach {name pitch box} {
     small 1000 {0 0 3000 2000}
     wide 1000 {0 0 44000 5000}
-    tight 340 {0 0 2500 2700}
+    tight 690 {0 0 2500 2700}
+    least 690 {0 0 1000 1005}
     odd 770 {-1235 415 9875 3330}
 } {
     test generators-ring-pitch-$name "the ring's largest tap gap is within its stated pitch ($name)" -body {
@@ -185,6 +186,22 @@ test generators-ring-gap-garbled {a garbled contact fails} -body {
     catch {tunrung::guard_ring::largest_gap {{0 0} {x 0}} {0 0 100 100}} message
     set message
 } -match glob -result "*not a pair of numbers*"
+test generators-ring-spacing {contacts on a ring at the least pitch stay a contact pitch apart} -body {
+    set ring [tunrung::guard_ring::plan ptap 690 0 0 1000 1005]
+    set least 1000000
+    foreach a [dict get $ring contacts] {
+        foreach b [dict get $ring contacts] {
+            if {$a eq $b} continue
+            set d [expr {max(abs([lindex $a 0] - [lindex $b 0]), abs([lindex $a 1] - [lindex $b 1]))}]
+            set least [expr {min($least, $d)}]
+        }
+    }
+    expr {$least >= 340}
+} -result 1
+test generators-ring-short-side {a side too short for two contacts a contact pitch apart fails} -body {
+    catch {tunrung::guard_ring::positions 0 335 690} message
+    set message
+} -match glob -result "*cannot hold contacts*"
 test generators-ring-ntap-well {an ntap ring sits in an n-well that encloses it} -body {
     set ring [tunrung::guard_ring::plan ntap 1000 0 0 3000 2000]
     lsearch -inline -index 0 [dict get $ring shapes] nwell
