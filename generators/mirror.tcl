@@ -15,7 +15,9 @@ proc tunrung::mirror::plan {parameters} {
         {tap_pitch length 1.0}
     }]
     dict with p {}
-    set kind [tunrung::rules::device $device]
+    if {[catch {tunrung::rules::device $device} kind]} {
+        error "$what: the key 'device' names an $kind"
+    }
     if {$generator ne "mirror"} {
         error "$what: the key 'generator' is '$generator', not 'mirror'"
     }

@@ -32,7 +32,7 @@ test generators-params-unknown-key {an unknown key is named} -body {
 } -match glob -result "*unknown key 'width'*"
 test generators-params-unknown-device {an unknown device is rejected} -body {
     plan_error [with device nfet_99]
-} -match glob -result "*unknown device 'nfet_99'*"
+} -match glob -result "m1: the key 'device' names an unknown device 'nfet_99'*"
 test generators-params-unknown-generator {an unknown generator is rejected} -body {
     plan_error [with generator spiral]
 } -match glob -result "*'generator'*spiral*"

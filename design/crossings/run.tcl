@@ -38,7 +38,7 @@ proc crossings::run_process {folder process corner spinit} {
 }
 
 # ngspice exits 0 after errors in the control section, so the log is read for them.
-# NaN, Inf and hexadecimal pass Tcl's double test but are no reading.
+# Tcl's double test accepts NaN, Inf and hexadecimal, so each number must be a plain decimal.
 proc crossings::parse {process text} {
     variable groups
     variable temperatures
@@ -56,7 +56,8 @@ proc crossings::parse {process text} {
                 error "$process: cannot read the line '$line'"
             }
         }
-        set key [list $group [expr {int($temperature)}] [format %.2f $supply] [format %.3f $input]]
+        if {$temperature != round($temperature)} {error "$process: cannot read the line '$line'"}
+        set key [list $group [expr {round($temperature)}] [format %.2f $supply] [format %.3f $input]]
         if {[dict exists $results $key]} {error "$process: the point $key appears twice"}
         dict set results $key [list $out $tail $ratio]
     }
@@ -69,6 +70,17 @@ proc crossings::parse {process text} {
                 }
             }
         }
+    }
+    set expected [expr {[llength $groups] * [llength $temperatures] * [llength $supplies] * [llength $inputs]}]
+    if {[dict size $results] != $expected} {
+        set extra [lindex [lsort [dict keys $results]] 0]
+        foreach key [dict keys $results] {
+            lassign $key group temperature supply input
+            if {$group ni $groups || $temperature ni $temperatures || $supply ni $supplies || $input ni $inputs} {
+                set extra $key
+            }
+        }
+        error "$process: the point $extra was not asked for"
     }
     return $results
 }
