@@ -95,7 +95,7 @@ name in *Tunrung architecture*, section Verification, and marks it "not built ye
        Starting from V_L (0.1 V at the input) the ramp ends near 1.37 V, and a valid 1.4 V input reads 255. The
        linearity bench runs without mismatch, so no row fails.
 
-       We worked this by hand, since the trim, reference and ramp are not built, and the arithmetic holds. The kit's
+       This row is a hand calculation, since the trim, reference and ramp are not built, and the arithmetic holds. The kit's
        threshold matching constant for nfet_01v8 is 3.36 mV um per device. A reference pair with a unit of W = 4 um
        and L = 2 um against eight units then has an offset sigma of 1.3 mV, which is 1.9 % of the 70 mV that sets the
        current. The reference's pFET mirror (its error divided by ln 8, about 1 %), a res_xhigh_po resistor of about

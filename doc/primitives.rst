@@ -21,7 +21,7 @@ Building a cell
 ---------------
 
 A primitive is one parameter file in ``primitives/``, named after its cell. ``make`` builds every one of them.
-To build one by hand, run Magic with the kit's magicrc::
+To build one cell alone, run Magic with the kit's magicrc::
 
     TUNRUNG_PARAMETERS=primitives/mirror_1to1_2u.params \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \

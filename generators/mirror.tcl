@@ -42,6 +42,9 @@ proc tunrung::mirror::plan {parameters} {
         if {$net eq $rail} {
             error "$what: the key 'fingers' names the rail $rail as a device"
         }
+        if {[string tolower $net] eq "dummy"} {
+            error "$what: the key 'fingers' names a device '$net', which is kept for the dummies"
+        }
         if {![string is integer -strict $count] || $count < 2 || $count % 2} {
             error "$what: the key 'fingers' gives $net '$count' fingers, not an even count of at least 2"
         }
@@ -197,7 +200,7 @@ proc tunrung::mirror::plan {parameters} {
     foreach owner $gates {
         dict incr index $owner
         if {$owner eq "dummy"} {
-            lappend devices [list D[dict get $index $owner] $rail $rail $rail]
+            lappend devices [list DUMMY[dict get $index $owner] $rail $rail $rail]
         } else {
             lappend devices [list $owner[dict get $index $owner] $owner $input $rail]
         }

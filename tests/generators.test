@@ -69,6 +69,9 @@ test generators-params-garbled-fingers {a finger list that is no dictionary is r
 test generators-params-rail-as-device {the rail cannot be a device} -body {
     plan_error [with fingers {IN 4 VSS 4}]
 } -match glob -result "*'fingers'*rail VSS*"
+test generators-params-device-named-dummy {a device cannot take the dummies' name} -body {
+    plan_error [with fingers {IN 4 Dummy 4}]
+} -match glob -result "*'fingers'*'Dummy'*kept for the dummies*"
 test generators-params-no-dummies {a row without dummies is rejected} -body {
     plan_error [with dummies 0]
 } -match glob -result "*'dummies'*at least 1*"
@@ -237,7 +240,7 @@ foreach path [lsort [glob [file join $root primitives *.params]]] {
         dict for {net count} [dict get $p fingers] {
             if {[dict get $counts $net] != $count} {lappend problems "$net has [dict get $counts $net] fingers"}
         }
-        if {[dict get $counts D] != 2} {lappend problems "[dict get $counts D] dummies"}
+        if {[dict get $counts DUMMY] != 2} {lappend problems "[dict get $counts DUMMY] dummies"}
         set problems
     } -result {}
 }

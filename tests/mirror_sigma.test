@@ -99,7 +99,7 @@ test mirror_sigma-wrong-unit {a figure in another unit fails} -body {
     mirror_sigma::read_measured [file join $cases values_wrong_unit.csv]
 } -returnCodes error -match glob -result "*in 'ppm', not in %"
 
-# Hand estimate against numbers worked by hand from the kit's models.
+# Hand estimate against numbers calculated from the kit's models outside the script.
 #
 # nfet_01v8, w = 0.8 um and l = 9 um, selects nshort_model.33 (l 8 to 20.2 um, w 0.55 to 1 um). Its subcircuit
 # multiplies the VT shift 3.356 mV AGAUSS / sqrt(w l) by three geometry factors:
