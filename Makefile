@@ -3,7 +3,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 GENERATORS := $(wildcard generators/*.tcl)
 PRIMITIVES := $(basename $(notdir $(wildcard primitives/*.params)))
 
-.PHONY: all primitives views test unit signoff clean
+.PHONY: all primitives views test clean
 
 all: primitives
 

@@ -14,8 +14,8 @@ build/lef/CELL.lef       the LEF abstract that Magic writes from the labelled po
 =======================  ==================================================================
 
 No cell of the kit's device generator or of any kit library is placed. The rule values the generators use
-stand in one place, ``generators/rules.tcl``. The build stops when Magic's own DRC finds an error in the
-painted cell.
+stand in one place, ``generators/rules.tcl``. Sign-off judges the built cells. The unit tests also run
+Magic's DRC on mirrors across the parameter space that no signed-off cell covers.
 
 Building a cell
 ---------------

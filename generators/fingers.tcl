@@ -98,3 +98,15 @@ proc tunrung::fingers::check_centroid {record} {
     }
     return $spread
 }
+
+# The placement record that a generated cell carries in its .mag file.
+proc tunrung::fingers::read_record {path} {
+    if {![file readable $path]} {error "cannot read $path"}
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {![regexp -line {^string tunrung_fingers (.*)$} $text -> record]} {
+        error "$path has no tunrung_fingers record"
+    }
+    return $record
+}

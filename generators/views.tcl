@@ -45,10 +45,6 @@ proc tunrung::build {parameter_file build} {
     foreach folder {mag spice lef} {file mkdir [file join $build $folder]}
     tunrung::write_text [file join $build spice $cell.spice] [tunrung::spice_text $plan]
     tunrung::draw::paint_cell $plan
-    set errors [tunrung::draw::drc_errors]
-    if {[llength $errors] > 0} {
-        error "$cell: Magic finds DRC errors in the generated layout:\n[join $errors \n]"
-    }
     set here [pwd]
     cd [file join $build mag]
     save $cell

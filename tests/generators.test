@@ -102,11 +102,7 @@ proc moved {record from to} {
     return $record
 }
 proc built_record {cell} {
-    set f [open [file join $::root build mag $cell.mag]]
-    set text [read $f]
-    close $f
-    regexp -line {^string tunrung_fingers (.*)$} $text -> record
-    return $record
+    return [tunrung::fingers::read_record [file join $::root build mag $cell.mag]]
 }
 test generators-centroid-built {the built 2 uA mirror is common-centroid} -body {
     tunrung::fingers::check_centroid [built_record mirror_1to1_2u]
@@ -143,6 +139,11 @@ test generators-centroid-only-dummies {a record with only dummies fails} -body {
     catch {tunrung::fingers::check_centroid {dummy 0 dummy 10}} message
     set message
 } -match glob -result "*no matched device*"
+test generators-record-missing {a cell without a placement record fails} -body {
+    set path [makeFile "magic\ntech sky130A\n<< end >>\n" bare.mag $files]
+    catch {tunrung::fingers::read_record $path} message
+    set message
+} -match glob -result "*has no tunrung_fingers record"
 test generators-placement-command {the placement check fails on a record with one finger moved} -body {
     set text [string map [list [built_record mirror_1to1_2u] [moved [built_record mirror_1to1_2u] 2 3]] \
         [exec cat [file join $root build mag mirror_1to1_2u.mag]]]

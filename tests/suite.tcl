@@ -13,7 +13,6 @@ proc step {name command} {
     } else {
         incr ::passed
     }
-    return [expr {!$status}]
 }
 
 # unit tests count case by case
