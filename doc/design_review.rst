@@ -4,9 +4,12 @@ Design review
 This table is the project's record of the faults that reviews found in the plan. Each row gives the case that
 shows the fault, its severity, the fix now in the plan and the test or run that will cover it. Rows 1 to 10 come
 from *Design review of the architecture, first version*, whose fixes are folded into *Tunrung architecture*.
-Rows 11 and 12 are two cases from a second review, filed as an issue, which we worked for this table. Apart from
-the tail headroom run of row 12, no bench or test is built yet, so each row names the one that will cover it by its
-name in *Tunrung architecture*, section Verification, and marks it "not built yet".
+Rows 11 and 12 are two cases from a second review, filed as an issue, which we worked for this table. Rows 13 to 15
+come from *Design review of the architecture*, section Review of the architecture, third version, and their fixes
+are in version 3 of *Tunrung architecture*. The figures in rows 13 to 15 are the reviewer's unless a sentence
+says that we worked them here. Apart from the tail headroom run of row 12, no bench or test of the column is built
+yet, so each row names the one that will cover it by its name in *Tunrung architecture*, section Verification, and
+marks it "not built yet".
 
 .. list-table::
    :header-rows: 1
@@ -109,8 +112,9 @@ name in *Tunrung architecture*, section Verification, and marks it "not built ye
        Systems on a Reconfigurable Platform*, section 5.1. A part 9 % low at 27 C is 11.6 % low at -40 C and 6.8 %
        low at 125 C, so after its trim it drifts a further 2.9 % down and 2.4 % up.
      - high
-     - None yet. This row sets a requirement on the trim. Its span must be at least 2.14 (1 + 3 sigma) / (1 -
-       3 sigma), where sigma is the ramp current's mismatch at 27 C, which gives 2.6 for 3 %, with every step under
+     - Version 3 of the plan takes this in with a 6-bit trim on 38 base units, which spans 1 to 2.66 with steps of
+       at most 2.63 %. This row sets the requirement that the trim must meet. Its span must be at least
+       2.14 (1 + 3 sigma) / (1 - 3 sigma), where sigma is the ramp current's mismatch at 27 C, which gives 2.6 for 3 %, with every step under
        4 %. Binary legs on a base of at least 26 units then need six bits, since five bits reach at most 2.19 and
        cover a sigma of only 0.4 %. For example, 27 base units with legs of 1 to 32 give 27 to 90 units, a span of
        3.3 with a largest step of 3.7 %, and cover a sigma up to 7 %. The 10 % drift limit must hold on mismatch
@@ -154,14 +158,53 @@ name in *Tunrung architecture*, section Verification, and marks it "not built ye
        parameters (the nfet_01v8 threshold 27 mV lower, the pfet_01v8 threshold 37 mV larger) and this run show the
        reverse, so the slow nMOS and fast pMOS case is the kit's fs section.
      - medium
-     - None yet. This row sets the rule for the crossing study. It runs the kit's sf and fs sections outside CI at
-       1.62 and 1.98 V and at -40 and 125 C, with the comparator_delay and linearity benches held to the same limits.
-       fs at 1.62 V and 125 C is the tail's worst point. sf at 1.62 V and -40 C is the followers' worst point for
+     - Version 3 of the plan takes this in, and the hand sizing must predict the tail voltage at fs. This row sets
+       the rule for the crossing study. It runs the kit's sf and fs sections outside CI at 1.62 and 1.98 V and at
+       -40 and 125 C, with the comparator_delay and linearity benches held to the same limits. fs at 1.62 V and 125 C is the tail's worst point. sf at 1.62 V and -40 C is the followers' worst point for
        compliance at the top of the ramp, since its follower VSG there is 25 mV above that at ss. The hand sizing
        check predicts the tail voltage at both.
      - The tail headroom run in this row, for single devices. Not built yet: the crossing study with the
        comparator_delay and linearity benches at sf and fs. The case stays open with the crossing study.
+   * - 13
+     - The full-scale window had no room for the ramp start to move or for the half step of the trim search.
+       At 27 C with a ramp start of 23 mV the search settled on a code width of 5.725 mV, and at 125 C with the
+       slope 5 % low the last transition T(247) lay at 1.458 V, a top margin of 11.7 mV against the 12 mV row. A V_L that follows the
+       resistor fell to 20.3 mV at 125 C and took the margin to 9.0 mV.
+
+       We redid the three inequalities of the window by hand with the plan's values (V0 from 19 to 24 mV, a
+       search error q of 1.4 %, a drift d of 5 % and a target width of 6.0 mV). The bottom margin comes out at
+       14.7 mV and the DNL from gain at +0.36 LSB, as the plan says. The top margin comes out at 16.6 mV, not the
+       16.9 mV in the plan, which matches q = 1.3 %. The window still closes.
+     - high
+     - The window is written with the ramp start V0 and the search error q. V0 is measured on a ramp in steady
+       conversion and held to 19 to 24 mV at every corner and temperature, and the trim aims at a code width of
+       6.0 mV, a full scale of 1.49 V over 248 clocks.
+     - Not built yet: the linearity bench's range_margin row at ss and ff at 125 C, and the window worked per
+       corner and temperature in the hand sizing.
+   * - 14
+     - The reset did not put the ramp back to V_L within its 8 clocks. With 0.5 uA flowing into a V_L source of
+       about 46 kOhm and an nfet switch of 0.42 by 2 um, the ramp start rose by 10.4 mV at ss and 125 C. A 2 by
+       2 um switch injected -11 mV at release. The first conversion after the operating point started 5.6 to
+       9.6 mV lower than the later ones. Even with an ideal switch, the first transition lay at 150 mV and the
+       bottom margin at 10.0 mV.
+     - high
+     - During reset the ramp current is steered into a dump node, so that the source and its cascode stay biased.
+       V_L comes from a source of low impedance, and a half-size dummy switch takes the injected charge. Benches
+       judge the last of at least two conversions, and the behavioural loop takes V0 from a transistor-level reset
+       run of the extracted core.
+     - Not built yet: the reset bench (three conversions of the extracted ramp at every corner and temperature,
+       V0 of the last), and the transitions bench judged on its second conversion.
+   * - 15
+     - A trim search on a single input near 1.4 V ties the code width to the ramp start, and then needs a span of
+       2.65 where the trim had 2.62. A slow part at three sigma low with a ramp start of 18 mV ended at the top
+       trim code with its code width 1.3 % low, and its top margin was 11.9 mV after drift.
+     - medium
+     - The search converts two inputs, near 0.3 and 1.3 V, and takes the code width from the difference of their
+       codes, so that the ramp start drops out.
+     - Not built yet: the trim_mismatch study at ss and ff, and the unit tests of the trim search.
 
 The first review also found no fault in divider, kT/C and ramp noise, reset-switch leakage, area, or the mismatch
 budgets of 2 % for the mirror and 2 mV for the comparator. It did not show whether CI fits in 60 minutes, so only
-the transitions bench runs transistor-level conversions.
+the transitions bench runs transistor-level conversions. The review of version 3 found no fault in the naming of
+the kit's skewed sections or in the follower gain at 292 mV, and did not run start-up, comparator delay or offset,
+or the reset at the skewed sections.
