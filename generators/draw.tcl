@@ -2,11 +2,37 @@
 
 namespace eval tunrung::draw {}
 
+# Coordinates must lie on the manufacturing grid: Magic would snap any other value when it paints.
 proc tunrung::draw::rect {layer x1 y1 x2 y2} {
+    set grid $tunrung::rules::grid
+    set corners {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {![string is double -strict $value] || $value != round($value) || round($value) % $grid != 0} {
+            error "$layer rectangle $x1 $y1 $x2 $y2 is off the $grid nm grid"
+        }
+        lappend corners [expr {round($value)}]
+    }
+    lassign $corners x1 y1 x2 y2
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "empty $layer rectangle $x1 $y1 $x2 $y2"
     }
     return [list $layer $x1 $y1 $x2 $y2]
+}
+
+# Shapes moved by dx and dy.
+proc tunrung::draw::move {shapes dx dy} {
+    return [lmap shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+    }]
+}
+
+# Shapes mirrored about the horizontal line y = twice / 2.
+proc tunrung::draw::flip {shapes twice} {
+    return [lmap shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        rect $layer $x1 [expr {$twice - $y2}] $x2 [expr {$twice - $y1}]
+    }]
 }
 
 proc tunrung::draw::bounds {shapes} {
@@ -64,8 +90,34 @@ proc tunrung::draw::paint_cell {plan} {
         select clear
     }
     dict for {key value} [dict get $plan properties] {
-        property $key $value
+        foreach {part text} [property_parts $key $value] {
+            property $part $text
+        }
     }
+}
+
+# Magic refuses a command longer than 2048 characters. A longer property value is split at list elements
+# into KEY_1, KEY_2 and so on, without KEY itself, so that a reader that only knows KEY finds nothing.
+proc tunrung::draw::property_parts {key value {limit 1900}} {
+    if {[string length $value] <= $limit} {
+        return [list $key $value]
+    }
+    set result {}
+    set part {}
+    foreach element $value {
+        set next $part
+        lappend next $element
+        if {[string length $next] > $limit && [llength $part] > 0} {
+            lappend result ${key}_[expr {[llength $result] / 2 + 1}] $part
+            set next [list $element]
+        }
+        if {[string length $next] > $limit} {
+            error "the property $key has an element longer than $limit characters"
+        }
+        set part $next
+    }
+    lappend result ${key}_[expr {[llength $result] / 2 + 1}] $part
+    return $result
 }
 
 # Magic's DRC errors over the whole cell, one line a rule with its count and first place in um.

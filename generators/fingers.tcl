@@ -29,29 +29,44 @@ proc tunrung::fingers::palindrome {what counts} {
     return [concat $left $odd [lreverse $left]]
 }
 
-# The geometry of one row. Gates is the list of gate owners from left to right, stripes the list of
-# diffusion stripe nets (one more than the gates). Returns the shapes and the x centres of gates and stripes.
-proc tunrung::fingers::row {device w l gates} {
+# The geometry of one row. Gates is the list of gate owners from left to right. Breaks lists the gate
+# indices before which the diffusion is cut, so that each piece has its own end stripes. Returns the shapes,
+# the x centres of gates and stripes, each gate's left edge and the index of the stripe to its left.
+proc tunrung::fingers::row {device w l gates {breaks {}}} {
     namespace upvar ::tunrung::rules licon licon licon_to_gate to_gate diff_enclosure enclosure \
-        poly_endcap endcap
+        diff_spacing diff_spacing
     set kind [tunrung::rules::device $device]
     set stripe [expr {$licon + 2 * $to_gate}]
     set pitch [expr {$l + $stripe}]
     set count [llength $gates]
     set shapes {}
-    lappend shapes [tunrung::draw::rect [dict get $kind diff] 0 0 [expr {$count * $pitch + $stripe}] $w]
     set gate_x {}
+    set gate_left {}
+    set gate_stripe {}
     set stripe_x {}
+    set start 0
+    set x 0
     for {set i 0} {$i <= $count} {incr i} {
-        set x [expr {$i * $pitch}]
+        if {$i == $count || ($i > 0 && $i in $breaks)} {
+            # close the piece with its end stripe
+            lappend stripe_x [expr {$x + $stripe / 2}]
+            lappend shapes [tunrung::draw::rect [dict get $kind diff_contact] \
+                [expr {$x + $to_gate}] $enclosure [expr {$x + $to_gate + $licon}] [expr {$w - $enclosure}]]
+            lappend shapes [tunrung::draw::rect [dict get $kind diff] $start 0 [expr {$x + $stripe}] $w]
+            if {$i == $count} break
+            set start [expr {$x + $stripe + $diff_spacing}]
+            set x $start
+        }
         lappend stripe_x [expr {$x + $stripe / 2}]
         lappend shapes [tunrung::draw::rect [dict get $kind diff_contact] \
             [expr {$x + $to_gate}] $enclosure [expr {$x + $to_gate + $licon}] [expr {$w - $enclosure}]]
-        if {$i < $count} {
-            lappend gate_x [expr {$x + $stripe + $l / 2.0}]
-        }
+        lappend gate_stripe [expr {[llength $stripe_x] - 1}]
+        lappend gate_left [expr {$x + $stripe}]
+        lappend gate_x [expr {$x + $stripe + $l / 2.0}]
+        set x [expr {$x + $pitch}]
     }
-    return [dict create shapes $shapes gate_x $gate_x stripe_x $stripe_x pitch $pitch stripe $stripe]
+    return [dict create shapes $shapes gate_x $gate_x gate_left $gate_left gate_stripe $gate_stripe \
+        stripe_x $stripe_x pitch $pitch stripe $stripe]
 }
 
 # Device centroids from a placement record of {owner x} pairs; dummies are left out.
@@ -70,8 +85,8 @@ proc tunrung::fingers::centroids {record} {
         if {![dict exists $sums $owner]} {dict set sums $owner 0.0}
         dict set sums $owner [expr {[dict get $sums $owner] + $x}]
     }
-    if {[dict size $counts] == 0} {
-        error "placement record: no matched device"
+    if {[dict size $counts] < 2} {
+        error "placement record: no matched device, or only one"
     }
     set result [dict create]
     dict for {owner sum} $sums {
@@ -99,14 +114,40 @@ proc tunrung::fingers::check_centroid {record} {
     return $spread
 }
 
-# The placement record that a generated cell carries in its .mag file.
-proc tunrung::fingers::read_record {path} {
+# A placement record that a generated cell carries in its .mag file: tunrung_fingers with each finger's
+# owner and x, tunrung_fingers_y with the same fingers' owner and y. A long record stands in numbered parts.
+proc tunrung::fingers::read_record {path {key tunrung_fingers}} {
     if {![file readable $path]} {error "cannot read $path"}
     set f [open $path]
     set text [read $f]
     close $f
-    if {![regexp -line {^string tunrung_fingers (.*)$} $text -> record]} {
-        error "$path has no tunrung_fingers record"
+    if {[regexp -line "^string $key (.*)\$" $text -> record]} {
+        return $record
+    }
+    set parts [dict create]
+    foreach {line number part} [regexp -all -inline -line "^string ${key}_(\\d+) (.*)\$" $text] {
+        if {[dict exists $parts $number]} {error "$path: the part $number of $key appears twice"}
+        dict set parts $number $part
+    }
+    if {[dict size $parts] == 0} {
+        error "$path has no $key record"
+    }
+    set record {}
+    for {set number 1} {$number <= [dict size $parts]} {incr number} {
+        if {![dict exists $parts $number]} {error "$path: the part $number of $key is missing"}
+        lappend record {*}[dict get $parts $number]
     }
     return $record
+}
+
+# The x and y records of a cell name the same fingers in the same order.
+proc tunrung::fingers::check_same_fingers {x_record y_record} {
+    if {[catch {llength $x_record} x_length] || [catch {llength $y_record} y_length] || $x_length != $y_length} {
+        error "placement record: the x and y records differ in length"
+    }
+    foreach {owner x} $x_record {other y} $y_record {
+        if {$owner ne $other} {
+            error "placement record: the x record has '$owner' where the y record has '$other'"
+        }
+    }
 }

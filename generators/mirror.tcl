@@ -1,4 +1,4 @@
-# Common-centroid current mirrors in one row, with dummies and a guard ring.
+# Common-centroid current mirrors in one row or two cross-coupled rows, with dummies and a guard ring.
 
 namespace eval tunrung::mirror {}
 
@@ -13,6 +13,7 @@ proc tunrung::mirror::plan {parameters} {
         {fingers text -}
         {dummies count 1}
         {tap_pitch length 1.0}
+        {rows count 1}
     }]
     dict with p {}
     if {[catch {tunrung::rules::device $device} kind]} {
@@ -50,163 +51,95 @@ proc tunrung::mirror::plan {parameters} {
         }
         dict set pairs $net [expr {$count / 2}]
     }
-    set input [lindex [dict keys $fingers] 0]
-    set order [tunrung::fingers::palindrome $what $pairs]
-
-    # gate owners and stripe nets, left to right
-    set gates [lrepeat $dummies dummy]
-    set stripes [lrepeat $dummies $rail]
-    foreach net $order {
-        lappend gates $net $net
-        lappend stripes $rail $net
+    if {$rows != 1 && $rows != 2} {
+        error "$what: the key 'rows' must be 1 or 2, not '$rows'"
     }
-    lappend stripes $rail
-    lappend gates {*}[lrepeat $dummies dummy]
-    lappend stripes {*}[lrepeat $dummies $rail]
+    set input [lindex [dict keys $fingers] 0]
+    if {$rows == 1} {
+        set orders [list [tunrung::fingers::palindrome $what $pairs]]
+    } else {
+        set per_row [dict create]
+        dict for {net count} $pairs {
+            if {$count % 2} {
+                error "$what: the key 'fingers' gives [dict get $fingers $net] fingers to $net, which two rows\
+                       of finger pairs cannot split; two rows need a multiple of 4"
+            }
+            dict set per_row $net [expr {$count / 2}]
+        }
+        set orders [tunrung::rows::two_rows $what $per_row]
+    }
 
-    namespace upvar ::tunrung::rules licon licon li_enclosure li_enclosure poly_enclosure poly_enclosure \
-        poly_endcap endcap polycontact_to_diff pc_to_diff mcon mcon m1_enclosure m1_enclosure \
-        m1_enclosure_end m1_end bus_height bus_height bus_spacing bus_spacing ring_clearance clearance \
-        li_width li_width poly_spacing poly_spacing
-
-    set row [tunrung::fingers::row $device $w $l $gates]
-    set shapes [dict get $row shapes]
-    set gate_x [dict get $row gate_x]
-    set stripe_x [dict get $row stripe_x]
+    namespace upvar ::tunrung::rules licon licon poly_enclosure poly_enclosure polycontact_to_diff pc_to_diff \
+        poly_endcap endcap bus_height bus_height bus_spacing bus_spacing
     set c [expr {$licon / 2}]
 
-    # buses above the row: the input first, the rail last
+    # buses above the first row: the input first, the rail last, and for two rows the input again
     set nets [list $input]
     foreach net [dict keys $fingers] {
         if {$net ne $input} {lappend nets $net}
     }
     lappend nets $rail
+    set stack $nets
+    if {$rows == 2} {lappend stack $input}
     set dummy_contact_y [expr {$w + $pc_to_diff + $c + $poly_enclosure}]
     set first_bus [expr {$dummy_contact_y + $c + $poly_enclosure + 300}]
-    set bus_y [dict create]
+    set buses {}
     set k 0
-    foreach net $nets {
+    foreach net $stack {
         set bottom [expr {$first_bus + $k * ($bus_height + $bus_spacing)}]
-        dict set bus_y $net [list $bottom [expr {$bottom + $bus_height}]]
+        lappend buses [list $net $bottom [expr {$bottom + $bus_height}]]
         incr k
     }
+    # the second row is the first one's mirror image about the middle of the buses
+    set twice [expr {$first_bus + [lindex $buses end 2]}]
 
-    # li stripes up to their own bus, with a contact there
-    foreach x $stripe_x net $stripes {
-        lassign [dict get $bus_y $net] bottom top
-        set centre [expr {($bottom + $top) / 2}]
-        lappend shapes [tunrung::draw::rect li [expr {$x - $c}] [expr {$tunrung::rules::diff_enclosure - $li_enclosure}] \
-            [expr {$x + $c}] [expr {$centre + $c}]]
-        lappend shapes [tunrung::draw::rect mcon [expr {$x - $c}] [expr {$centre - $c}] [expr {$x + $c}] [expr {$centre + $c}]]
-    }
-
-    # active gates down to a poly bar below the row
-    set bar_top [expr {-max($endcap, 200)}]
-    set bar_bottom [expr {$bar_top - ($licon + 2 * ($poly_enclosure + 15))}]
-    set half_l [expr {$l / 2.0}]
-    set active {}
-    foreach x $gate_x owner $gates {
-        set left [expr {round($x - $half_l)}]
-        set right [expr {round($x + $half_l)}]
-        if {$owner eq "dummy"} {
-            set pad [expr {max($l, $licon + 2 * $poly_enclosure)}]
-            set pad_left [expr {round($x - $pad / 2.0)}]
-            set pad_right [expr {round($x + $pad / 2.0)}]
-            set pc_bottom [expr {$dummy_contact_y - $c}]
-            set pad_bottom [expr {$pc_bottom - $poly_enclosure}]
-            lappend shapes [tunrung::draw::rect poly $left [expr {-$endcap}] $right $pad_bottom]
-            lappend shapes [tunrung::draw::rect poly $pad_left $pad_bottom $pad_right \
-                [expr {$dummy_contact_y + $c + $poly_enclosure}]]
-            set cx [expr {round($x)}]
-            lappend shapes [tunrung::draw::rect pc [expr {$cx - $c}] $pc_bottom [expr {$cx + $c}] [expr {$dummy_contact_y + $c}]]
-        } else {
-            lappend shapes [tunrung::draw::rect poly $left $bar_bottom $right [expr {$w + $endcap}]]
-            lappend active $left $right
-        }
-    }
-    set bar_left [tcl::mathfunc::min {*}$active]
-    set bar_right [tcl::mathfunc::max {*}$active]
-    lappend shapes [tunrung::draw::rect poly $bar_left $bar_bottom $bar_right $bar_top]
-
-    # dummy gates tied to the rail stripes beside them
-    for {set side 0} {$side < 2} {incr side} {
-        if {$side == 0} {
-            set a [lindex $stripe_x 0]
-            set b [lindex $stripe_x $dummies]
-        } else {
-            set a [lindex $stripe_x end-$dummies]
-            set b [lindex $stripe_x end]
-        }
-        lappend shapes [tunrung::draw::rect li [expr {$a - $c}] [expr {$dummy_contact_y - $c}] \
-            [expr {$b + $c}] [expr {$dummy_contact_y + $c}]]
-    }
-
-    # gate contact under the first input drain, strapped up to the input bus on metal1
-    set gx [lindex $stripe_x [lsearch $stripes $input]]
-    set gy [expr {($bar_top + $bar_bottom) / 2}]
-    lappend shapes [tunrung::draw::rect pc [expr {$gx - $c}] [expr {$gy - $c}] [expr {$gx + $c}] [expr {$gy + $c}]]
-    lappend shapes [tunrung::draw::rect li [expr {$gx - $c - $li_enclosure}] [expr {$gy - $c}] \
-        [expr {$gx + $c + $li_enclosure}] [expr {$gy + $c}]]
-    lappend shapes [tunrung::draw::rect mcon [expr {$gx - $c}] [expr {$gy - $c}] [expr {$gx + $c}] [expr {$gy + $c}]]
-    lappend shapes [tunrung::draw::rect m1 [expr {$gx - $c - $m1_enclosure}] [expr {$gy - $c - $m1_end}] \
-        [expr {$gx + $c + $m1_enclosure}] [lindex [dict get $bus_y $input] 1]]
-
-    # guard ring around all but the buses
-    lassign [tunrung::draw::bounds $shapes] x1 y1 x2 y2
-    set tap [dict get $kind tap]
-    if {[dict get $kind well] ne ""} {
-        set margin [expr {max($clearance, $tunrung::rules::well_enclosure + 200)}]
-    } else {
-        set margin $clearance
-    }
-    set ring [tunrung::guard_ring::plan $tap $tap_pitch [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
-        [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
-    lappend shapes {*}[dict get $ring shapes]
-    lassign [dict get $ring outer] X1 Y1 X2 Y2
-    lassign [dict get $ring centre_line] cx1 cy1 cx2 cy2
-
-    # buses across the ring; the rail bus lands on the ring at both ends
-    set ports {}
-    lassign [list [expr {$cx1 - $c - $m1_end}] [expr {$cx2 + $c + $m1_end}]] rail_left rail_right
-    set bus_left [expr {min($rail_left, $x1 - $margin - $tunrung::rules::tap_width)}]
-    set bus_right [expr {max($rail_right, $x2 + $margin + $tunrung::rules::tap_width)}]
-    foreach net $nets {
-        lassign [dict get $bus_y $net] bottom top
-        if {$net eq $rail} {
-            set bus [tunrung::draw::rect m1 $rail_left $bottom $rail_right $top]
-            set centre [expr {($bottom + $top) / 2}]
-            foreach x [list $cx1 $cx2] {
-                lappend shapes [tunrung::draw::rect mcon [expr {$x - $c}] [expr {$centre - $c}] \
-                    [expr {$x + $c}] [expr {$centre + $c}]]
+    set private [dict create]
+    foreach net $nets {dict set private $net $net}
+    set shapes {}
+    set rows_placed {}
+    set row_number 0
+    foreach order $orders {
+        set local [dict create]
+        foreach bus $buses {
+            lassign $bus net bottom top
+            if {$row_number == 0 && ![dict exists $local $net]} {
+                dict set local $net [list $bottom $top]
+            } elseif {$row_number == 1} {
+                dict set local $net [list [expr {$twice - $top}] [expr {$twice - $bottom}]]
             }
-        } else {
-            set bus [tunrung::draw::rect m1 $bus_left $bottom $bus_right $top]
         }
-        lappend shapes $bus
-        lappend ports [concat [list $net m1] [lrange $bus 1 4]]
+        set layout [tunrung::rows::layout $order $dummies $rail $rail $private 0]
+        set gates [dict get $layout gates]
+        set stripes [dict get $layout stripes]
+        set bar [dict create owners [dict keys $fingers] side below offset [expr {max($endcap, 200)}] \
+            stripe [lsearch $stripes $input] net $input]
+        set row [tunrung::rows::row $device $w $l $gates {} $stripes $local [list $bar]]
+        set y [expr {$w / 2.0}]
+        if {$row_number == 0} {
+            lappend shapes {*}[dict get $row shapes]
+        } else {
+            lappend shapes {*}[tunrung::draw::flip [dict get $row shapes] $twice]
+            set y [expr {$twice - $y}]
+        }
+        lappend rows_placed [list $gates [dict get $row gate_x] $y]
+        incr row_number
     }
 
-    set record {}
-    foreach x $gate_x owner $gates {
-        lappend record $owner [format %.1f $x]
-    }
+    set joins [expr {$rows == 2 ? [dict create $input left] : {}}]
+    set finished [tunrung::rows::finish $device $tap_pitch $shapes $buses $joins $nets]
+    set shapes [dict get $finished shapes]
+    set pins [dict create dummy [list $rail $rail $rail]]
+    foreach net [dict keys $fingers] {dict set pins $net [list $net $input $rail]}
+    set records [tunrung::rows::records $rows_placed $pins]
+    set all_gates [concat {*}[lmap row $rows_placed {lindex $row 0}]]
     set properties [dict create \
         tunrung_generator mirror \
-        tunrung_fingers $record \
-        tunrung_ring [list ring1 $tap pitch_nm $tap_pitch encloses [lsort -unique $gates]] \
+        tunrung_fingers [dict get $records record] \
+        tunrung_fingers_y [dict get $records record_y] \
+        tunrung_ring [list ring1 [dict get $kind tap] pitch_nm $tap_pitch encloses [lsort -unique $all_gates]] \
         tunrung_parameters [list {*}$parameters]]
-    set devices {}
-    set index [dict create]
-    foreach owner $gates {
-        dict incr index $owner
-        if {$owner eq "dummy"} {
-            lappend devices [list DUMMY[dict get $index $owner] $rail $rail $rail]
-        } else {
-            lappend devices [list $owner[dict get $index $owner] $owner $input $rail]
-        }
-    }
-    return [dict create cell $cell shapes $shapes ports $ports properties $properties \
-        bbox [tunrung::draw::bounds $shapes] ring $ring record $record \
-        subckt [list $cell [concat [lrange $nets 0 end-1] [list $rail]] $devices \
-            [dict get $kind model] $w $l $rail]]
+    return [dict create cell $cell shapes $shapes ports [dict get $finished ports] properties $properties \
+        bbox [tunrung::draw::bounds $shapes] ring [dict get $finished ring] record [dict get $records record] \
+        record_y [dict get $records record_y] \
+        subckt [list $cell $nets [dict get $records devices] [dict get $kind model] $w $l $rail]]
 }

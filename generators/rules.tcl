@@ -35,6 +35,7 @@ namespace eval tunrung::rules {
     variable li_spacing 170
     variable m1_width 140
     variable m1_spacing 140
+    variable diff_spacing 270
     variable diff_to_tap 300
     variable tap_width 410
     variable well_enclosure 180

@@ -9,6 +9,7 @@ proc tunrung::plan {parameters} {
     set generator [dict get $parameters generator]
     switch -- $generator {
         mirror {return [tunrung::mirror::plan $parameters]}
+        pair {return [tunrung::pair::plan $parameters]}
         default {error "the key 'generator' names '$generator', which is not a tunrung generator"}
     }
 }

@@ -1,0 +1,159 @@
+# Matched pairs of two devices A and B in one interdigitated row or two cross-coupled rows, with dummies and a
+# guard ring.
+
+namespace eval tunrung::pair {}
+
+proc tunrung::pair::plan {parameters} {
+    set what [expr {[dict exists $parameters cell] ? [dict get $parameters cell] : "pair"}]
+    set p [tunrung::params::check $what $parameters {
+        {generator name -}
+        {cell name -}
+        {device name -}
+        {w length -}
+        {l length -}
+        {fingers count -}
+        {shared name -}
+        {rows count 1}
+        {dummies count 1}
+        {tap_pitch length 1.0}
+    }]
+    dict with p {}
+    if {$generator ne "pair"} {
+        error "$what: the key 'generator' is '$generator', not 'pair'"
+    }
+    if {[catch {tunrung::rules::device $device} kind]} {
+        error "$what: the key 'device' names an $kind"
+    }
+    if {$w < [dict get $kind wmin]} {
+        error "$what: the key 'w' ([tunrung::params::um $w] um) is below the kit's minimum of\
+               [tunrung::params::um [dict get $kind wmin]] um for $device"
+    }
+    if {$l < [dict get $kind lmin]} {
+        error "$what: the key 'l' ([tunrung::params::um $l] um) is below the kit's minimum of\
+               [tunrung::params::um [dict get $kind lmin]] um for $device"
+    }
+    if {$fingers < 4 || $fingers % 4} {
+        error "$what: the key 'fingers' ($fingers) must be a multiple of 4, two finger pairs of each device\
+               in one row or one pair in each of two rows"
+    }
+    if {$shared ni {source drain}} {
+        error "$what: the key 'shared' must be 'source' or 'drain', not '$shared'"
+    }
+    if {$rows != 1 && $rows != 2} {
+        error "$what: the key 'rows' must be 1 or 2, not '$rows'"
+    }
+    if {$dummies < 1} {
+        error "$what: the key 'dummies' must be at least 1"
+    }
+    set rail [dict get $kind rail]
+
+    # the common net lies outside each finger pair, the device's own net between its two gates
+    if {$shared eq "source"} {
+        set common S
+        set private [dict create A DA B DB]
+        set ports [list DA DB GA GB S $rail]
+        set pins [dict create A {DA GA S} B {DB GB S}]
+    } else {
+        set common D
+        set private [dict create A SA B SB]
+        set ports [list SA SB GA GB D $rail]
+        set pins [dict create A {D GA SA} B {D GB SB}]
+    }
+    dict set pins dummy [list $rail $rail $rail]
+    if {$rows == 1} {
+        set orders [list [tunrung::fingers::palindrome $what [dict create A [expr {$fingers / 2}] \
+            B [expr {$fingers / 2}]]]]
+    } else {
+        set orders [tunrung::rows::two_rows $what [dict create A [expr {$fingers / 4}] B [expr {$fingers / 4}]]]
+    }
+
+    namespace upvar ::tunrung::rules poly_endcap endcap poly_spacing poly_spacing licon licon \
+        poly_enclosure poly_enclosure bus_height bus_height bus_spacing bus_spacing
+    # A's gates join a bar below the row and B's a bar above it, each a poly spacing past the other's gate ends
+    set offset [expr {$endcap + $poly_spacing}]
+    set bar_height [expr {$licon + 2 * ($poly_enclosure + 15)}]
+    set clear [expr {$offset + $bar_height + 300}]
+
+    # buses of the first row: GA and the common net below, GB, the devices' own nets and the rail above;
+    # two rows share the buses above and the second row gets a GB bus of its own next to it
+    set above [list GB [dict get $private A] [dict get $private B] $rail]
+    if {$rows == 2} {lappend above GB}
+    set buses {}
+    set k 0
+    foreach net [list GA $common] {
+        set top [expr {-$clear - $k * ($bus_height + $bus_spacing)}]
+        lappend buses [list $net [expr {$top - $bus_height}] $top]
+        incr k
+    }
+    set k 0
+    foreach net $above {
+        set bottom [expr {$w + $clear + $k * ($bus_height + $bus_spacing)}]
+        lappend buses [list $net $bottom [expr {$bottom + $bus_height}]]
+        incr k
+    }
+    set twice [expr {$w + $clear + [lindex $buses end 2]}]
+    set first_row [dict create]
+    foreach bus $buses {
+        lassign $bus net bottom top
+        if {![dict exists $first_row $net]} {dict set first_row $net [list $bottom $top]}
+    }
+    if {$rows == 2} {
+        # the second row's own buses outside it, the mirror images of the first row's below
+        foreach net [list GA $common] {
+            lassign [dict get $first_row $net] bottom top
+            lappend buses [list $net [expr {$twice - $top}] [expr {$twice - $bottom}]]
+        }
+    }
+
+    set bars [list \
+        [dict create owners A side below offset $offset contact_nets [list [dict get $private A]] net GA] \
+        [dict create owners B side above offset $offset contact_nets [list $common] net GB]]
+    set shapes {}
+    set placed {}
+    set row_number 0
+    foreach order $orders {
+        set local [dict create]
+        if {$row_number == 0} {
+            set local $first_row
+        } else {
+            # the last bus of each net seen from the mirrored frame
+            foreach bus $buses {
+                lassign $bus net bottom top
+                dict set local $net [list [expr {$twice - $top}] [expr {$twice - $bottom}]]
+            }
+        }
+        set layout [tunrung::rows::layout $order $dummies $rail $common $private 1]
+        set gates [dict get $layout gates]
+        set row [tunrung::rows::row $device $w $l $gates [dict get $layout breaks] [dict get $layout stripes] \
+            $local $bars]
+        set y [expr {$w / 2.0}]
+        set gate_x [dict get $row gate_x]
+        if {$row_number == 0} {
+            lappend shapes {*}[dict get $row shapes]
+        } else {
+            # one finger pitch to the right, so that no stripe of a device's own net meets the other row's
+            set pitch [dict get $row pitch]
+            lappend shapes {*}[tunrung::draw::move [tunrung::draw::flip [dict get $row shapes] $twice] $pitch 0]
+            set gate_x [lmap x $gate_x {expr {$x + $pitch}}]
+            set y [expr {$twice - $y}]
+        }
+        lappend placed [list $gates $gate_x $y]
+        incr row_number
+    }
+
+    set joins [expr {$rows == 2 ? [dict create GA left GB left $common right] : {}}]
+    set finished [tunrung::rows::finish $device $tap_pitch $shapes $buses $joins $ports]
+    set shapes [dict get $finished shapes]
+    set records [tunrung::rows::records $placed $pins]
+    set all_gates [concat {*}[lmap row $placed {lindex $row 0}]]
+    set properties [dict create \
+        tunrung_generator pair \
+        tunrung_fingers [dict get $records record] \
+        tunrung_fingers_y [dict get $records record_y] \
+        tunrung_ring [list ring1 [dict get $kind tap] pitch_nm $tap_pitch encloses [lsort -unique $all_gates]] \
+        tunrung_parameters [list {*}$parameters]]
+    return [dict create cell $cell shapes $shapes ports [dict get $finished ports] properties $properties \
+        bbox [tunrung::draw::bounds $shapes] ring [dict get $finished ring] record [dict get $records record] \
+        record_y [dict get $records record_y] \
+        subckt [list $cell $ports [dict get $records devices] [dict get $kind model] $w $l $rail]]
+}

@@ -1,0 +1,316 @@
+# Rows of shared-diffusion fingers with their gates, dummies, stripes and buses, for the mirror and pair.
+
+namespace eval tunrung::rows {}
+
+# Runs of neighbouring dummy gates on one piece of diffusion, as lists of gate indices.
+proc tunrung::rows::dummy_groups {gates breaks} {
+    set groups {}
+    set group {}
+    for {set i 0} {$i < [llength $gates]} {incr i} {
+        if {[lindex $gates $i] ne "dummy" || $i in $breaks} {
+            if {[llength $group]} {lappend groups $group}
+            set group {}
+        }
+        if {[lindex $gates $i] eq "dummy"} {lappend group $i}
+    }
+    if {[llength $group]} {lappend groups $group}
+    return $groups
+}
+
+# The stripe that takes a gate contact: the one of the given nets nearest to the centroid of the owner's gates,
+# an inner stripe before an end stripe of a piece of diffusion on a tie.
+proc tunrung::rows::contact_stripe {row gates stripes owner nets} {
+    set xs {}
+    foreach x [dict get $row gate_x] gate $gates {
+        if {$gate eq $owner} {lappend xs $x}
+    }
+    set centre [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    set best ""
+    set index 0
+    foreach x [dict get $row stripe_x] net $stripes {
+        if {$net in $nets} {
+            set key [list [expr {abs($x - $centre)}] [end_stripe $row $index]]
+            if {$best eq "" || [lindex $key 0] < [lindex $best_key 0]
+                    || ([lindex $key 0] == [lindex $best_key 0] && [lindex $key 1] < [lindex $best_key 1])} {
+                set best $index
+                set best_key $key
+            }
+        }
+        incr index
+    }
+    if {$best eq ""} {error "no stripe of [join $nets { or }] for the gate contact of $owner"}
+    return $best
+}
+
+# 1 for the first or last stripe of a piece of diffusion.
+proc tunrung::rows::end_stripe {row index} {
+    set stripes [dict get $row gate_stripe]
+    set first [expr {$index in $stripes}]
+    set last [expr {($index - 1) in $stripes}]
+    return [expr {!($first && $last)}]
+}
+
+# One row in its own frame, with its diffusion from y = 0 to w. Stripes gives each stripe's net, and bus_y each
+# net's bus as {bottom top} in this frame. Each bar is a dictionary of the owners whose gates it joins, its
+# side (below or above the row), offset (from the diffusion to the bar), stripe (the stripe whose x takes the
+# gate contact) or contact_nets (the nets whose stripes may take it) and net (the bus that a metal1 strap
+# takes the contact to). Dummy gates get their own contacts
+# above the row, tied to the rail stripes beside them.
+proc tunrung::rows::row {device w l gates breaks stripes bus_y bars} {
+    namespace upvar ::tunrung::rules licon licon li_enclosure li_enclosure poly_enclosure poly_enclosure \
+        poly_endcap endcap polycontact_to_diff pc_to_diff m1_enclosure m1_enclosure \
+        m1_enclosure_end m1_end diff_enclosure diff_enclosure grid grid
+    set row [tunrung::fingers::row $device $w $l $gates $breaks]
+    if {[llength $stripes] != [llength [dict get $row stripe_x]]} {
+        error "row: [llength $stripes] stripe nets for [llength [dict get $row stripe_x]] stripes"
+    }
+    set shapes [dict get $row shapes]
+    set gate_left [dict get $row gate_left]
+    set gate_stripe [dict get $row gate_stripe]
+    set stripe_x [dict get $row stripe_x]
+    set c [expr {$licon / 2}]
+
+    # li stripes to the buses of their nets, with a contact there
+    set low [expr {$diff_enclosure - $li_enclosure}]
+    set high [expr {$w - $diff_enclosure + $li_enclosure}]
+    foreach x $stripe_x net $stripes {
+        lassign [dict get $bus_y $net] bottom top
+        set centre [expr {($bottom + $top) / 2}]
+        lappend shapes [tunrung::draw::rect li [expr {$x - $c}] [expr {min($low, $centre - $c)}] \
+            [expr {$x + $c}] [expr {max($high, $centre + $c)}]]
+        lappend shapes [tunrung::draw::rect mcon [expr {$x - $c}] [expr {$centre - $c}] [expr {$x + $c}] [expr {$centre + $c}]]
+    }
+
+    # dummy gates up to one poly pad for each run of dummies, so that neighbouring pads never face each other
+    set dummy_contact_y [expr {$w + $pc_to_diff + $c + $poly_enclosure}]
+    set pad [expr {max($l, $licon + 2 * $poly_enclosure)}]
+    set extension [expr {$grid * int(ceil(($pad - $l) / (2.0 * $grid)))}]
+    set contact_offset [expr {$grid * ($l / (2 * $grid))}]
+    set pc_bottom [expr {$dummy_contact_y - $c}]
+    set pad_bottom [expr {$pc_bottom - $poly_enclosure}]
+    set pad_top [expr {$dummy_contact_y + $c + $poly_enclosure}]
+    foreach group [dummy_groups $gates $breaks] {
+        foreach i $group {
+            set left [lindex $gate_left $i]
+            lappend shapes [tunrung::draw::rect poly $left [expr {-$endcap}] [expr {$left + $l}] $pad_bottom]
+            set cx [expr {$left + $contact_offset}]
+            lappend shapes [tunrung::draw::rect pc [expr {$cx - $c}] $pc_bottom [expr {$cx + $c}] [expr {$dummy_contact_y + $c}]]
+        }
+        set first [lindex $group 0]
+        set last [lindex $group end]
+        lappend shapes [tunrung::draw::rect poly [expr {[lindex $gate_left $first] - $extension}] $pad_bottom \
+            [expr {[lindex $gate_left $last] + $l + $extension}] $pad_top]
+        set a [lindex $stripe_x [lindex $gate_stripe $first]]
+        set b [lindex $stripe_x [expr {[lindex $gate_stripe $last] + 1}]]
+        lappend shapes [tunrung::draw::rect li [expr {$a - $c}] [expr {$dummy_contact_y - $c}] \
+            [expr {$b + $c}] [expr {$dummy_contact_y + $c}]]
+    }
+
+    # active gates to their poly bars, each with a contact strapped to its bus on metal1
+    set height [expr {$licon + 2 * ($poly_enclosure + 15)}]
+    set joined {}
+    foreach bar $bars {
+        set owners [dict get $bar owners]
+        if {[dict get $bar side] eq "below"} {
+            set bar_top [expr {-[dict get $bar offset]}]
+            set bar_bottom [expr {$bar_top - $height}]
+        } else {
+            set bar_bottom [expr {$w + [dict get $bar offset]}]
+            set bar_top [expr {$bar_bottom + $height}]
+        }
+        if {[dict exists $bar stripe]} {
+            set gx [lindex $stripe_x [dict get $bar stripe]]
+        } else {
+            set gx [lindex $stripe_x [contact_stripe $row $gates $stripes [lindex $owners 0] \
+                [dict get $bar contact_nets]]]
+        }
+        set gy [expr {($bar_top + $bar_bottom) / 2}]
+        set edges [list [expr {$gx - $c - $poly_enclosure}] [expr {$gx + $c + $poly_enclosure}]]
+        foreach owner $gates left $gate_left {
+            if {$owner ni $owners} continue
+            set right [expr {$left + $l}]
+            if {[dict get $bar side] eq "below"} {
+                lappend shapes [tunrung::draw::rect poly $left $bar_bottom $right [expr {$w + $endcap}]]
+            } else {
+                lappend shapes [tunrung::draw::rect poly $left [expr {-$endcap}] $right $bar_top]
+            }
+            lappend edges $left $right
+        }
+        lappend joined {*}$owners
+        lappend shapes [tunrung::draw::rect poly [tcl::mathfunc::min {*}$edges] $bar_bottom \
+            [tcl::mathfunc::max {*}$edges] $bar_top]
+        lassign [dict get $bus_y [dict get $bar net]] bottom top
+        lappend shapes [tunrung::draw::rect pc [expr {$gx - $c}] [expr {$gy - $c}] [expr {$gx + $c}] [expr {$gy + $c}]]
+        lappend shapes [tunrung::draw::rect li [expr {$gx - $c - $li_enclosure}] [expr {$gy - $c}] \
+            [expr {$gx + $c + $li_enclosure}] [expr {$gy + $c}]]
+        lappend shapes [tunrung::draw::rect mcon [expr {$gx - $c}] [expr {$gy - $c}] [expr {$gx + $c}] [expr {$gy + $c}]]
+        lappend shapes [tunrung::draw::rect m1 [expr {$gx - $c - $m1_enclosure}] \
+            [expr {min($gy - $c - $m1_end, $bottom)}] [expr {$gx + $c + $m1_enclosure}] \
+            [expr {max($gy + $c + $m1_end, $top)}]]
+    }
+    foreach owner $gates {
+        if {$owner ne "dummy" && $owner ni $joined} {error "row: no gate bar joins the gates of $owner"}
+    }
+    return [dict create shapes $shapes gate_x [dict get $row gate_x] stripe_x $stripe_x pitch [dict get $row pitch]]
+}
+
+# Gates and stripe nets of a row from its order of drain-sharing finger pairs: dummies at both ends, each pair
+# with the common net outside and the pair's own net between its gates. Private maps a pair's owner to its own
+# net. With apart set, the dummies stand on their own pieces of diffusion, which the row's breaks give.
+proc tunrung::rows::layout {order dummies rail common private apart} {
+    set gates [lrepeat $dummies dummy]
+    set stripes [lrepeat $dummies $rail]
+    set breaks {}
+    if {$apart} {
+        lappend stripes $rail
+        lappend breaks $dummies
+    }
+    foreach owner $order {
+        lappend gates $owner $owner
+        lappend stripes $common [dict get $private $owner]
+    }
+    lappend stripes $common
+    if {$apart} {
+        lappend breaks [llength $gates]
+        lappend stripes $rail
+    }
+    lappend gates {*}[lrepeat $dummies dummy]
+    lappend stripes {*}[lrepeat $dummies $rail]
+    return [dict create gates $gates stripes $stripes breaks $breaks]
+}
+
+# Two rows that together put every device's centroid at the centre. Counts gives each device's pairs in a
+# row. Two devices of equal count cross-couple: the second row swaps them. Otherwise both rows are the same
+# palindrome.
+proc tunrung::rows::two_rows {what counts} {
+    set devices [dict keys $counts]
+    if {[llength $devices] == 2 && [lindex [dict values $counts] 0] == [lindex [dict values $counts] 1]} {
+        lassign $devices a b
+        set count [dict get $counts $a]
+        if {$count % 2 == 0} {
+            set first [tunrung::fingers::palindrome $what $counts]
+        } else {
+            set first {}
+            for {set k 0} {$k < $count} {incr k} {lappend first $a $b}
+        }
+        set second [lmap owner $first {expr {$owner eq $a ? $b : $a}}]
+        return [list $first $second]
+    }
+    set first [tunrung::fingers::palindrome $what $counts]
+    return [list $first $first]
+}
+
+# Ring, buses and ports around the planned rows. Buses is a list of {net bottom top}; a net that stands twice
+# is joined by a vertical metal1 bar outside the ring on the side that joins gives it, the net with the longer
+# span outermost. Port order names the nets to label, each on its first bus.
+proc tunrung::rows::finish {device tap_pitch shapes buses joins port_order} {
+    namespace upvar ::tunrung::rules licon licon m1_enclosure_end m1_end ring_clearance clearance \
+        tap_width tap_width well_enclosure well_enclosure bus_height bus_height m1_spacing m1_spacing
+    set kind [tunrung::rules::device $device]
+    set rail [dict get $kind rail]
+    set c [expr {$licon / 2}]
+
+    # guard ring around all but the buses
+    lassign [tunrung::draw::bounds $shapes] x1 y1 x2 y2
+    if {[dict get $kind well] ne ""} {
+        set margin [expr {max($clearance, $well_enclosure + 200)}]
+    } else {
+        set margin $clearance
+    }
+    set ring [tunrung::guard_ring::plan [dict get $kind tap] $tap_pitch [expr {$x1 - $margin}] \
+        [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+    lappend shapes {*}[dict get $ring shapes]
+    lassign [dict get $ring centre_line] cx1 cy1 cx2 cy2
+
+    # buses across the ring; the rail bus lands on the ring at both ends
+    lassign [list [expr {$cx1 - $c - $m1_end}] [expr {$cx2 + $c + $m1_end}]] rail_left rail_right
+    set bus_left [expr {min($rail_left, $x1 - $margin - $tap_width)}]
+    set bus_right [expr {max($rail_right, $x2 + $margin + $tap_width)}]
+    set ends [dict create]
+    set spans [dict create]
+    foreach bus $buses {
+        lassign $bus net bottom top
+        dict set ends $net [list $bus_left $bus_right]
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $bottom)}] [expr {max($high, $top)}]]
+        } else {
+            dict set spans $net [list $bottom $top]
+        }
+    }
+
+    # joining bars outside the ring
+    foreach side {left right} {
+        set joined {}
+        dict for {net side_of} $joins {
+            if {$side_of eq $side} {
+                lassign [dict get $spans $net] low high
+                lappend joined [list $net [expr {$high - $low}]]
+            }
+        }
+        set level 0
+        foreach item [lsort -integer -index 1 $joined] {
+            set net [lindex $item 0]
+            lassign [dict get $spans $net] low high
+            set step [expr {$level * ($bus_height + $m1_spacing)}]
+            if {$side eq "left"} {
+                set inner [expr {$bus_left - $m1_spacing - $step}]
+                set outer [expr {$inner - $bus_height}]
+                lappend shapes [tunrung::draw::rect m1 $outer $low $inner $high]
+                dict set ends $net [list $outer [lindex [dict get $ends $net] 1]]
+            } else {
+                set inner [expr {$bus_right + $m1_spacing + $step}]
+                set outer [expr {$inner + $bus_height}]
+                lappend shapes [tunrung::draw::rect m1 $inner $low $outer $high]
+                dict set ends $net [list [lindex [dict get $ends $net] 0] $outer]
+            }
+            incr level
+        }
+    }
+
+    set labels [dict create]
+    foreach bus $buses {
+        lassign $bus net bottom top
+        if {$net eq $rail} {
+            set rect [tunrung::draw::rect m1 $rail_left $bottom $rail_right $top]
+            set centre [expr {($bottom + $top) / 2}]
+            foreach x [list $cx1 $cx2] {
+                lappend shapes [tunrung::draw::rect mcon [expr {$x - $c}] [expr {$centre - $c}] \
+                    [expr {$x + $c}] [expr {$centre + $c}]]
+            }
+        } else {
+            lassign [dict get $ends $net] left right
+            set rect [tunrung::draw::rect m1 $left $bottom $right $top]
+        }
+        lappend shapes $rect
+        if {![dict exists $labels $net]} {
+            dict set labels $net [concat [list $net m1] [lrange $rect 1 4]]
+        }
+    }
+    set ports [lmap net $port_order {dict get $labels $net}]
+    return [dict create shapes $shapes ports $ports ring $ring]
+}
+
+# SPICE devices and the placement records of rows of gates. Rows is a list of {gates y} with the gates' x
+# centres in gate_x; names are the owner, an underscore and a count, so that no two can meet.
+proc tunrung::rows::records {rows pins} {
+    set devices {}
+    set index [dict create]
+    set record {}
+    set record_y {}
+    foreach row $rows {
+        lassign $row gates gate_x y
+        foreach owner $gates x $gate_x {
+            dict incr index $owner
+            set number [dict get $index $owner]
+            if {$owner eq "dummy"} {
+                lappend devices [concat [list DUMMY_$number] [dict get $pins dummy]]
+            } else {
+                lappend devices [concat [list ${owner}_$number] [dict get $pins $owner]]
+            }
+            lappend record $owner [format %.1f $x]
+            lappend record_y $owner [format %.1f $y]
+        }
+    }
+    return [dict create devices $devices record $record record_y $record_y]
+}
