@@ -145,7 +145,9 @@ test generators-record-missing {a cell without a placement record fails} -body {
     set message
 } -match glob -result "*has no tunrung_fingers record"
 test generators-placement-command {the placement check fails on a record with one finger moved} -body {
-    set text [string map [list [built_record mirror_1to1_2u] [moved [built_record mirror_1to1_2u] 2 3]] \
+    set x_record [built_record mirror_1to1_2u]
+    set y_record [tunrung::fingers::read_record [file join $root build mag mirror_1to1_2u.mag] tunrung_fingers_y]
+    set text [string map [list $x_record [moved $x_record 2 3] $y_record [moved $y_record 2 3]] \
         [exec cat [file join $root build mag mirror_1to1_2u.mag]]]
     set path [makeFile $text moved.mag $files]
     list [catch {exec tclsh [file join $root checks placement.tcl] $path} message] \
@@ -218,19 +220,56 @@ proc built_subckt {cell} {
     close $f
     return [tunrung::read_subckt $text]
 }
+# What a cell's subcircuit must hold, worked out from its parameters alone.
+proc expected_subckt {p} {
+    set rail [dict get [tunrung::rules::device [dict get $p device]] rail]
+    set rows [expr {[dict exists $p rows] ? [dict get $p rows] : 1}]
+    set dummies [expr {[dict exists $p dummies] ? [dict get $p dummies] : 1}]
+    set counts [dict create DUMMY [expr {2 * $dummies * $rows}]]
+    set pins [dict create DUMMY [list $rail $rail $rail $rail]]
+    if {[dict get $p generator] eq "mirror"} {
+        set fingers [dict get $p fingers]
+        set input [lindex [dict keys $fingers] 0]
+        set ports [concat [dict keys $fingers] $rail]
+        dict for {net count} $fingers {
+            dict set counts $net $count
+            dict set pins $net [list $net $input $rail $rail]
+        }
+    } elseif {[dict get $p shared] eq "source"} {
+        set ports [list DA DB GA GB S $rail]
+        dict set pins A [list DA GA S $rail]
+        dict set pins B [list DB GB S $rail]
+    } else {
+        set ports [list SA SB GA GB D $rail]
+        dict set pins A [list D GA SA $rail]
+        dict set pins B [list D GB SB $rail]
+    }
+    if {[dict get $p generator] eq "pair"} {
+        dict set counts A [dict get $p fingers]
+        dict set counts B [dict get $p fingers]
+    }
+    return [dict create ports $ports counts $counts pins $pins]
+}
 foreach path [lsort [glob [file join $root primitives *.params]]] {
     set cell [file rootname [file tail $path]]
-    test generators-spice-$cell "the SPICE of $cell has the parameters' ports, devices and sizes" -body {
+    test generators-spice-$cell "the SPICE of $cell has the parameters' ports, devices, pins and sizes" -body {
         set p [tunrung::params::read_file [file join $root primitives $cell.params]]
+        set expected [expected_subckt $p]
         set subckt [built_subckt $cell]
-        set rail [dict get [tunrung::rules::device [dict get $p device]] rail]
         set problems {}
-        set expected [concat [dict keys [dict get $p fingers]] $rail]
-        if {[dict get $subckt ports] ne $expected} {lappend problems "ports [dict get $subckt ports]"}
+        if {[dict get $subckt ports] ne [dict get $expected ports]} {
+            lappend problems "ports [dict get $subckt ports]"
+        }
         set counts [dict create]
         dict for {name device} [dict get $subckt devices] {
-            regexp {^([A-Za-z]+)} $name -> owner
+            if {![regexp {^(.+)_[0-9]+$} $name -> owner] || ![dict exists $expected pins $owner]} {
+                lappend problems "unexpected device $name"
+                continue
+            }
             dict incr counts $owner
+            if {[dict get $device pins] ne [dict get $expected pins $owner]} {
+                lappend problems "$name pins [dict get $device pins]"
+            }
             if {[dict get $device w] != [dict get $p w] || [dict get $device l] != [dict get $p l]} {
                 lappend problems "$name size"
             }
@@ -238,10 +277,10 @@ foreach path [lsort [glob [file join $root primitives *.params]]] {
                 lappend problems "$name model"
             }
         }
-        dict for {net count} [dict get $p fingers] {
-            if {[dict get $counts $net] != $count} {lappend problems "$net has [dict get $counts $net] fingers"}
+        dict for {owner count} [dict get $expected counts] {
+            set found [expr {[dict exists $counts $owner] ? [dict get $counts $owner] : 0}]
+            if {$found != $count} {lappend problems "$owner has $found fingers, not $count"}
         }
-        if {[dict get $counts DUMMY] != 2} {lappend problems "[dict get $counts DUMMY] dummies"}
         set problems
     } -result {}
 }

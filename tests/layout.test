@@ -25,6 +25,59 @@ foreach {name device w l fingers dummies pitch} {
     } -result {}
 }
 
+foreach {name device w l fingers shared rows dummies pitch} {
+    nfet-source-one-row     nfet_01v8 2.0  2.0   4  source 1 1 1.0
+    pfet-drain-one-row      pfet_01v8 1.0  0.5   8  drain  1 1 1.0
+    nfet-minimum-one-row    nfet_01v8 0.42 0.15  4  source 1 1 1.0
+    pfet-minimum-two-rows   pfet_01v8 0.42 0.15  4  drain  2 1 1.0
+    nfet-drain-two-rows     nfet_01v8 1.0  1.0   8  drain  2 1 1.0
+    pfet-source-two-rows    pfet_01v8 2.5  1.0   12 source 2 1 1.0
+    nfet-dummies-short-gate nfet_01v8 0.42 0.15  8  drain  2 2 1.0
+    pfet-dummies-short-gate pfet_01v8 0.42 0.15  4  source 1 2 1.0
+    nfet-odd-grid-length    nfet_01v8 0.6  0.155 8  source 2 2 1.0
+    pfet-tight-pitch        pfet_01v8 0.6  0.3   4  drain  2 1 0.69
+    nfet-tight-pitch        nfet_01v8 0.42 0.245 8  source 1 1 0.69
+} {
+    test layout-drc-pair-$name "Magic finds no DRC error in a $name pair" -body {
+        drc_of [dict create generator pair cell drc_pair_[string map {- _} $name] device $device w $w l $l \
+            fingers $fingers shared $shared rows $rows dummies $dummies tap_pitch $pitch]
+    } -result {}
+}
+
+foreach {name device w l fingers dummies pitch} {
+    nfet-cross         nfet_01v8 0.8  9.0   {IN 4 OUT 4}  1 1.0
+    pfet-minimum       pfet_01v8 0.42 0.15  {IN 4 OUT 4}  1 1.0
+    nfet-ratio-1to2    nfet_01v8 1.0  1.0   {IN 4 OUT 8}  1 1.0
+    pfet-three-outputs pfet_01v8 2.0  0.5   {IN 8 OUTA 8 OUTB 4} 2 0.7
+    nfet-short-gate    nfet_01v8 0.42 0.15  {IN 8 OUT 8}  2 0.69
+} {
+    test layout-drc-mirror-two-rows-$name "Magic finds no DRC error in a $name mirror in two rows" -body {
+        drc_of [dict create generator mirror cell drc_cross_[string map {- _} $name] device $device w $w \
+            l $l fingers $fingers dummies $dummies tap_pitch $pitch rows 2]
+    } -result {}
+}
+
+# probe cases of the row geometry
+set probes [file join $root tests cases mirror_probe]
+foreach name {dummy_pads_short_gate odd_grid_length_short odd_grid_length_long device_name_with_digit} {
+    test layout-drc-probe-$name "Magic finds no DRC error in the probe $name" -body {
+        drc_of [tunrung::params::read_file [file join $probes $name.params]]
+    } -result {}
+}
+test layout-probe-long-record {a mirror of 160 fingers builds, and its placement record reads back whole} -body {
+    set build [file join [temporaryDirectory] long_record]
+    file delete -force $build
+    set plan [tunrung::build [file join $probes long_placement_record.params] $build]
+    set path [file join $build mag long_placement_record.mag]
+    set x_record [tunrung::fingers::read_record $path tunrung_fingers]
+    set y_record [tunrung::fingers::read_record $path tunrung_fingers_y]
+    set f [open $path]
+    set parts [llength [regexp -all -inline -line {^string tunrung_fingers_[0-9]+ } [read $f]]]
+    close $f
+    list [expr {$x_record eq [dict get $plan record]}] [llength $y_record] $parts \
+        [tunrung::fingers::check_centroid $x_record] [tunrung::fingers::check_centroid $y_record]
+} -result {1 324 2 0.0 0.0}
+
 test layout-drc-finds-error {the DRC count sees a planted spacing error} -body {
     set plan [tunrung::plan {generator mirror cell drc_planted device nfet_01v8 w 1.0 l 1.0 fingers {IN 4 OUT 4}}]
     # a metal1 square 0.1 um from the input bus, under its 0.14 um spacing
