@@ -65,7 +65,7 @@ foreach name {dummy_pads_short_gate odd_grid_length_short odd_grid_length_long d
     } -result {}
 }
 test layout-probe-long-record {a mirror of 160 fingers builds, and its placement record reads back whole} -body {
-    set build [file join [temporaryDirectory] long_record]
+    set build [file join $root build tests long_record]
     file delete -force $build
     set plan [tunrung::build [file join $probes long_placement_record.params] $build]
     set path [file join $build mag long_placement_record.mag]
