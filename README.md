@@ -1,10 +1,10 @@
 # tunrung
 
-tunrung is a Tcl library of Magic generators for matched SKY130 primitives, and an 8-bit single-slope ADC
-column built from them. The generators paint common-centroid current mirrors with dummies and guard rings from
-Magic's sky130A layer types with our own procedures, and write each cell's layout, a SPICE subcircuit written
-from its parameters and a LEF. The ADC column (reference, ramp, comparator and control) is planned but not
-built yet. The open items stand in `signoff/pending`.
+tunrung is a Tcl library of Magic generators for matched SKY130 primitives, and an 8-bit single-slope ADC column
+built from them. The generators paint common-centroid current mirrors and matched pairs with dummies and guard
+rings from Magic's sky130A layer types with our own procedures, and write each cell's layout, a SPICE subcircuit
+written from its parameters and a LEF. The ADC column (reference, ramp, comparator and control) is planned but
+not built yet. The open items stand in `signoff/pending`.
 
 ## Setting up
 
@@ -26,7 +26,7 @@ pending list, and `make test` counts it as a run that did its job, not as sign-o
 
 | Configuration | Cells | Limits |
 |---|---|---|
-| signoff/primitives.toml | mirror_1to1_2u, pmirror_1to1_25n | the specification's primitive rows |
+| signoff/primitives.toml | mirror_1to1_2u, mirror_1to1_2u_cross, pmirror_1to1_25n, npair_w8_l2, ppair_w100_l1 | the specification's primitive rows |
 | signoff/adc.toml | adc_core (no layout yet) | the specification's column rows |
 
 ## Layout of the repository
