@@ -74,8 +74,8 @@ proc tunrung::pair::plan {parameters} {
     set bar_height [expr {$licon + 2 * ($poly_enclosure + 15)}]
     set clear [expr {$offset + $bar_height + 300}]
 
-    # buses of the first row: GA and the common net below, GB, the devices' own nets and the rail above;
-    # two rows share the buses above and the second row gets a GB bus of its own next to it
+    # buses of the first row, GA and the shared net below it, the others above it
+    # (two rows share the buses above, and the second row has a GB bus of its own next to it)
     set above [list GB [dict get $private A] [dict get $private B] $rail]
     if {$rows == 2} {lappend above GB}
     set buses {}
@@ -112,10 +112,8 @@ proc tunrung::pair::plan {parameters} {
     set placed {}
     set row_number 0
     foreach order $orders {
-        set local [dict create]
-        if {$row_number == 0} {
-            set local $first_row
-        } else {
+        set local $first_row
+        if {$row_number == 1} {
             # the last bus of each net seen from the mirrored frame
             foreach bus $buses {
                 lassign $bus net bottom top
@@ -131,7 +129,8 @@ proc tunrung::pair::plan {parameters} {
         if {$row_number == 0} {
             lappend shapes {*}[dict get $row shapes]
         } else {
-            # one finger pitch to the right, so that no stripe of a device's own net meets the other row's
+            # One finger pitch to the right: unshifted, a stripe of A's own net in one row and one of B's in the
+            # other would share an x and overlap on li between their buses.
             set pitch [dict get $row pitch]
             lappend shapes {*}[tunrung::draw::move [tunrung::draw::flip [dict get $row shapes] $twice] $pitch 0]
             set gate_x [lmap x $gate_x {expr {$x + $pitch}}]

@@ -42,20 +42,20 @@ proc tunrung::rows::contact_stripe {row gates stripes owner nets} {
     return $best
 }
 
-# 1 for the first or last stripe of a piece of diffusion.
+# 1 for the first or last stripe of a piece of diffusion, which lacks a gate on one side.
 proc tunrung::rows::end_stripe {row index} {
-    set stripes [dict get $row gate_stripe]
-    set first [expr {$index in $stripes}]
-    set last [expr {($index - 1) in $stripes}]
-    return [expr {!($first && $last)}]
+    set left_stripes [dict get $row gate_stripe]
+    set gate_right [expr {$index in $left_stripes}]
+    set gate_left [expr {($index - 1) in $left_stripes}]
+    return [expr {!($gate_right && $gate_left)}]
 }
 
 # One row in its own frame, with its diffusion from y = 0 to w. Stripes gives each stripe's net, and bus_y each
 # net's bus as {bottom top} in this frame. Each bar is a dictionary of the owners whose gates it joins, its
 # side (below or above the row), offset (from the diffusion to the bar), stripe (the stripe whose x takes the
 # gate contact) or contact_nets (the nets whose stripes may take it) and net (the bus that a metal1 strap
-# takes the contact to). Dummy gates get their own contacts
-# above the row, tied to the rail stripes beside them.
+# takes the contact to). Dummy gates get their own contacts above the row, tied to the rail stripes beside
+# them.
 proc tunrung::rows::row {device w l gates breaks stripes bus_y bars} {
     namespace upvar ::tunrung::rules licon licon li_enclosure li_enclosure poly_enclosure poly_enclosure \
         poly_endcap endcap polycontact_to_diff pc_to_diff m1_enclosure m1_enclosure \
@@ -200,9 +200,9 @@ proc tunrung::rows::two_rows {what counts} {
     return [list $first $first]
 }
 
-# Ring, buses and ports around the planned rows. Buses is a list of {net bottom top}; a net that stands twice
-# is joined by a vertical metal1 bar outside the ring on the side that joins gives it, the net with the longer
-# span outermost. Port order names the nets to label, each on its first bus.
+# Ring, buses and ports around the planned rows. Buses is a list of {net bottom top}. A net that stands twice
+# is joined by a vertical metal1 bar outside the ring, on the side that joins gives it, and the net with the
+# longer span lies outermost. Port order names the nets to label, each on its first bus.
 proc tunrung::rows::finish {device tap_pitch shapes buses joins port_order} {
     namespace upvar ::tunrung::rules licon licon m1_enclosure_end m1_end ring_clearance clearance \
         tap_width tap_width well_enclosure well_enclosure bus_height bus_height m1_spacing m1_spacing
@@ -291,8 +291,8 @@ proc tunrung::rows::finish {device tap_pitch shapes buses joins port_order} {
     return [dict create shapes $shapes ports $ports ring $ring]
 }
 
-# SPICE devices and the placement records of rows of gates. Rows is a list of {gates y} with the gates' x
-# centres in gate_x; names are the owner, an underscore and a count, so that no two can meet.
+# SPICE devices and the placement records of rows of gates. Rows is a list of {gates gate_x y}. A device is
+# named by its owner, an underscore and a count, so that no two names can meet.
 proc tunrung::rows::records {rows pins} {
     set devices {}
     set index [dict create]

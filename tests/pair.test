@@ -119,6 +119,10 @@ test pair-params-pitch-below-minimum {a tap pitch one step tighter is rejected} 
     plan_error [with tap_pitch 0.685]
 } -match glob -result "*'tap_pitch' (0.685 um) is below 0.69 um*"
 
+test pair-params-cell-garbled {a cell name that is no plain name is rejected} -body {
+    plan_error [with cell 2pair]
+} -match glob -result "*'cell' must be a plain name*"
+
 # the mirror's rows key
 set mirror {generator mirror cell m2 device nfet_01v8 w 1.0 l 1.0 fingers {IN 4 OUT 4}}
 test pair-mirror-rows-two {a mirror in two rows plans} -body {
@@ -233,6 +237,42 @@ test pair-same-fingers-garbled {a y record that is no list fails} -body {
     catch {tunrung::fingers::check_same_fingers {A 10 B 20} "A \{5"} message
     set message
 } -match glob -result "*differ in length"
+
+# picking the gate contact's stripe and nesting the joining bars
+set strip {gate_x {5 15 25 35} stripe_x {0 10 20 30 40} gate_stripe {0 1 2 3}}
+test pair-contact-nearer-later {the nearest stripe wins when it comes after a farther one} -body {
+    tunrung::rows::contact_stripe $strip {X B X X} {C P C P C} B C
+} -result 2
+test pair-contact-nearer-earlier {the nearest stripe wins when it comes before a farther one} -body {
+    tunrung::rows::contact_stripe $strip {X X B X} {C P C P C} B C
+} -result 2
+test pair-contact-tie-end-first {on a tie an inner stripe wins over an end stripe listed first} -body {
+    tunrung::rows::contact_stripe $strip {B B X X} {C P C P C} B C
+} -result 2
+test pair-contact-tie-end-last {on a tie an inner stripe wins over an end stripe listed last} -body {
+    tunrung::rows::contact_stripe $strip {X X B B} {C P C P C} B C
+} -result 2
+test pair-contact-none {a row without a stripe of the net fails} -body {
+    catch {tunrung::rows::contact_stripe $strip {X X B B} {C P C P C} B Q} message
+    set message
+} -result "no stripe of Q for the gate contact of B"
+proc joiner_x {buses joins} {
+    set finished [tunrung::rows::finish nfet_01v8 1000 {{li 0 0 3000 1000}} $buses $joins {A B}]
+    set result [dict create]
+    foreach shape [dict get $finished shapes] {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer eq "m1" && $y1 == -3000 && $y2 == 4300} {dict set result A $x1}
+        if {$layer eq "m1" && $y1 == -1500 && $y2 == 2800} {dict set result B $x1}
+    }
+    return [expr {[dict get $result A] < [dict get $result B] ? "A outside B" : "B outside A"}]
+}
+set spread {{A -3000 -2700} {B -1500 -1200} {B 2500 2800} {A 4000 4300}}
+test pair-joiners-nest {the net with the longer span joins outside the other} -body {
+    joiner_x $spread {A left B left}
+} -result "A outside B"
+test pair-joiners-nest-reversed {the nesting does not depend on the order of buses and joins} -body {
+    joiner_x [lreverse $spread] {B left A left}
+} -result "A outside B"
 
 # the nets that the ports reach on li and metal1, through mcon
 proc touching {a b} {
