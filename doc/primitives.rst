@@ -128,7 +128,9 @@ drain      SA SB GA GB D and the rail  A has its source on SA, B on SB, both dra
 
 Every body is on the rail, for a pFET through the n-well that the ntap ring closes. Because the outer stripes
 of the devices carry the shared net, which is not the rail, the dummies stand on their own pieces of diffusion
-at each row end, 0.27 um from the devices, with gate, source and drain on the rail.
+at each row end, 0.27 um from the devices, with gate, source and drain on the rail. The devices' outermost
+fingers therefore end at a diffusion edge. In one row both of them belong to A, while in two rows each device
+has the end fingers of one row.
 
 The two gate nets cannot share a poly bar. A's gates run down to a bar below the row and B's gates up to a bar
 above it, each bar a poly spacing past the ends of the other device's gates. So every A finger sees the
@@ -144,8 +146,9 @@ below the row  GA, then the shared net
 above the row  GB, A's own net, B's own net, then the rail
 =============  ===============================================================================
 
-In two rows the buses above the first row are shared, and the second row's outer side repeats GA and the
-shared net, with a GB bus of its own next to it. Vertical metal1 bars outside the ring join the repeated
+In two rows the second row is the first one's mirror image about the buses between them, which both rows
+share. The second row has a GB bus of its own on that side, next to it, and repeats GA and the shared net on
+its outer side. Vertical metal1 bars outside the ring join the repeated
 buses: GB nearest to the ring and GA outside it on the left, the shared net on the right. The second row also
 sits one finger pitch to the right of the first, because otherwise the stripes of A's own net in one row and
 of B's own net in the other would meet on local interconnect between the buses.
