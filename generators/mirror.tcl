@@ -2,54 +2,38 @@
 
 namespace eval tunrung::mirror {}
 
-proc tunrung::mirror::plan {parameters} {
-    set what [expr {[dict exists $parameters cell] ? [dict get $parameters cell] : "mirror"}]
+# What names the parameters in messages, such as the parameter file's path; by default the cell.
+proc tunrung::mirror::plan {parameters {what ""}} {
+    set what [tunrung::params::subject $what $parameters mirror]
     set p [tunrung::params::check $what $parameters {
         {generator name -}
         {cell name -}
-        {device name -}
-        {w length -}
-        {l length -}
-        {fingers text -}
-        {dummies count 1}
+        {device device -}
+        {w width -}
+        {l gate_length -}
+        {fingers counts -}
+        {dummies count 1 1}
         {tap_pitch length 1.0}
     }]
     dict with p {}
-    if {[catch {tunrung::rules::device $device} kind]} {
-        error "$what: the key 'device' names an $kind"
-    }
     if {$generator ne "mirror"} {
         error "$what: the key 'generator' is '$generator', not 'mirror'"
     }
-    if {$w < [dict get $kind wmin]} {
-        error "$what: the key 'w' ([tunrung::params::um $w] um) is below the kit's minimum of\
-               [tunrung::params::um [dict get $kind wmin]] um for $device"
-    }
-    if {$l < [dict get $kind lmin]} {
-        error "$what: the key 'l' ([tunrung::params::um $l] um) is below the kit's minimum of\
-               [tunrung::params::um [dict get $kind lmin]] um for $device"
-    }
-    if {$dummies < 1} {
-        error "$what: the key 'dummies' must be at least 1"
-    }
+    set kind [tunrung::rules::device $device]
     set rail [dict get $kind rail]
-    if {[catch {dict size $fingers}] || [dict size $fingers] < 2} {
+    if {[dict size $fingers] < 2} {
         error "$what: the key 'fingers' must name at least two devices with their finger counts"
     }
+    tunrung::params::check_instance_names $what fingers [dict keys $fingers]
     set pairs [dict create]
     dict for {net count} $fingers {
-        tunrung::params::convert $what fingers name $net
-        if {$net eq $rail} {
-            error "$what: the key 'fingers' names the rail $rail as a device"
-        }
-        if {[string tolower $net] eq "dummy"} {
-            error "$what: the key 'fingers' names a device '$net', which is kept for the dummies"
-        }
-        if {![string is integer -strict $count] || $count < 2 || $count % 2} {
+        tunrung::params::check_reserved $what fingers $net [list $rail] "the rail $rail"
+        if {$count < 2 || $count % 2} {
             error "$what: the key 'fingers' gives $net '$count' fingers, not an even count of at least 2"
         }
         dict set pairs $net [expr {$count / 2}]
     }
+    tunrung::params::check_row_fingers $what [expr {[tcl::mathop::+ {*}[dict values $fingers]] + 2 * $dummies}]
     set input [lindex [dict keys $fingers] 0]
     set order [tunrung::fingers::palindrome $what $pairs]
 
@@ -206,6 +190,7 @@ proc tunrung::mirror::plan {parameters} {
         }
     }
     return [dict create cell $cell shapes $shapes ports $ports properties $properties \
+        supplies [dict create $rail [dict get $kind rail_use]] \
         bbox [tunrung::draw::bounds $shapes] ring $ring record $record \
         subckt [list $cell [concat [lrange $nets 0 end-1] [list $rail]] $devices \
             [dict get $kind model] $w $l $rail]]

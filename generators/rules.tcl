@@ -4,11 +4,12 @@
 namespace eval tunrung::rules {
     variable grid 5
 
+    # The largest w and l are the upper edges of the kit's model bins (tests/kit.test reads them).
     variable devices {
         nfet_01v8 {model sky130_fd_pr__nfet_01v8 diff ndiff diff_contact ndc gate nfet
-                   tap ptap well {} wmin 420 lmin 150 rail VSS}
+                   tap ptap well {} wmin 420 wmax 100000 lmin 150 lmax 100000 rail VSS rail_use ground}
         pfet_01v8 {model sky130_fd_pr__pfet_01v8 diff pdiff diff_contact pdc gate pfet
-                   tap ntap well nwell wmin 420 lmin 150 rail VDD}
+                   tap ntap well nwell wmin 420 wmax 100000 lmin 150 lmax 100000 rail VDD rail_use power}
     }
 
     variable taps {
@@ -45,6 +46,8 @@ namespace eval tunrung::rules {
     variable bus_spacing 200
     variable ring_clearance 400
     variable default_tap_pitch 1000
+    # fingers in one row, dummies included, so that the placement record fits one Magic command
+    variable row_fingers 128
 }
 
 proc tunrung::rules::device {name} {
@@ -58,4 +61,78 @@ proc tunrung::rules::device {name} {
 proc tunrung::rules::tap {name} {
     variable taps
     return [dict get $taps $name]
+}
+
+# The size bins of one device's models in a kit model file, each as {lmin lmax wmin wmax} in nm.
+proc tunrung::rules::model_bins {text} {
+    set bins {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\.model\s} $line]} {
+            if {$inside} {lappend bins [bin_edges $bin]}
+            set bin [dict create]
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        foreach name {lmin lmax wmin wmax} {
+            foreach {- value} [regexp -all -inline -nocase "\\m$name\\s*=\\s*(\\S+)" $line] {
+                if {![string is double -strict $value]} {
+                    error "model bins: the $name '$value' is not a number"
+                }
+                if {[dict exists $bin $name]} {error "model bins: a model gives $name twice"}
+                dict set bin $name $value
+            }
+        }
+    }
+    if {$inside} {lappend bins [bin_edges $bin]}
+    if {[llength $bins] == 0} {error "model bins: no .model in the text"}
+    return $bins
+}
+
+proc tunrung::rules::bin_edges {bin} {
+    set edges {}
+    foreach name {lmin lmax wmin wmax} {
+        if {![dict exists $bin $name]} {error "model bins: a model has no $name"}
+        lappend edges [expr {round([dict get $bin $name] * 1e9)}]
+    }
+    lassign $edges lmin lmax wmin wmax
+    if {$lmin >= $lmax || $wmin >= $wmax} {error "model bins: a bin of no size, $edges nm"}
+    return $edges
+}
+
+# The largest l and w of the bins, once every size between them and the given least l and w is
+# found in some bin. A gap fails with its place.
+proc tunrung::rules::bin_cover {bins lmin wmin} {
+    set ls [list $lmin]
+    set ws [list $wmin]
+    foreach bin $bins {
+        lassign $bin l1 l2 w1 w2
+        lappend ls $l1 $l2
+        lappend ws $w1 $w2
+    }
+    set ls [lsort -integer -unique [lmap l $ls {expr {$l < $lmin ? [continue] : $l}}]]
+    set ws [lsort -integer -unique [lmap w $ws {expr {$w < $wmin ? [continue] : $w}}]]
+    if {[llength $ls] < 2 || [llength $ws] < 2} {
+        error "model bins: no bin reaches past l [expr {$lmin / 1000.0}] um and w [expr {$wmin / 1000.0}] um"
+    }
+    # one test point inside each cell between neighbouring bin edges
+    foreach l1 [lrange $ls 0 end-1] l2 [lrange $ls 1 end] {
+        foreach w1 [lrange $ws 0 end-1] w2 [lrange $ws 1 end] {
+            set l [expr {($l1 + $l2) / 2.0}]
+            set w [expr {($w1 + $w2) / 2.0}]
+            if {![in_bin $bins $l $w]} {
+                error "model bins: no bin covers l [expr {$l / 1000.0}] um and w [expr {$w / 1000.0}] um"
+            }
+        }
+    }
+    return [list [lindex $ls end] [lindex $ws end]]
+}
+
+proc tunrung::rules::in_bin {bins l w} {
+    foreach bin $bins {
+        lassign $bin l1 l2 w1 w2
+        if {$l >= $l1 && $l <= $l2 && $w >= $w1 && $w <= $w2} {return 1}
+    }
+    return 0
 }

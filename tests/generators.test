@@ -65,7 +65,7 @@ test generators-params-one-odd-pair {one device with an odd pair count plans} -b
 } -result {dummy 2290.0 OUT 6580.0 OUT 10870.0 IN 15160.0 IN 19450.0 OUT 23740.0 OUT 28030.0 dummy 32320.0}
 test generators-params-garbled-fingers {a finger list that is no dictionary is rejected} -body {
     plan_error [with fingers {IN 4 OUT}]
-} -match glob -result "*'fingers'*at least two devices*"
+} -match glob -result "*'fingers'*list of names and counts*"
 test generators-params-rail-as-device {the rail cannot be a device} -body {
     plan_error [with fingers {IN 4 VSS 4}]
 } -match glob -result "*'fingers'*rail VSS*"
@@ -86,12 +86,12 @@ set files [makeDirectory params]
 test generators-params-file-missing {a missing parameter file fails} -body {
     catch {tunrung::params::read_file [file join $files none.params]} message
     set message
-} -match glob -result "cannot read*"
+} -match glob -result "*none.params: cannot read*"
 test generators-params-file-garbled {a parameter file that is no dictionary fails} -body {
     set path [makeFile "generator mirror\ncell\n" broken.params $files]
     catch {tunrung::params::read_file $path} message
     set message
-} -match glob -result "*not a dictionary*"
+} -match glob -result "*broken.params: line 2: the key 'cell' has no value"
 
 # placement record
 proc moved {record from to} {
