@@ -52,6 +52,11 @@ proc tunrung::draw::paint_cell {plan} {
             error "$cell: the layer '[lindex $shape 0]' is not drawn by the generators"
         }
     }
+    # the plan names its supply ports and their use; any other port is a signal, whatever its name
+    if {![dict exists $plan supplies]} {
+        error "$cell: the plan does not name its supply ports"
+    }
+    set supplies [dict get $plan supplies]
     set index 0
     foreach port [dict get $plan ports] {
         lassign $port name layer x1 y1 x2 y2
@@ -60,7 +65,7 @@ proc tunrung::draw::paint_cell {plan} {
         select area label
         port make [incr index]
         port class inout
-        if {$name eq "VSS"} {port use ground} elseif {$name eq "VDD"} {port use power} else {port use signal}
+        port use [expr {[dict exists $supplies $name] ? [dict get $supplies $name] : "signal"}]
         select clear
     }
     dict for {key value} [dict get $plan properties] {

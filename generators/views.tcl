@@ -2,21 +2,45 @@
 
 namespace eval tunrung {}
 
-proc tunrung::plan {parameters} {
-    if {![dict exists $parameters generator]} {
-        error "the key 'generator' is missing"
+# What names the parameters in messages, such as the parameter file's path.
+proc tunrung::plan {parameters {what ""}} {
+    if {[catch {dict get $parameters generator} generator]} {
+        set subject [expr {$what eq "" ? "the parameters" : $what}]
+        if {[catch {dict size $parameters}]} {
+            error "$subject: not a list of keys and values"
+        }
+        error "$subject: the key 'generator' is missing"
     }
-    set generator [dict get $parameters generator]
     switch -- $generator {
-        mirror {return [tunrung::mirror::plan $parameters]}
-        default {error "the key 'generator' names '$generator', which is not a tunrung generator"}
+        mirror {set plan [tunrung::mirror::plan $parameters $what]}
+        default {
+            set subject [tunrung::params::subject $what $parameters "the parameters"]
+            error "$subject: the key 'generator' names '$generator', which is not a tunrung generator"
+        }
     }
+    tunrung::params::check_properties [tunrung::params::subject $what $parameters $generator] \
+        [dict get $plan properties] {
+            tunrung_fingers "the keys 'fingers' and 'dummies'"
+            tunrung_ring "the keys 'fingers' and 'tap_pitch'"
+        }
+    return $plan
 }
 
 proc tunrung::spice_text {plan} {
     lassign [dict get $plan subckt] cell ports devices model w l rail
     set lines [list "* $cell: written by the tunrung [dict get $plan properties tunrung_generator]\
         generator from its parameters, not extracted" ".subckt $cell [join $ports]"]
+    # SPICE does not tell upper from lower case
+    foreach names [list $ports [lmap device $devices {string cat X [lindex $device 0]}]] {
+        set seen [dict create]
+        foreach name $names {
+            set folded [string tolower $name]
+            if {[dict exists $seen $folded]} {
+                error "$cell: the subcircuit would name $name twice"
+            }
+            dict set seen $folded 1
+        }
+    }
     foreach device $devices {
         lassign $device name drain gate source
         lappend lines "X$name $drain $gate $source $rail $model w=[tunrung::params::um $w]\
@@ -33,25 +57,68 @@ proc tunrung::write_text {path text} {
     close $f
 }
 
-# Build every view of one primitive into the build folder. Runs inside Magic.
+# Build every view of one primitive into the build folder. Runs inside Magic. The views are written
+# into a staging folder and moved into place together, and the cell's old views are removed first,
+# so a failed build leaves none of them behind.
 proc tunrung::build {parameter_file build} {
-    set parameters [tunrung::params::read_file $parameter_file]
-    set plan [tunrung::plan $parameters]
-    set cell [dict get $plan cell]
-    set expected [file rootname [file tail $parameter_file]]
-    if {$cell ne $expected} {
-        error "$parameter_file: the key 'cell' is '$cell', not the file's name '$expected'"
+    set cell [file rootname [file tail $parameter_file]]
+    set views [dict create mag [file join $build mag $cell.mag] spice [file join $build spice $cell.spice] \
+        lef [file join $build lef $cell.lef]]
+    set staging [file join $build $cell.staging]
+    set here [pwd]
+    try {
+        remove_views $views $staging
+        set plan [build_views $parameter_file $cell $views $staging]
+    } on error {message options} {
+        cd $here
+        catch {remove_views $views $staging}
+        if {![string match "$parameter_file:*" $message]} {
+            set message "$parameter_file: $message"
+        }
+        return -code error $message
     }
-    foreach folder {mag spice lef} {file mkdir [file join $build $folder]}
-    tunrung::write_text [file join $build spice $cell.spice] [tunrung::spice_text $plan]
+    return $plan
+}
+
+proc tunrung::build_views {parameter_file cell views staging} {
+    set parameters [tunrung::params::read_file $parameter_file]
+    set plan [tunrung::plan $parameters $parameter_file]
+    if {[dict get $plan cell] ne $cell} {
+        error "$parameter_file: the key 'cell' is '[dict get $plan cell]', not the file's name '$cell'"
+    }
+    file mkdir $staging
     tunrung::draw::paint_cell $plan
     set here [pwd]
-    cd [file join $build mag]
-    save $cell
-    cd [file join $build lef]
-    lef write $cell
-    cd $here
+    cd $staging
+    try {
+        save $cell
+        lef write $cell
+    } finally {
+        cd $here
+    }
+    tunrung::write_text [file join $staging $cell.spice] [tunrung::spice_text $plan]
+    dict for {view path} $views {
+        set made [file join $staging $cell.$view]
+        if {![file isfile $made] || [file size $made] == 0} {
+            error "Magic wrote no $view view of $cell"
+        }
+    }
+    dict for {view path} $views {
+        file mkdir [file dirname $path]
+        file rename -force [file join $staging $cell.$view] $path
+    }
+    file delete -force $staging
     return $plan
+}
+
+proc tunrung::remove_views {views staging} {
+    dict for {view path} $views {
+        if {[file isdirectory $path]} {
+            error "$path is a folder, where the $view view belongs"
+        }
+        file delete -force $path
+    }
+    file delete -force $staging
 }
 
 # Read back one subcircuit written by spice_text: its name, ports and devices with their sizes in um.
