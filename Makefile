@@ -9,9 +9,14 @@ all: primitives
 
 primitives: $(PRIMITIVES:%=build/mag/%.mag)
 
+# A failed build leaves none of the cell's views. Magic reads no input, so an error it did not catch
+# cannot leave it waiting at its prompt.
+VIEWS = build/mag/$*.mag build/spice/$*.spice build/lef/$*.lef
 build/mag/%.mag: primitives/%.params $(GENERATORS)
-	TUNRUNG_PARAMETERS=$< $(MAGIC) generators/build_cell.tcl > build/$*.build.log 2>&1 || \
-		{ cat build/$*.build.log; exit 1; }
+	@rm -f $(VIEWS)
+	TUNRUNG_PARAMETERS=$< $(MAGIC) generators/build_cell.tcl < /dev/null > build/$*.build.log 2>&1 || \
+		{ cat build/$*.build.log; rm -f $(VIEWS); exit 1; }
+	@for view in $(VIEWS); do test -s $$view || { echo "$<: the build wrote no $$view"; rm -f $(VIEWS); exit 1; }; done
 
 $(PRIMITIVES:%=build/mag/%.mag): | build
 build:
