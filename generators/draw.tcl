@@ -35,6 +35,11 @@ proc tunrung::draw::box_um {x1 y1 x2 y2} {
 # Paint a plan into a new Magic cell: wells first, then diffusion, gates, contacts and metal.
 proc tunrung::draw::paint_cell {plan} {
     set cell [dict get $plan cell]
+    # the plan names its supply ports and their use; any other port is a signal, whatever its name
+    if {![dict exists $plan supplies]} {
+        error "$cell: the plan does not name its supply ports"
+    }
+    set supplies [dict get $plan supplies]
     load $cell -silent
     select top cell
     erase
@@ -52,11 +57,6 @@ proc tunrung::draw::paint_cell {plan} {
             error "$cell: the layer '[lindex $shape 0]' is not drawn by the generators"
         }
     }
-    # the plan names its supply ports and their use; any other port is a signal, whatever its name
-    if {![dict exists $plan supplies]} {
-        error "$cell: the plan does not name its supply ports"
-    }
-    set supplies [dict get $plan supplies]
     set index 0
     foreach port [dict get $plan ports] {
         lassign $port name layer x1 y1 x2 y2
