@@ -29,7 +29,24 @@ To build one cell alone, run Magic with the kit's magicrc::
 
 Inside Magic the package loads with ``package require tunrung`` once ``generators/`` is on ``auto_path``,
 and ``tunrung::build FILE BUILD`` builds the views of one parameter file. ``tunrung::plan DICT`` only plans,
-and also works in plain tclsh, which is how the unit tests use it.
+and also works in plain tclsh, which is how the unit tests use it. ``build_cell.tcl`` builds into the folder
+named by ``TUNRUNG_BUILD`` when it is set, which is how the tests build into a scratch folder.
+
+A parameter file holds one key and its value on each line. Lines that begin with ``#`` are comments, a
+braced value such as a finger list may run over several lines, and a UTF-8 byte-order mark at the start is
+ignored. A key given twice, a key without a value or a brace that never closes stops the build with the
+file's path and the line.
+
+What a failed build leaves
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A failed build leaves nothing. The build first removes the cell's views of an earlier build, then writes
+the three new views into a staging folder, ``build/CELL.staging``, and moves them into place once all three
+are written. When any step fails it removes what it had written, so no stale or partial ``.mag``, ``.spice``
+or ``.lef`` of the cell stays in ``build/`` for sign-off to pick up. Magic exits with status 0 after an
+error in a script that it runs, so ``build_cell.tcl`` catches every error and exits with status 1 itself.
+The Makefile also removes the cell's views when Magic fails or leaves one of them out. Every error message
+begins with the parameter file's path as the build was given it and names the key.
 
 Mirror
 ------
@@ -46,10 +63,11 @@ Key             Default   Meaning
 generator       required  ``mirror``
 cell            required  the cell's name, equal to the parameter file's name
 device          required  ``nfet_01v8`` (rail VSS, ptap ring) or ``pfet_01v8`` (rail VDD, ntap ring in n-well)
-w               required  finger width in um, at least 0.42, on the 0.005 um grid
-l               required  gate length in um, at least 0.15, on the 0.005 um grid
+w               required  finger width in um, 0.42 to 100, on the 0.005 um grid
+l               required  gate length in um, 0.15 to 100, on the 0.005 um grid
 fingers         required  device names and finger counts, input first, such as ``{IN 4 OUT 4}``
 dummies         1         dummy fingers at each row end, at least 1
+                          (a row holds at most 128 fingers, dummies included)
 tap_pitch       1.0       the ring's largest tap contact pitch in um, at least 0.69
 ==============  ========  =========================================================================
 
@@ -76,8 +94,37 @@ Example
     dummies   1
     tap_pitch 1.0
 
-A bad dictionary stops the build with an error that names the key, for example
-``mirror_1to1_2u: the key 'w' (0.415 um) is below the kit's minimum of 0.42 um for nfet_01v8``.
+A bad dictionary stops the build with an error that names the file and the key, for example
+``primitives/mirror_1to1_2u.params: the key 'w' (0.415 um) is below the kit's minimum of 0.42 um for
+nfet_01v8``. The probe cases in ``tests/cases/mirror_probe/`` show each kind of bad input.
+
+Limits
+~~~~~~
+
+Lengths are decimal numbers of micrometres, such as ``0.8``, ``.8`` or ``8e-1``. A hexadecimal, infinite or
+NaN value is refused. The grid test reads the digits as they are written, so ``0.8003`` is off the grid
+however it rounds in binary. Counts are whole numbers in decimal digits, and ``010`` is ten, not octal
+eight.
+
+The largest w and l, 100 um for both devices, are the upper edges of the kit's model bins in the tt model
+files ``sky130_fd_pr__nfet_01v8__tt.pm3.spice`` and ``sky130_fd_pr__pfet_01v8__tt.pm3.spice``, which
+``libs.tech/ngspice/corners/tt.spice`` includes. The ss, ff, sf and fs files have the same edges. The test
+``tests/parameters.test`` reads the tt files and checks that their bins cover every size from the least w and
+l up to these without a gap.
+
+A row holds at most 128 fingers, dummies included. The generator writes the row's placement record into
+the cell with one Magic command, and Magic refuses any command longer than 2047 characters. At the largest l
+a finger's entry in the record takes 15 characters with a three-letter name, and 128 of them fit. Longer
+device names can make the record too long with fewer fingers, and the generator then stops with the
+record's length. The largest row allowed, 128 fingers of 100 x 100 um in a ring of 0.69 um pitch, took
+131 s to build in Magic batch on our build machine.
+
+SPICE and netgen do not tell upper from lower case, so two device names that differ only in case, or a
+device named after the rail in any case, are refused. Instances are named after their device with a
+finger number appended, so no device may be named after another device or ``DUMMY`` with digits appended
+(IN and IN1 would both give an instance XIN11). A device named after the other supply, such as VSS in a
+pFET mirror, is an ordinary signal port, and its LEF pin has USE SIGNAL. Only the rail has USE GROUND or
+USE POWER.
 
 Guard ring
 ----------

@@ -221,6 +221,24 @@ test parameters-property-at-limit {a property command of 2047 characters passes,
 } -result {{} 1 {m1: the property p, from the key 'x', is 2048 characters long, more than the 2047 that Magic\
     takes in one command}}
 
+# the written SPICE, which does not tell upper from lower case
+test parameters-spice-port-twice {a subcircuit that would name a port twice in SPICE fails} -body {
+    set plan [dict create properties {tunrung_generator mirror} \
+        subckt {c {IN in VSS} {{IN1 IN IN VSS}} sky130_fd_pr__nfet_01v8 800 9000 VSS}]
+    catch {tunrung::spice_text $plan} message
+    set message
+} -result "c: the subcircuit would name in twice"
+test parameters-spice-instance-twice {a subcircuit that would name an instance twice in SPICE fails} -body {
+    set plan [dict create properties {tunrung_generator mirror} \
+        subckt {c {IN VSS} {{IN1 IN IN VSS} {in1 IN IN VSS}} sky130_fd_pr__nfet_01v8 800 9000 VSS}]
+    catch {tunrung::spice_text $plan} message
+    set message
+} -result "c: the subcircuit would name Xin1 twice"
+test parameters-plan-without-supplies {a plan that names no supply ports is not painted} -body {
+    catch {tunrung::draw::paint_cell {cell c shapes {} ports {} properties {}}} message
+    set message
+} -result "c: the plan does not name its supply ports"
+
 # the kit's model bins
 proc kit_model_file {device} {
     # follow the kit's tt corner file in libs.tech to the device's model file
