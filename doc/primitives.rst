@@ -108,7 +108,8 @@ eight.
 
 The largest w and l, 100 um for both devices, are the upper edges of the kit's model bins in the tt model
 files ``sky130_fd_pr__nfet_01v8__tt.pm3.spice`` and ``sky130_fd_pr__pfet_01v8__tt.pm3.spice``, which
-``libs.tech/ngspice/corners/tt.spice`` includes. The ss, ff, sf and fs files have the same edges. The test
+``libs.tech/ngspice/corners/tt.spice`` includes. The ss, ff, sf and fs files have the same largest and
+least edges. The test
 ``tests/parameters.test`` reads the tt files and checks that their bins cover every size from the least w and
 l up to these without a gap.
 

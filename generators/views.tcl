@@ -72,7 +72,7 @@ proc tunrung::build {parameter_file build} {
     } on error {message options} {
         cd $here
         catch {remove_views $views $staging}
-        if {![string match "$parameter_file:*" $message]} {
+        if {[string first "$parameter_file: " $message] != 0} {
             set message "$parameter_file: $message"
         }
         return -code error $message
@@ -100,7 +100,7 @@ proc tunrung::build_views {parameter_file cell views staging} {
     dict for {view path} $views {
         set made [file join $staging $cell.$view]
         if {![file isfile $made] || [file size $made] == 0} {
-            error "Magic wrote no $view view of $cell"
+            error "the build wrote no $view view of $cell"
         }
     }
     dict for {view path} $views {
