@@ -61,6 +61,11 @@ proc tunrung::draw::box_um {x1 y1 x2 y2} {
 # Paint a plan into a new Magic cell: wells first, then diffusion, gates, contacts and metal.
 proc tunrung::draw::paint_cell {plan} {
     set cell [dict get $plan cell]
+    # the plan names its supply ports and their use; any other port is a signal, whatever its name
+    if {![dict exists $plan supplies]} {
+        error "$cell: the plan does not name its supply ports"
+    }
+    set supplies [dict get $plan supplies]
     load $cell -silent
     select top cell
     erase
@@ -86,7 +91,7 @@ proc tunrung::draw::paint_cell {plan} {
         select area label
         port make [incr index]
         port class inout
-        if {$name eq "VSS"} {port use ground} elseif {$name eq "VDD"} {port use power} else {port use signal}
+        port use [expr {[dict exists $supplies $name] ? [dict get $supplies $name] : "signal"}]
         select clear
     }
     dict for {key value} [dict get $plan properties] {
@@ -96,7 +101,7 @@ proc tunrung::draw::paint_cell {plan} {
     }
 }
 
-# Magic refuses a command longer than 2048 characters. A longer property value is split at list elements
+# Magic refuses a command longer than 2047 characters. A longer property value is split at list elements
 # into KEY_1, KEY_2 and so on, without KEY itself, so that a reader that only knows KEY finds nothing.
 proc tunrung::draw::property_parts {key value {limit 1900}} {
     if {[string length $value] <= $limit} {

@@ -2,51 +2,36 @@
 
 namespace eval tunrung::mirror {}
 
-proc tunrung::mirror::plan {parameters} {
-    set what [expr {[dict exists $parameters cell] ? [dict get $parameters cell] : "mirror"}]
+# What names the parameters in messages, such as the parameter file's path; by default the cell.
+proc tunrung::mirror::plan {parameters {what ""}} {
+    set what [tunrung::params::subject $what $parameters mirror]
     set p [tunrung::params::check $what $parameters {
         {generator name -}
         {cell name -}
-        {device name -}
-        {w length -}
-        {l length -}
-        {fingers text -}
-        {dummies count 1}
+        {device device -}
+        {w width -}
+        {l gate_length -}
+        {fingers counts -}
+        {dummies count 1 1}
         {tap_pitch length 1.0}
         {rows count 1}
     }]
     dict with p {}
-    if {[catch {tunrung::rules::device $device} kind]} {
-        error "$what: the key 'device' names an $kind"
-    }
     if {$generator ne "mirror"} {
         error "$what: the key 'generator' is '$generator', not 'mirror'"
     }
-    if {$w < [dict get $kind wmin]} {
-        error "$what: the key 'w' ([tunrung::params::um $w] um) is below the kit's minimum of\
-               [tunrung::params::um [dict get $kind wmin]] um for $device"
-    }
-    if {$l < [dict get $kind lmin]} {
-        error "$what: the key 'l' ([tunrung::params::um $l] um) is below the kit's minimum of\
-               [tunrung::params::um [dict get $kind lmin]] um for $device"
-    }
-    if {$dummies < 1} {
-        error "$what: the key 'dummies' must be at least 1"
-    }
+    set kind [tunrung::rules::device $device]
     set rail [dict get $kind rail]
-    if {[catch {dict size $fingers}] || [dict size $fingers] < 2} {
+    if {[dict size $fingers] < 2} {
         error "$what: the key 'fingers' must name at least two devices with their finger counts"
     }
     set pairs [dict create]
     dict for {net count} $fingers {
-        tunrung::params::convert $what fingers name $net
-        if {$net eq $rail} {
-            error "$what: the key 'fingers' names the rail $rail as a device"
-        }
-        if {[string tolower $net] eq "dummy"} {
+        tunrung::params::check_reserved $what fingers $net [list $rail] "the rail $rail"
+        if {[string equal -nocase $net dummy]} {
             error "$what: the key 'fingers' names a device '$net', which is kept for the dummies"
         }
-        if {![string is integer -strict $count] || $count < 2 || $count % 2} {
+        if {$count < 2 || $count % 2} {
             error "$what: the key 'fingers' gives $net '$count' fingers, not an even count of at least 2"
         }
         dict set pairs $net [expr {$count / 2}]
@@ -54,6 +39,8 @@ proc tunrung::mirror::plan {parameters} {
     if {$rows != 1 && $rows != 2} {
         error "$what: the key 'rows' must be 1 or 2, not '$rows'"
     }
+    tunrung::params::check_row_fingers $what \
+        [expr {[tcl::mathop::+ {*}[dict values $fingers]] / $rows + 2 * $dummies}]
     set input [lindex [dict keys $fingers] 0]
     if {$rows == 1} {
         set orders [list [tunrung::fingers::palindrome $what $pairs]]
@@ -139,6 +126,7 @@ proc tunrung::mirror::plan {parameters} {
         tunrung_ring [list ring1 [dict get $kind tap] pitch_nm $tap_pitch encloses [lsort -unique $all_gates]] \
         tunrung_parameters [list {*}$parameters]]
     return [dict create cell $cell shapes $shapes ports [dict get $finished ports] properties $properties \
+        supplies [dict create $rail [dict get $kind rail_use]] \
         bbox [tunrung::draw::bounds $shapes] ring [dict get $finished ring] record [dict get $records record] \
         record_y [dict get $records record_y] \
         subckt [list $cell $nets [dict get $records devices] [dict get $kind model] $w $l $rail]]

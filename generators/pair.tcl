@@ -3,35 +3,26 @@
 
 namespace eval tunrung::pair {}
 
-proc tunrung::pair::plan {parameters} {
-    set what [expr {[dict exists $parameters cell] ? [dict get $parameters cell] : "pair"}]
+# What names the parameters in messages, such as the parameter file's path; by default the cell.
+proc tunrung::pair::plan {parameters {what ""}} {
+    set what [tunrung::params::subject $what $parameters pair]
     set p [tunrung::params::check $what $parameters {
         {generator name -}
         {cell name -}
-        {device name -}
-        {w length -}
-        {l length -}
+        {device device -}
+        {w width -}
+        {l gate_length -}
         {fingers count -}
         {shared name -}
         {rows count 1}
-        {dummies count 1}
+        {dummies count 1 1}
         {tap_pitch length 1.0}
     }]
     dict with p {}
     if {$generator ne "pair"} {
         error "$what: the key 'generator' is '$generator', not 'pair'"
     }
-    if {[catch {tunrung::rules::device $device} kind]} {
-        error "$what: the key 'device' names an $kind"
-    }
-    if {$w < [dict get $kind wmin]} {
-        error "$what: the key 'w' ([tunrung::params::um $w] um) is below the kit's minimum of\
-               [tunrung::params::um [dict get $kind wmin]] um for $device"
-    }
-    if {$l < [dict get $kind lmin]} {
-        error "$what: the key 'l' ([tunrung::params::um $l] um) is below the kit's minimum of\
-               [tunrung::params::um [dict get $kind lmin]] um for $device"
-    }
+    set kind [tunrung::rules::device $device]
     if {$fingers < 4 || $fingers % 4} {
         error "$what: the key 'fingers' ($fingers) must be a multiple of 4, two finger pairs of each device\
                in one row or one pair in each of two rows"
@@ -42,9 +33,7 @@ proc tunrung::pair::plan {parameters} {
     if {$rows != 1 && $rows != 2} {
         error "$what: the key 'rows' must be 1 or 2, not '$rows'"
     }
-    if {$dummies < 1} {
-        error "$what: the key 'dummies' must be at least 1"
-    }
+    tunrung::params::check_row_fingers $what [expr {2 * $fingers / $rows + 2 * $dummies}]
     set rail [dict get $kind rail]
 
     # the common net lies outside each finger pair, the device's own net between its two gates
@@ -152,6 +141,7 @@ proc tunrung::pair::plan {parameters} {
         tunrung_ring [list ring1 [dict get $kind tap] pitch_nm $tap_pitch encloses [lsort -unique $all_gates]] \
         tunrung_parameters [list {*}$parameters]]
     return [dict create cell $cell shapes $shapes ports [dict get $finished ports] properties $properties \
+        supplies [dict create $rail [dict get $kind rail_use]] \
         bbox [tunrung::draw::bounds $shapes] ring [dict get $finished ring] record [dict get $records record] \
         record_y [dict get $records record_y] \
         subckt [list $cell $ports [dict get $records devices] [dict get $kind model] $w $l $rail]]

@@ -108,7 +108,7 @@ test pair-params-dummies-least {one dummy plans} -body {
 } -result p1
 test pair-params-dummies-none {no dummies are rejected} -body {
     plan_error [with dummies 0]
-} -match glob -result "*'dummies' must be at least 1"
+} -match glob -result "*'dummies' must be at least 1, not 0"
 test pair-params-dummies-negative {a negative dummy count is rejected} -body {
     plan_error [with dummies -1]
 } -match glob -result "*'dummies' must be a whole number of at least 0*"
