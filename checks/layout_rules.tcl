@@ -1,0 +1,416 @@
+# The layout check's readers of Magic's .ext and flat .mag files, and its three rules.
+
+namespace eval tunrung::layout {
+    # Magic's tile types of tap diffusion, with and without a contact
+    variable taps {
+        ptap {psubdiff psubdiffcont mvpsubdiff mvpsubdiffcont}
+        ntap {nsubdiff nsubdiffcont mvnsubdiff mvnsubdiffcont}
+    }
+    variable ext_keywords {
+        tech version style scale timestamp resistclasses parameters port node substrate equiv merge cap
+        subcap device use killnode attr resist distance abstract
+    }
+    variable mag_sections_skipped {checkpaint labels properties}
+}
+
+proc tunrung::layout::read_text {path} {
+    if {![file isfile $path] || ![file readable $path]} {error "cannot read $path"}
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# Words and quoted strings of a line, each as a pair of its text and whether it was quoted.
+proc tunrung::layout::tokens {line} {
+    set result {}
+    foreach token [regexp -all -inline {"[^"]*"|\S+} $line] {
+        if {[string index $token 0] eq "\""} {
+            lappend result [list [string range $token 1 end-1] 1]
+        } elseif {[string first "\"" $token] >= 0} {
+            error "an unbalanced quote in '$token'"
+        } else {
+            lappend result [list $token 0]
+        }
+    }
+    return $result
+}
+
+# One cell's extraction: its subcell uses and its devices with their terminal nets.
+proc tunrung::layout::read_ext {path} {
+    variable ext_keywords
+    set uses {}
+    set devices {}
+    set tech ""
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set where "[file tail $path] line $number"
+        if {[catch {tokens $line} tokens]} {error "$where: $tokens"}
+        set keyword [lindex $tokens 0 0]
+        if {$keyword ni $ext_keywords} {error "$where: cannot read '$line'"}
+        switch -- $keyword {
+            tech {set tech [lindex $tokens 1 0]}
+            use {
+                set words [lmap token $tokens {lindex $token 0}]
+                if {[llength $words] != 9} {error "$where: cannot read '$line'"}
+                foreach value [lrange $words 3 8] {
+                    if {![string is integer -strict $value]} {error "$where: cannot read '$line'"}
+                }
+                lappend uses [list [lindex $words 1] [lindex $words 2] [lrange $words 3 8]]
+            }
+            device {
+                if {[catch {parse_device $tokens} device]} {error "$where: $device in '$line'"}
+                lappend devices $device
+            }
+        }
+    }
+    if {$tech eq ""} {error "[file tail $path] has no tech line"}
+    return [dict create uses $uses devices $devices]
+}
+
+# device TYPE MODEL X1 Y1 X2 Y2 [parameters] "substrate" then a name, perimeter and attributes per terminal.
+proc tunrung::layout::parse_device {tokens} {
+    if {[llength $tokens] < 7} {error "too few fields"}
+    lassign [lmap token [lrange $tokens 1 6] {lindex $token 0}] type model x1 y1 x2 y2
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {![string is integer -strict $value]} {error "the position '$value' is not a whole number"}
+    }
+    set rest [lrange $tokens 7 end]
+    set first [lsearch -index 1 $rest 1]
+    if {$first < 0} {error "no substrate"}
+    set substrate [lindex $rest $first 0]
+    set terminals [lrange $rest [expr {$first + 1}] end]
+    if {[llength $terminals] % 3 || [llength $terminals] < 6} {error "the terminals are not read"}
+    set nets {}
+    foreach {name perimeter attributes} $terminals {
+        if {![lindex $name 1] || ![string is integer -strict [lindex $perimeter 0]]} {
+            error "the terminals are not read"
+        }
+        lappend nets [lindex $name 0]
+    }
+    set mos [expr {$type in {mosfet msubckt fet} && [regexp {nfet|pfet} $model]}]
+    set polarity [expr {!$mos ? "" : [string match *pfet* $model] ? "p" : "n"}]
+    return [dict create type $type model $model x $x1 y $y1 substrate $substrate \
+        gate [lindex $nets 0] diffusion [lrange $nets 1 end] mos $mos polarity $polarity]
+}
+
+# A flat cell's paint as a dictionary of tile type and rectangles.
+proc tunrung::layout::read_mag {path} {
+    variable mag_sections_skipped
+    set lines [split [read_text $path] \n]
+    if {[string trim [lindex $lines 0]] ne "magic"} {error "[file tail $path] is not a Magic layout"}
+    set tiles [dict create]
+    set section ""
+    set ended 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        set where "[file tail $path] line $number"
+        if {$line eq "" || $number == 1} continue
+        if {$ended} {error "$where: text after the end"}
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            if {$name eq "end"} {set ended 1}
+            set section $name
+            continue
+        }
+        if {$section eq ""} {
+            if {![regexp {^(tech|magscale|timestamp) } $line]} {error "$where: cannot read '$line'"}
+        } elseif {$section in $mag_sections_skipped} {
+            if {$section eq "checkpaint" && ![regexp {^rect( -?\d+){4}$} $line]} {
+                error "$where: cannot read '$line'"
+            }
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            dict lappend tiles $section [list $x1 $y1 $x2 $y2]
+        } else {
+            error "$where: cannot read '$line'"
+        }
+    }
+    if {!$ended} {error "[file tail $path] has no end"}
+    return $tiles
+}
+
+proc tunrung::layout::inside {x y tile} {
+    lassign $tile x1 y1 x2 y2
+    expr {$x > $x1 && $x < $x2 && $y > $y1 && $y < $y2}
+}
+
+proc tunrung::layout::abut {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    if {($ax2 == $bx1 || $bx2 == $ax1) && min($ay2, $by2) > max($ay1, $by1)} {return 1}
+    if {($ay2 == $by1 || $by2 == $ay1) && min($ax2, $bx2) > max($ax1, $bx1)} {return 1}
+    return 0
+}
+
+# The gate of a device: the tiles of one transistor type joined to the tile at the device's position.
+proc tunrung::layout::gate {device tiles} {
+    set px [expr {[dict get $device x] + 0.5}]
+    set py [expr {[dict get $device y] + 0.5}]
+    dict for {type rects} $tiles {
+        if {![regexp {mos|fet|short|native} $type]} continue
+        foreach tile $rects {
+            if {![inside $px $py $tile]} continue
+            set region [list $tile]
+            set rest [lsearch -all -inline -not -exact $rects $tile]
+            set grown 1
+            while {$grown} {
+                set grown 0
+                set left {}
+                foreach other $rest {
+                    set joined 0
+                    foreach member $region {
+                        if {[abut $member $other]} {set joined 1; break}
+                    }
+                    if {$joined} {lappend region $other; set grown 1} else {lappend left $other}
+                }
+                set rest $left
+            }
+            return $region
+        }
+    }
+    error "no transistor tile at the [dict get $device model] device at [dict get $device x] [dict get $device y]"
+}
+
+# Area centroid and bounding box of a set of tiles.
+proc tunrung::layout::shape_of {region} {
+    set area 0.0
+    set sx 0.0
+    set sy 0.0
+    lassign [lindex $region 0] left bottom right top
+    foreach tile $region {
+        lassign $tile x1 y1 x2 y2
+        set a [expr {double($x2 - $x1) * ($y2 - $y1)}]
+        set area [expr {$area + $a}]
+        set sx [expr {$sx + $a * ($x1 + $x2) / 2.0}]
+        set sy [expr {$sy + $a * ($y1 + $y2) / 2.0}]
+        set left [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right [expr {max($right, $x2)}]
+        set top [expr {max($top, $y2)}]
+    }
+    return [dict create cx [expr {$sx / $area}] cy [expr {$sy / $area}] box [list $left $bottom $right $top]]
+}
+
+# Points that a closed ring of the given rectangles encloses. The space outside the rectangles is flooded
+# from beyond them with diagonal steps, so that rectangles meeting only at a corner do not close a ring.
+proc tunrung::layout::enclosed {rects points} {
+    if {[llength $rects] == 0} {return [lrepeat [llength $points] 0]}
+    set xs {}
+    set ys {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set xs [list [expr {[lindex $xs 0] - 1}] {*}$xs [expr {[lindex $xs end] + 1}]]
+    set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
+    set nx [expr {[llength $xs] - 1}]
+    set ny [expr {[llength $ys] - 1}]
+    set xi [dict create]
+    set yi [dict create]
+    set i 0
+    foreach x $xs {dict set xi $x $i; incr i}
+    set i 0
+    foreach y $ys {dict set yi $y $i; incr i}
+    # 0 open, 1 tap, 2 reached from outside
+    set grid [lrepeat [expr {$nx * $ny}] 0]
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        for {set i [dict get $xi $x1]} {$i < [dict get $xi $x2]} {incr i} {
+            for {set j [dict get $yi $y1]} {$j < [dict get $yi $y2]} {incr j} {
+                lset grid [expr {$i * $ny + $j}] 1
+            }
+        }
+    }
+    lset grid 0 2
+    set queue [list 0 0]
+    while {[llength $queue]} {
+        set next {}
+        foreach {i j} $queue {
+            foreach {di dj} {-1 -1 -1 0 -1 1 0 -1 0 1 1 -1 1 0 1 1} {
+                set a [expr {$i + $di}]
+                set b [expr {$j + $dj}]
+                if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} continue
+                set k [expr {$a * $ny + $b}]
+                if {[lindex $grid $k] == 0} {
+                    lset grid $k 2
+                    lappend next $a $b
+                }
+            }
+        }
+        set queue $next
+    }
+    set result {}
+    foreach point $points {
+        lassign $point px py
+        set i [expr {[lsearch -bisect -real $xs $px]}]
+        set j [expr {[lsearch -bisect -real $ys $py]}]
+        if {$i < 0 || $j < 0 || $i >= $nx || $j >= $ny} {
+            lappend result 0
+        } else {
+            lappend result [expr {[lindex $grid [expr {$i * $ny + $j}]] == 0}]
+        }
+    }
+    return $result
+}
+
+proc tunrung::layout::um {units nm_per_unit} {
+    format %.3f [expr {$units * $nm_per_unit / 1000.0}]
+}
+
+# The three rules on one flat pair or mirror cell. Returns its failures and a summary line.
+proc tunrung::layout::judge {ext tiles nm_per_unit} {
+    variable taps
+    set failures {}
+    set devices {}
+    foreach device [dict get $ext devices] {
+        if {![dict get $device mos]} {
+            lappend failures "the [dict get $device type] device [dict get $device model] is not a MOS device\
+                that the check knows"
+            continue
+        }
+        set shape [shape_of [gate $device $tiles]]
+        set rail [dict get $device substrate]
+        set dummy [expr {[dict get $device gate] eq $rail}]
+        foreach net [dict get $device diffusion] {
+            if {$net ne $rail} {set dummy 0}
+        }
+        lappend devices [dict merge $device $shape [dict create rail $rail dummy $dummy]]
+    }
+    if {[llength $devices] == 0} {
+        lappend failures "no MOS device"
+        return [dict create failures $failures summary ""]
+    }
+
+    # ring: ptap around nfets, ntap around pfets
+    foreach {polarity tap other} {n ptap ntap p ntap ptap} {
+        set points {}
+        foreach device $devices {
+            if {[dict get $device polarity] eq $polarity} {
+                lappend points [list [dict get $device cx] [dict get $device cy]]
+            }
+        }
+        if {[llength $points] == 0} continue
+        set inside [enclosed [tap_tiles $tiles $tap] $points]
+        set outside [llength [lsearch -all $inside 0]]
+        if {$outside == 0} continue
+        set message "no closed $tap ring encloses $outside of its [llength $points] ${polarity}fet fingers"
+        if {[lsearch [enclosed [tap_tiles $tiles $other] $points] 0] < 0} {
+            append message ", which an $other ring encloses instead"
+        }
+        lappend failures $message
+    }
+
+    # dummies at both ends of each matched row
+    foreach row [rows $devices] {
+        set matched 0
+        foreach device $row {
+            if {![dict get $device dummy]} {set matched 1}
+        }
+        if {!$matched} continue
+        set row [lsort -command {apply {{a b} {
+            expr {[dict get $a cx] < [dict get $b cx] ? -1 : [dict get $a cx] > [dict get $b cx]}
+        }}} $row]
+        set y [um [dict get [lindex $row 0] cy] $nm_per_unit]
+        foreach end {left right} device [list [lindex $row 0] [lindex $row end]] {
+            if {![dict get $device dummy]} {
+                lappend failures "the row at y = $y um has no dummy at its $end end, where a finger with gate\
+                    [dict get $device gate] on [join [dict get $device diffusion] /] sits (rail\
+                    [dict get $device rail])"
+            }
+        }
+    }
+
+    # centroids of matched devices, per model
+    set grid $tunrung::rules::grid
+    set spreads {}
+    foreach model [lsort -unique [lmap device $devices {dict get $device model}]] {
+        set groups [dict create]
+        foreach device $devices {
+            if {[dict get $device model] ne $model || [dict get $device dummy]} continue
+            set key [list [dict get $device gate] [lsort [dict get $device diffusion]]]
+            dict lappend groups $key [list [dict get $device cx] [dict get $device cy]]
+        }
+        if {[dict size $groups] < 2} continue
+        set centres [dict create]
+        dict for {key points} $groups {
+            set sx 0.0
+            set sy 0.0
+            foreach point $points {
+                set sx [expr {$sx + [lindex $point 0]}]
+                set sy [expr {$sy + [lindex $point 1]}]
+            }
+            dict set centres $key [list [expr {$sx / [llength $points]}] [expr {$sy / [llength $points]}]]
+        }
+        set parts {}
+        dict for {key centre} $centres {
+            lassign $key gate diffusion
+            lappend parts "gate $gate on [join $diffusion /] at [um [lindex $centre 0] $nm_per_unit]\
+                [um [lindex $centre 1] $nm_per_unit]"
+        }
+        foreach axis {x y} index {0 1} {
+            set values [lmap centre [dict values $centres] {lindex $centre $index}]
+            set spread [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) * $nm_per_unit}]
+            lappend spreads [format "%.2f nm in %s" $spread $axis]
+            # centroids are sums of whole units, so only rounding error lies below a thousandth of a nm
+            if {$spread > $grid + 1e-3} {
+                lappend failures "matched $model devices are off centroid by [format %.2f $spread] nm in $axis,\
+                    more than the $grid nm grid: [join $parts {, }]"
+            }
+        }
+    }
+    set summary "[llength $devices] fingers"
+    if {[llength $spreads]} {append summary ", centroid spread [join $spreads { and }]"}
+    return [dict create failures $failures summary $summary]
+}
+
+proc tunrung::layout::tap_tiles {tiles tap} {
+    variable taps
+    set result {}
+    foreach type [dict get $taps $tap] {
+        if {[dict exists $tiles $type]} {lappend result {*}[dict get $tiles $type]}
+    }
+    return $result
+}
+
+# Rows: devices whose gates overlap in y, joined in a chain.
+proc tunrung::layout::rows {devices} {
+    set sorted [lsort -command {apply {{a b} {
+        set ya [lindex [dict get $a box] 1]
+        set yb [lindex [dict get $b box] 1]
+        expr {$ya < $yb ? -1 : $ya > $yb}
+    }}} $devices]
+    set rows {}
+    set row {}
+    set top ""
+    foreach device $sorted {
+        lassign [dict get $device box] x1 y1 x2 y2
+        if {$top ne "" && $y1 >= $top} {
+            lappend rows $row
+            set row {}
+            set top ""
+        }
+        lappend row $device
+        set top [expr {$top eq "" ? $y2 : max($top, $y2)}]
+    }
+    if {[llength $row]} {lappend rows $row}
+    return $rows
+}
+
+# Pair and mirror instances below a cell, as their place in the hierarchy and their cell.
+proc tunrung::layout::instances {def place kinds extractions} {
+    set kind [dict get $kinds $def]
+    if {$kind in {mirror pair}} {return [list [list $place $def]]}
+    set result {}
+    foreach use [dict get $extractions $def uses] {
+        lassign $use child id
+        lappend result {*}[instances $child $place/$id $kinds $extractions]
+    }
+    return $result
+}
