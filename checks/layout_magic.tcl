@@ -19,6 +19,8 @@ proc tunrung_layout_run {} {
     set work [file normalize $env(TUNRUNG_LAYOUT_WORK)]
     if {![file readable $path]} {error "cannot read $path"}
     set top [file rootname [file tail $path]]
+    # the check writes nothing beside the layout, and a lock would make Magic open it read-only
+    locking disable
     path search [concat [list [file dirname $path]] [path search]]
     load $top -silent
     if {[cellname list self] ne $top} {error "Magic did not load $top"}

@@ -320,9 +320,9 @@ proc tunrung::layout::judge {ext tiles nm_per_unit} {
         set y [um [dict get [lindex $row 0] cy] $nm_per_unit]
         foreach end {left right} device [list [lindex $row 0] [lindex $row end]] {
             if {![dict get $device dummy]} {
-                lappend failures "the row at y = $y um has no dummy at its $end end, where a finger with gate\
-                    [dict get $device gate] on [join [dict get $device diffusion] /] sits (rail\
-                    [dict get $device rail])"
+                lappend failures "the row at y = $y um has no dummy at its $end end: the end finger has gate\
+                    [dict get $device gate] and diffusion [join [dict get $device diffusion] /], and the rail\
+                    is [dict get $device rail]"
             }
         }
     }

@@ -1,0 +1,310 @@
+# run: magic
+# The layout check on clean, planted and nested layouts, and its readers on broken input.
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root generators]
+package require tunrung
+source [file join $root checks layout_rules.tcl]
+
+set work [file join $root build tests layout_check]
+file delete -force $work
+file mkdir $work
+set cases [file join $root tests cases layout_check]
+set tclsh [auto_execok tclsh]
+
+proc mirror {cell device} {
+    tunrung::plan [dict create generator mirror cell $cell device $device w 1.0 l 1.0 fingers {IN 4 OUT 4}]
+}
+
+proc save_plan {plan} {
+    tunrung::draw::paint_cell $plan
+    set here [pwd]
+    cd $::work
+    save [dict get $plan cell]
+    cd $here
+    return [file join $::work [dict get $plan cell].mag]
+}
+
+# A parent cell with the named cells placed side by side, saved beside them.
+proc save_parent {cell children} {
+    load $cell -silent
+    set x 0
+    foreach child $children {
+        box ${x}um 0um ${x}um 0um
+        getcell $child
+        incr x 100
+    }
+    set here [pwd]
+    cd $::work
+    save $cell
+    cd $here
+    return [file join $::work $cell.mag]
+}
+
+proc check {args} {
+    set status [catch {exec $::tclsh [file join $::root checks layout.tcl] {*}$args 2>@1} output]
+    return "status $status\n$output"
+}
+
+proc gate_positions {plan owner} {
+    set result {}
+    foreach {who x} [dict get $plan record] {
+        if {$who eq $owner} {lappend result $x}
+    }
+    return $result
+}
+
+# Shapes of one layer whose x range holds the position, and that are as wide as the given width, if any.
+proc shapes_at {plan layer x {width ""}} {
+    set result {}
+    foreach shape [dict get $plan shapes] {
+        lassign $shape kind x1 y1 x2 y2
+        if {$kind ne $layer || $x <= $x1 || $x >= $x2} continue
+        if {$width ne "" && $x2 - $x1 != $width} continue
+        lappend result $shape
+    }
+    return $result
+}
+
+proc without {plan shapes} {
+    set kept {}
+    foreach shape [dict get $plan shapes] {
+        if {$shape ni $shapes} {lappend kept $shape}
+    }
+    dict set plan shapes $kept
+    return $plan
+}
+
+# Move the gates of some fingers sideways by the given nanometres each.
+proc shift_gates {plan owner distances} {
+    set l 1000
+    set moved {}
+    foreach x [gate_positions $plan $owner] distance $distances {
+        if {$x eq ""} break
+        foreach shape [shapes_at $plan poly $x $l] {
+            lassign $shape layer x1 y1 x2 y2
+            set plan [without $plan [list $shape]]
+            lappend moved [list poly [expr {$x1 + $distance}] $y1 [expr {$x2 + $distance}] $y2]
+        }
+    }
+    dict lappend plan shapes {*}$moved
+    return $plan
+}
+
+# Widen the gates of a device's fingers upwards, which moves their centres up by half the extension.
+proc raise_gates {plan owner extension} {
+    set w 1000
+    foreach x [gate_positions $plan $owner] {
+        set left [expr {round($x - 500)}]
+        dict lappend plan shapes [list ndiff $left $w [expr {$left + 1000}] [expr {$w + $extension}]]
+    }
+    return $plan
+}
+
+proc ring_side_removed {plan} {
+    set ring [dict get $plan ring]
+    lassign [dict get $ring centre_line] cx1 cy1 cx2 cy2
+    set removed [list [lindex [dict get $ring shapes] 3]]
+    foreach shape [dict get $plan shapes] {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer eq "psc" && ($x1 + $x2) / 2 == $cx2 && ($y1 + $y2) / 2 > $cy1 && ($y1 + $y2) / 2 < $cy2} {
+            lappend removed $shape
+        }
+    }
+    return [without $plan $removed]
+}
+
+# clean cells
+test layout-check-clean-nfet-mirror {a clean nfet mirror passes} -body {
+    check [save_plan [mirror lc_clean_n nfet_01v8]]
+} -match glob -result "status 0\nlc_clean_n (cell lc_clean_n): pass, 10 fingers,*"
+
+test layout-check-clean-pfet-mirror {a clean pfet mirror passes} -body {
+    check [save_plan [mirror lc_clean_p pfet_01v8]]
+} -match glob -result "status 0\nlc_clean_p (cell lc_clean_p): pass, 10 fingers,*"
+
+test layout-check-signed-off-mirror {the signed-off 2 uA mirror, painted from its parameters, passes} -body {
+    set parameters [tunrung::params::read_file [file join $root primitives mirror_1to1_2u.params]]
+    dict set parameters cell lc_mirror_1to1_2u
+    check [save_plan [tunrung::plan $parameters]]
+} -match glob -result "status 0\n*pass, 10 fingers, centroid spread 0.00 nm in x and 0.00 nm in y*"
+
+# ring
+test layout-check-ring-side-missing {a ring with its right side missing fails} -body {
+    check [save_plan [ring_side_removed [mirror lc_ring_side nfet_01v8]]]
+} -match glob -result "status 1\n*lc_ring_side (cell lc_ring_side): FAIL: no closed ptap ring encloses 10 of its 10 nfet fingers*"
+
+test layout-check-ring-wrong-kind {an ntap ring around nfets fails and says what it found} -body {
+    set plan [mirror lc_ring_kind nfet_01v8]
+    set shapes {}
+    foreach shape [dict get $plan shapes] {
+        switch -- [lindex $shape 0] {
+            psd {lset shape 0 nsd}
+            psc {lset shape 0 nsc}
+        }
+        lappend shapes $shape
+    }
+    # n-well under the ring only, 0.18 um beyond the tap on both edges
+    lassign [dict get $plan ring outer] X1 Y1 X2 Y2
+    set o 180
+    set i [expr {410 + 180}]
+    lappend shapes [list nwell [expr {$X1 - $o}] [expr {$Y1 - $o}] [expr {$X2 + $o}] [expr {$Y1 + $i}]] \
+        [list nwell [expr {$X1 - $o}] [expr {$Y2 - $i}] [expr {$X2 + $o}] [expr {$Y2 + $o}]] \
+        [list nwell [expr {$X1 - $o}] [expr {$Y1 + $i}] [expr {$X1 + $i}] [expr {$Y2 - $i}]] \
+        [list nwell [expr {$X2 - $i}] [expr {$Y1 + $i}] [expr {$X2 + $o}] [expr {$Y2 - $i}]]
+    dict set plan shapes $shapes
+    check [save_plan $plan]
+} -match glob -result "status 1\n*FAIL: no closed ptap ring encloses 10 of its 10 nfet fingers, which an ntap ring encloses instead*"
+
+# dummies
+test layout-check-right-dummy-missing {a row without its right-hand dummy fails} -body {
+    set plan [mirror lc_no_right_dummy nfet_01v8]
+    set x [lindex [gate_positions $plan dummy] end]
+    set plan [without $plan [concat [shapes_at $plan poly $x] [shapes_at $plan pc $x]]]
+    check [save_plan $plan]
+} -match glob -result "status 1\nlc_no_right_dummy (cell lc_no_right_dummy): FAIL: the row at y = *\
+    has no dummy at its right end: the end finger has gate IN and diffusion IN/VSS, and the rail is VSS\nlayout check:*"
+
+test layout-check-left-dummy-missing {a row without its left-hand dummy fails} -body {
+    set plan [mirror lc_no_left_dummy nfet_01v8]
+    set x [lindex [gate_positions $plan dummy] 0]
+    set plan [without $plan [concat [shapes_at $plan poly $x] [shapes_at $plan pc $x]]]
+    check [save_plan $plan]
+} -match glob -result "status 1\n*FAIL: the row at y = * has no dummy at its left end,*"
+
+# centroids
+foreach {name owner distances status} {
+    x-out-10      OUT {10 10 10 10} 1
+    x-in-10       IN  {10 10 10 10} 1
+    x-out-minus-10 OUT {-10 -10 -10 -10} 1
+    x-out-6.25    OUT {5 5 5 10}    1
+    x-out-5       OUT {5 5 5 5}     0
+    x-in-minus-5  IN  {-5 -5 -5 -5} 0
+} {
+    set spread [expr {abs([tcl::mathop::+ {*}$distances]) / 4.0}]
+    test layout-check-centroid-$name "moving the $owner fingers by $distances nm gives a spread of $spread nm" -body {
+        check [save_plan [shift_gates [mirror lc_centroid_[string map {- _ . _} $name] nfet_01v8] $owner $distances]]
+    } -match glob -result [expr {$status ? "status 1\n*FAIL: matched sky130_fd_pr__nfet_01v8 devices are off\
+        centroid by [format %.2f $spread] nm in x, more than the 5 nm grid*" :
+        "status 0\n*pass, 10 fingers, centroid spread [format %.2f $spread] nm in x and 0.00 nm in y*"}]
+}
+
+foreach {name owner extension status} {
+    y-out-10 OUT 20 1
+    y-in-10  IN  20 1
+    y-out-5  OUT 10 0
+} {
+    set spread [format %.2f [expr {$extension / 2.0}]]
+    test layout-check-centroid-$name "raising the $owner gates by $spread nm" -body {
+        check [save_plan [raise_gates [mirror lc_centroid_[string map {- _} $name] nfet_01v8] $owner $extension]]
+    } -match glob -result [expr {$status ? "status 1\n*FAIL: matched sky130_fd_pr__nfet_01v8 devices are off\
+        centroid by $spread nm in y, more than the 5 nm grid*" :
+        "status 0\n*pass, 10 fingers, centroid spread 0.00 nm in x and $spread nm in y*"}]
+}
+
+# nested instances
+test layout-check-nested-clean {a clean instance one level down is found and checked} -body {
+    save_plan [mirror lc_child_clean nfet_01v8]
+    check [save_parent lc_parent_clean lc_child_clean]
+} -result "status 0\nlc_parent_clean/lc_child_clean_0 (cell lc_child_clean): pass, 10 fingers,\
+    centroid spread 0.00 nm in x and 0.00 nm in y\nlayout check: 1 instances in 1 files, 0 failed, 0 files not checked"
+
+test layout-check-nested-faulty {a faulty instance beside a clean one fails with its name} -body {
+    save_plan [mirror lc_child_good nfet_01v8]
+    save_plan [ring_side_removed [mirror lc_child_open nfet_01v8]]
+    check [save_parent lc_parent_mixed {lc_child_good lc_child_open}]
+} -match glob -result "status 1\n*lc_parent_mixed/lc_child_open_0 (cell lc_child_open): FAIL: no closed ptap ring*"
+
+test layout-check-nested-two-levels {an instance two levels down is found} -body {
+    save_plan [mirror lc_child_deep pfet_01v8]
+    save_parent lc_middle lc_child_deep
+    check [save_parent lc_upper lc_middle]
+} -match glob -result "status 0\nlc_upper/lc_middle_0/lc_child_deep_0 (cell lc_child_deep): pass,*"
+
+# files and tools
+test layout-check-missing-file {a missing .mag fails} -body {
+    check [file join $work lc_nowhere.mag]
+} -match glob -result "status 1\nlc_nowhere.mag: FAIL: cannot check: cannot read *"
+
+foreach {name file} {
+    not-magic    not_magic.mag
+    garbled-rect garbled_rect.mag
+    no-end       no_end.mag
+} {
+    test layout-check-unreadable-$name "an unreadable .mag ($file) fails" -body {
+        check [file join $cases $file]
+    } -match glob -result "status 1\n$file: FAIL: cannot check: Magic printed a line the check cannot read:*"
+}
+
+test layout-check-no-instance {a layout without a pair or mirror fails} -body {
+    check [file join $cases no_instance.mag]
+} -match glob -result "status 1\nno_instance.mag: FAIL: cannot check: no pair or mirror instance*"
+
+test layout-check-no-arguments {the check without a file fails} -body {
+    check
+} -match glob -result "status 1\nusage:*"
+
+test layout-check-no-magic {the check fails when Magic is not on the PATH} -body {
+    set path [save_plan [mirror lc_no_magic nfet_01v8]]
+    set status [catch {exec env PATH=/nonexistent $::tclsh [file join $root checks layout.tcl] $path 2>@1} output]
+    return "status $status\n$output"
+} -match glob -result "status 1\n*FAIL: cannot check: Magic is not on the PATH*"
+
+test layout-check-no-kit {the check fails without PDK_ROOT} -body {
+    set path [save_plan [mirror lc_no_kit nfet_01v8]]
+    set status [catch {exec env -u PDK_ROOT $::tclsh [file join $root checks layout.tcl] $path 2>@1} output]
+    return "status $status\n$output"
+} -match glob -result "status 1\n*FAIL: cannot check: PDK_ROOT is not set*"
+
+# readers
+test layout-check-ext-good {a good extraction is read} -body {
+    set ext [tunrung::layout::read_ext [file join $cases good.ext]]
+    list [dict get $ext uses] [lmap device [dict get $ext devices] {
+        list [dict get $device polarity] [dict get $device gate] [dict get $device diffusion]}]
+} -result {{{mirror_a mirror_a_0 {1 0 162 0 1 274}}} {{n IN {OUT VSS}} {p VDD VDD}}}
+
+foreach {file message} {
+    unknown_keyword.ext  {unknown_keyword.ext line 6: cannot read 'transistor "IN" 0 0'}
+    garbled_device.ext   {garbled_device.ext line 6: the terminals are not read in *}
+    unbalanced_quote.ext {unbalanced_quote.ext line 4: an unbalanced quote in 'OUT"'}
+    no_tech.ext          {no_tech.ext has no tech line}
+} {
+    test layout-check-ext-[file rootname $file] "an extraction with [string map {_ { }} [file rootname $file]] fails" -body {
+        catch {tunrung::layout::read_ext [file join $cases $file]} message
+        return $message
+    } -match glob -result $message
+}
+
+test layout-check-ext-missing {a missing extraction fails} -body {
+    catch {tunrung::layout::read_ext [file join $cases nowhere.ext]} message
+    return $message
+} -match glob -result "cannot read *nowhere.ext"
+
+foreach {file message} {
+    not_magic.mag    {not_magic.mag is not a Magic layout}
+    garbled_rect.mag {garbled_rect.mag line 6: cannot read 'rect 0 0 200'}
+    no_end.mag       {no_end.mag has no end}
+} {
+    test layout-check-mag-[file rootname $file] "the flat layout reader refuses $file" -body {
+        catch {tunrung::layout::read_mag [file join $cases $file]} message
+        return $message
+    } -result $message
+}
+
+# enclosure on hand-drawn squares: a ring of four bars round the point 5 5
+set bars {{0 0 10 1} {0 9 10 10} {0 1 1 9} {9 1 10 9}}
+test layout-check-enclosed-closed {a closed ring encloses its centre and not a point outside} -body {
+    tunrung::layout::enclosed $bars {{5 5} {12 5}}
+} -result {1 0}
+test layout-check-enclosed-gap {a ring with a gap in one side encloses nothing} -body {
+    tunrung::layout::enclosed {{0 0 10 1} {0 9 10 10} {0 1 1 9} {9 1 10 4} {9 5 10 9}} {{5 5}}
+} -result 0
+test layout-check-enclosed-corner {a ring whose sides meet only at a corner is open} -body {
+    tunrung::layout::enclosed {{0 0 10 1} {0 9 10 10} {0 1 1 9} {10 1 11 9}} {{5 5}}
+} -result 0
+test layout-check-enclosed-none {no tap encloses nothing} -body {
+    tunrung::layout::enclosed {} {{5 5}}
+} -result 0
+
+cleanupTests
