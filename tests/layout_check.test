@@ -171,7 +171,7 @@ test layout-check-left-dummy-missing {a row without its left-hand dummy fails} -
     set x [lindex [gate_positions $plan dummy] 0]
     set plan [without $plan [concat [shapes_at $plan poly $x] [shapes_at $plan pc $x]]]
     check [save_plan $plan]
-} -match glob -result "status 1\n*FAIL: the row at y = * has no dummy at its left end,*"
+} -match glob -result "status 1\n*FAIL: the row at y = * has no dummy at its left end: the end finger has gate IN and diffusion */IN,*"
 
 # centroids
 foreach {name owner distances status} {
