@@ -289,6 +289,7 @@ proc tunrung::layout::judge {ext tiles nm_per_unit} {
     }
 
     # ring: ptap around nfets, ntap around pfets
+    set unringed {}
     foreach {polarity tap other} {n ptap ntap p ntap ptap} {
         set points {}
         foreach device $devices {
@@ -304,16 +305,20 @@ proc tunrung::layout::judge {ext tiles nm_per_unit} {
         if {[lsearch [enclosed [tap_tiles $tiles $other] $points] 0] < 0} {
             append message ", which an $other ring encloses instead"
         }
-        lappend failures $message
+        lappend failures "$message, and the dummies of rows with ${polarity}fets are not judged\
+            without the rail that the ring taps"
+        lappend unringed $polarity
     }
 
     # dummies at both ends of each matched row
     foreach row [rows $devices] {
         set matched 0
+        set judged 1
         foreach device $row {
             if {![dict get $device dummy]} {set matched 1}
+            if {[dict get $device polarity] in $unringed} {set judged 0}
         }
-        if {!$matched} continue
+        if {!$matched || !$judged} continue
         set row [lsort -command {apply {{a b} {
             expr {[dict get $a cx] < [dict get $b cx] ? -1 : [dict get $a cx] > [dict get $b cx]}
         }}} $row]

@@ -27,6 +27,15 @@ if {[regexp -line {^unit: (\d+) passed, (\d+) failed$} $output -> p f]} {
     incr failed
 }
 
+# the layout check on every built cell
+set cells [lsort [glob -nocomplain build/mag/*.mag]]
+if {[llength $cells] == 0} {
+    puts "\n== layout check\nlayout check: no built cell in build/mag"
+    incr failed
+} else {
+    step "layout check" [list tclsh checks/layout.tcl {*}$cells]
+}
+
 # a configuration passes here when signoff's last line is PASS or OPEN
 foreach config {primitives adc} {
     puts "\n== signoff run signoff/$config.toml"
