@@ -266,7 +266,6 @@ proc tunrung::layout::um {units nm_per_unit} {
 
 # The three rules on one flat pair or mirror cell. Returns its failures and a summary line.
 proc tunrung::layout::judge {ext tiles nm_per_unit} {
-    variable taps
     set failures {}
     set devices {}
     foreach device [dict get $ext devices] {

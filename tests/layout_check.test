@@ -13,7 +13,7 @@ file mkdir $work
 set cases [file join $root tests cases layout_check]
 set tclsh [auto_execok tclsh]
 
-proc mirror {cell device} {
+proc mirror_plan {cell device} {
     tunrung::plan [dict create generator mirror cell $cell device $device w 1.0 l 1.0 fingers {IN 4 OUT 4}]
 }
 
@@ -42,7 +42,7 @@ proc save_parent {cell children} {
     return [file join $::work $cell.mag]
 }
 
-proc check {args} {
+proc run_check {args} {
     set status [catch {exec $::tclsh [file join $::root checks layout.tcl] {*}$args 2>@1} output]
     return "status $status\n$output"
 }
@@ -92,10 +92,11 @@ proc shift_gates {plan owner distances} {
     return $plan
 }
 
-# Widen the gates of a device's fingers upwards, which moves their centres up by half the extension.
-proc raise_gates {plan owner extension} {
+# Widen the gates of some fingers upwards, which moves their centres up by half of each extension.
+proc raise_gates {plan owner extensions} {
     set w 1000
-    foreach x [gate_positions $plan $owner] {
+    foreach x [gate_positions $plan $owner] extension $extensions {
+        if {$x eq ""} break
         set left [expr {round($x - 500)}]
         dict lappend plan shapes [list ndiff $left $w [expr {$left + 1000}] [expr {$w + $extension}]]
     }
@@ -117,26 +118,26 @@ proc ring_side_removed {plan} {
 
 # clean cells
 test layout-check-clean-nfet-mirror {a clean nfet mirror passes} -body {
-    check [save_plan [mirror lc_clean_n nfet_01v8]]
+    run_check [save_plan [mirror_plan lc_clean_n nfet_01v8]]
 } -match glob -result "status 0\nlc_clean_n (cell lc_clean_n): pass, 10 fingers,*"
 
 test layout-check-clean-pfet-mirror {a clean pfet mirror passes} -body {
-    check [save_plan [mirror lc_clean_p pfet_01v8]]
+    run_check [save_plan [mirror_plan lc_clean_p pfet_01v8]]
 } -match glob -result "status 0\nlc_clean_p (cell lc_clean_p): pass, 10 fingers,*"
 
 test layout-check-signed-off-mirror {the signed-off 2 uA mirror, painted from its parameters, passes} -body {
     set parameters [tunrung::params::read_file [file join $root primitives mirror_1to1_2u.params]]
     dict set parameters cell lc_mirror_1to1_2u
-    check [save_plan [tunrung::plan $parameters]]
+    run_check [save_plan [tunrung::plan $parameters]]
 } -match glob -result "status 0\n*pass, 10 fingers, centroid spread 0.00 nm in x and 0.00 nm in y*"
 
 # ring
 test layout-check-ring-side-missing {a ring with its right side missing fails} -body {
-    check [save_plan [ring_side_removed [mirror lc_ring_side nfet_01v8]]]
+    run_check [save_plan [ring_side_removed [mirror_plan lc_ring_side nfet_01v8]]]
 } -match glob -result "status 1\n*lc_ring_side (cell lc_ring_side): FAIL: no closed ptap ring encloses 10 of its 10 nfet fingers*"
 
 test layout-check-ring-wrong-kind {an ntap ring around nfets fails and says what it found} -body {
-    set plan [mirror lc_ring_kind nfet_01v8]
+    set plan [mirror_plan lc_ring_kind nfet_01v8]
     set shapes {}
     foreach shape [dict get $plan shapes] {
         switch -- [lindex $shape 0] {
@@ -154,23 +155,23 @@ test layout-check-ring-wrong-kind {an ntap ring around nfets fails and says what
         [list nwell [expr {$X1 - $o}] [expr {$Y1 + $i}] [expr {$X1 + $i}] [expr {$Y2 - $i}]] \
         [list nwell [expr {$X2 - $i}] [expr {$Y1 + $i}] [expr {$X2 + $o}] [expr {$Y2 - $i}]]
     dict set plan shapes $shapes
-    check [save_plan $plan]
+    run_check [save_plan $plan]
 } -match glob -result "status 1\n*FAIL: no closed ptap ring encloses 10 of its 10 nfet fingers, which an ntap ring encloses instead*"
 
 # dummies
 test layout-check-right-dummy-missing {a row without its right-hand dummy fails} -body {
-    set plan [mirror lc_no_right_dummy nfet_01v8]
+    set plan [mirror_plan lc_no_right_dummy nfet_01v8]
     set x [lindex [gate_positions $plan dummy] end]
     set plan [without $plan [concat [shapes_at $plan poly $x] [shapes_at $plan pc $x]]]
-    check [save_plan $plan]
+    run_check [save_plan $plan]
 } -match glob -result "status 1\nlc_no_right_dummy (cell lc_no_right_dummy): FAIL: the row at y = *\
     has no dummy at its right end: the end finger has gate IN and diffusion IN/VSS, and the rail is VSS\nlayout check:*"
 
 test layout-check-left-dummy-missing {a row without its left-hand dummy fails} -body {
-    set plan [mirror lc_no_left_dummy nfet_01v8]
+    set plan [mirror_plan lc_no_left_dummy nfet_01v8]
     set x [lindex [gate_positions $plan dummy] 0]
     set plan [without $plan [concat [shapes_at $plan poly $x] [shapes_at $plan pc $x]]]
-    check [save_plan $plan]
+    run_check [save_plan $plan]
 } -match glob -result "status 1\n*FAIL: the row at y = * has no dummy at its left end: the end finger has gate IN and diffusion */IN,*"
 
 # centroids
@@ -184,20 +185,22 @@ foreach {name owner distances status} {
 } {
     set spread [expr {abs([tcl::mathop::+ {*}$distances]) / 4.0}]
     test layout-check-centroid-$name "moving the $owner fingers by $distances nm gives a spread of $spread nm" -body {
-        check [save_plan [shift_gates [mirror lc_centroid_[string map {- _ . _} $name] nfet_01v8] $owner $distances]]
+        run_check [save_plan [shift_gates [mirror_plan lc_centroid_[string map {- _ . _} $name] nfet_01v8] $owner $distances]]
     } -match glob -result [expr {$status ? "status 1\n*FAIL: matched sky130_fd_pr__nfet_01v8 devices are off\
         centroid by [format %.2f $spread] nm in x, more than the 5 nm grid*" :
         "status 0\n*pass, 10 fingers, centroid spread [format %.2f $spread] nm in x and 0.00 nm in y*"}]
 }
 
-foreach {name owner extension status} {
-    y-out-10 OUT 20 1
-    y-in-10  IN  20 1
-    y-out-5  OUT 10 0
+foreach {name owner extensions status} {
+    y-out-10   OUT {20 20 20 20} 1
+    y-in-10    IN  {20 20 20 20} 1
+    y-out-6.25 OUT {10 10 10 20} 1
+    y-out-5    OUT {10 10 10 10} 0
 } {
-    set spread [format %.2f [expr {$extension / 2.0}]]
-    test layout-check-centroid-$name "raising the $owner gates by $spread nm" -body {
-        check [save_plan [raise_gates [mirror lc_centroid_[string map {- _} $name] nfet_01v8] $owner $extension]]
+    set spread [format %.2f [expr {[tcl::mathop::+ {*}$extensions] / 8.0}]]
+    test layout-check-centroid-$name "raising the $owner gates by half of $extensions nm gives a spread of $spread nm" -body {
+        run_check [save_plan [raise_gates [mirror_plan lc_centroid_[string map {- _ . _} $name] nfet_01v8] $owner \
+            $extensions]]
     } -match glob -result [expr {$status ? "status 1\n*FAIL: matched sky130_fd_pr__nfet_01v8 devices are off\
         centroid by $spread nm in y, more than the 5 nm grid*" :
         "status 0\n*pass, 10 fingers, centroid spread 0.00 nm in x and $spread nm in y*"}]
@@ -205,26 +208,26 @@ foreach {name owner extension status} {
 
 # nested instances
 test layout-check-nested-clean {a clean instance one level down is found and checked} -body {
-    save_plan [mirror lc_child_clean nfet_01v8]
-    check [save_parent lc_parent_clean lc_child_clean]
+    save_plan [mirror_plan lc_child_clean nfet_01v8]
+    run_check [save_parent lc_parent_clean lc_child_clean]
 } -result "status 0\nlc_parent_clean/lc_child_clean_0 (cell lc_child_clean): pass, 10 fingers,\
     centroid spread 0.00 nm in x and 0.00 nm in y\nlayout check: 1 instances in 1 files, 0 failed, 0 files not checked"
 
 test layout-check-nested-faulty {a faulty instance beside a clean one fails with its name} -body {
-    save_plan [mirror lc_child_good nfet_01v8]
-    save_plan [ring_side_removed [mirror lc_child_open nfet_01v8]]
-    check [save_parent lc_parent_mixed {lc_child_good lc_child_open}]
+    save_plan [mirror_plan lc_child_good nfet_01v8]
+    save_plan [ring_side_removed [mirror_plan lc_child_open nfet_01v8]]
+    run_check [save_parent lc_parent_mixed {lc_child_good lc_child_open}]
 } -match glob -result "status 1\n*lc_parent_mixed/lc_child_open_0 (cell lc_child_open): FAIL: no closed ptap ring*"
 
 test layout-check-nested-two-levels {an instance two levels down is found} -body {
-    save_plan [mirror lc_child_deep pfet_01v8]
+    save_plan [mirror_plan lc_child_deep pfet_01v8]
     save_parent lc_middle lc_child_deep
-    check [save_parent lc_upper lc_middle]
+    run_check [save_parent lc_upper lc_middle]
 } -match glob -result "status 0\nlc_upper/lc_middle_0/lc_child_deep_0 (cell lc_child_deep): pass,*"
 
 # files and tools
 test layout-check-missing-file {a missing .mag fails} -body {
-    check [file join $work lc_nowhere.mag]
+    run_check [file join $work lc_nowhere.mag]
 } -match glob -result "status 1\nlc_nowhere.mag: FAIL: cannot check: cannot read *"
 
 foreach {name file} {
@@ -233,26 +236,26 @@ foreach {name file} {
     no-end       no_end.mag
 } {
     test layout-check-unreadable-$name "an unreadable .mag ($file) fails" -body {
-        check [file join $cases $file]
+        run_check [file join $cases $file]
     } -match glob -result "status 1\n$file: FAIL: cannot check: Magic printed a line the check cannot read:*"
 }
 
 test layout-check-no-instance {a layout without a pair or mirror fails} -body {
-    check [file join $cases no_instance.mag]
+    run_check [file join $cases no_instance.mag]
 } -match glob -result "status 1\nno_instance.mag: FAIL: cannot check: no pair or mirror instance*"
 
 test layout-check-no-arguments {the check without a file fails} -body {
-    check
+    run_check
 } -match glob -result "status 1\nusage:*"
 
 test layout-check-no-magic {the check fails when Magic is not on the PATH} -body {
-    set path [save_plan [mirror lc_no_magic nfet_01v8]]
+    set path [save_plan [mirror_plan lc_no_magic nfet_01v8]]
     set status [catch {exec env PATH=/nonexistent $::tclsh [file join $root checks layout.tcl] $path 2>@1} output]
     return "status $status\n$output"
 } -match glob -result "status 1\n*FAIL: cannot check: Magic is not on the PATH*"
 
 test layout-check-no-kit {the check fails without PDK_ROOT} -body {
-    set path [save_plan [mirror lc_no_kit nfet_01v8]]
+    set path [save_plan [mirror_plan lc_no_kit nfet_01v8]]
     set status [catch {exec env -u PDK_ROOT $::tclsh [file join $root checks layout.tcl] $path 2>@1} output]
     return "status $status\n$output"
 } -match glob -result "status 1\n*FAIL: cannot check: PDK_ROOT is not set*"
