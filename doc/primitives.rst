@@ -106,7 +106,90 @@ tunrung_parameters     the parameter dictionary the cell was built from
 =====================  ====================================================================
 
 ``checks/placement.tcl`` reads ``tunrung_fingers`` and fails when the centroids of matched devices differ by
-more than the 5 nm grid.
+more than the grid. It is a quick check of the record only. The gate is the layout check below, which reads
+the layout itself.
+
+Layout check
+------------
+
+``checks/layout.tcl`` checks every pair and mirror instance in a layout from what Magic extracts, because an
+R and C extraction cannot see a missing ring or dummy or a shifted finger. For each ``.mag`` file it runs
+Magic in batch mode with the kit's magicrc, extracts the cell and its subcells, and walks down the hierarchy
+through the ``use`` lines of the extraction. A cell whose ``tunrung_generator`` property is ``mirror`` or
+``pair`` is an instance to check, whatever cell it is placed in. The property names the kind and nothing of
+the placement. Magic flattens each such cell and extracts the flat copy, and the check reads from it each
+device's model, its gate, diffusion and body nets, and the tiles of its gate and of the tap diffusion around
+it. A finger's position is the area centroid of its gate.
+
+The check applies three rules to each instance.
+
+1. Every nfet finger lies inside a closed ring of ptap diffusion, and every pfet finger inside a closed ring
+   of ntap. The check floods the space outside the tap diffusion and its contacts from beyond the cell, also
+   through diagonal steps, and a finger that the flood reaches is not enclosed. A gap, a missing side or two
+   sides that touch only at a corner therefore leave the ring open.
+2. Each row with a matched finger has a dummy at both ends. A row is a chain of fingers whose gates overlap
+   in y. A dummy is a finger whose gate, source and drain sit on the rail, which is its body net and so the
+   net the ring taps. Where no ring of the right kind encloses the fingers there is no rail, and the check
+   says so in the ring's failure instead of judging those rows.
+3. The matched devices are the groups of non-dummy fingers of one model that share the gate net and the pair
+   of source and drain nets. Their mean finger positions differ by no more than the 5 nm grid, in x and in y.
+
+To check built cells, run ::
+
+    tclsh checks/layout.tcl build/mag/*.mag
+
+It prints a line for each instance with its place in the hierarchy (the top cell, then the instance names
+down to it) and its cell, either ``pass`` with the finger count and the centroid spreads, or one ``FAIL`` line
+for each broken rule. It exits with status 1 when an instance fails and also when it cannot check a file. That
+covers a missing or unreadable file, Magic or the kit's magicrc not found, a line from Magic that is not one
+it prints in a good run, a line of the extraction or the flat layout that the check cannot read, and a file
+with no pair or mirror instance. ``make test`` runs it on every cell in ``build/mag`` after the unit tests.
+Its work files go to ``build/layout_check/CELL/``. One of the built mirrors takes about 0.4 s.
+
+The check judges each instance's own cell with its subcells, so paint that a parent cell draws over an
+instance is not seen. It takes rows to run along x in the cell's own coordinates, as the generators draw
+them.
+
+Tests
+~~~~~
+
+``tests/layout_check.test`` paints mirrors of 1 x 1 um fingers, four a side, changes their plans before
+painting, and runs the check on the saved layouts.
+
+======================================  ===================================================  ========
+Case                                    Layout                                               Result
+======================================  ===================================================  ========
+clean-nfet-mirror, clean-pfet-mirror    as generated                                         pass
+signed-off-mirror                       mirror_1to1_2u's parameters                          pass
+ring-side-missing                       the ring's right side and its contacts left out      fail
+ring-wrong-kind                         the ring of an nfet mirror drawn as ntap on n-well   fail
+right-dummy-missing                     the gate of the right-hand dummy left out            fail
+left-dummy-missing                      the gate of the left-hand dummy left out             fail
+centroid-x-out-10, -x-in-10             OUT or IN gates moved 10 nm to the right             fail
+centroid-x-out-minus-10                 OUT gates moved 10 nm to the left                    fail
+centroid-x-out-6.25                     OUT gates moved 5, 5, 5 and 10 nm                    fail
+centroid-x-out-5, -x-in-minus-5         OUT gates moved 5 nm right, or IN gates 5 nm left    pass
+centroid-y-out-10, -y-in-10             OUT or IN gates widened upwards by 20 nm             fail
+centroid-y-out-6.25                     OUT gates widened by 10, 10, 10 and 20 nm            fail
+centroid-y-out-5                        OUT gates widened by 10 nm                           pass
+nested-clean                            a clean mirror one level down                        pass
+nested-faulty                           a clean mirror beside one without its ring side      fail
+nested-two-levels                       a clean pfet mirror two levels down                  pass
+missing-file, unreadable-*              no file, or three broken ``.mag`` files              fail
+no-instance, no-arguments               a cell of poly only, or no file named                fail
+no-magic, no-kit                        Magic not on the PATH, or PDK_ROOT unset             fail
+ext-*, mag-*                            the readers on one good and seven broken files       see below
+enclosed-*                              closed, gapped, corner-only and no rings of squares  as named
+======================================  ===================================================  ========
+
+The reader cases read the good extraction and stop at each broken file with an error that names it, and the
+line where there is one. The failing cases also check that the message names the instance and the rule. The nested-faulty case checks
+that the faulty instance is named by its place under the parent cell.
+
+Two planted faults in ``signoff/primitives.toml`` run the check on the 2 uA mirror. In
+``mirror_finger_off_centroid`` the finger order becomes ABAB, and the check must say ``off centroid``. In
+``ring_removed`` the generator leaves out the ptap ring of nfet mirrors, and the check must say
+``no closed ptap ring``.
 
 Cells
 -----
