@@ -153,8 +153,9 @@ them.
 Tests
 ~~~~~
 
-``tests/layout_check.test`` paints mirrors of 1 x 1 um fingers, four a side, changes their plans before
-painting, and runs the check on the saved layouts.
+``tests/layout_check.test`` paints mirrors and pairs of 1 x 1 um fingers, four a device, changes their plans
+before painting, and runs the check on the saved layouts. The six pair cases need the pair generator and are
+listed in ``tests/misses`` until it is merged.
 
 ======================================  ===================================================  ========
 Case                                    Layout                                               Result
@@ -175,21 +176,27 @@ centroid-y-out-5                        OUT gates widened by 10 nm              
 nested-clean                            a clean mirror one level down                        pass
 nested-faulty                           a clean mirror beside one without its ring side      fail
 nested-two-levels                       a clean pfet mirror two levels down                  pass
+clean-pair                              npair_w8_l2's parameters                             pass
+clean-pair-two-rows                     a cross-coupled pfet pair in two rows                pass
+pair-centroid-x-a-10                    the A gates of a pair moved 10 nm                    fail
+pair-centroid-x-b-5                     the B gates of a pair moved 5 nm                     pass
+pair-upper-right-dummy-missing          the upper row's right-hand dummy gate left out       fail
+pair-nested                             a pair and a mirror in one parent cell               pass
 missing-file, unreadable-*              no file, or three broken ``.mag`` files              fail
 no-instance, no-arguments               a cell of poly only, or no file named                fail
 no-magic, no-kit                        Magic not on the PATH, or PDK_ROOT unset             fail
-ext-*, mag-*                            the readers on one good and seven broken files       see below
+ext-*, mag-*                            the readers on good, broken and missing files        see below
 enclosed-*                              closed, gapped, corner-only and no rings of squares  as named
 ======================================  ===================================================  ========
 
-The reader cases read the good extraction and stop at each broken file with an error that names it, and the
-line where there is one. The failing cases also check that the message names the instance and the rule. The nested-faulty case checks
+The reader cases read a good extraction, and stop with an error that names the file, and the line where there
+is one, on a missing extraction and on seven broken files. The failing cases also check that the message names the instance and the rule. The nested-faulty case checks
 that the faulty instance is named by its place under the parent cell.
 
 Two planted faults in ``signoff/primitives.toml`` run the check on the 2 uA mirror. In
 ``mirror_finger_off_centroid`` the finger order becomes ABAB, and the check must say ``off centroid``. In
-``ring_removed`` the generator leaves out the ptap ring of nfet mirrors, and the check must say
-``no closed ptap ring``.
+``ring_removed`` the painting step leaves out the tap diffusion and contacts of that mirror's ring, and the
+check must say ``no closed ptap ring``.
 
 Cells
 -----

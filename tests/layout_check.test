@@ -225,6 +225,52 @@ test layout-check-nested-two-levels {an instance two levels down is found} -body
     run_check [save_parent lc_upper lc_middle]
 } -match glob -result "status 0\nlc_upper/lc_middle_0/lc_child_deep_0 (cell lc_child_deep): pass,*"
 
+# pairs, which need the pair generator
+proc pair_plan {cell device rows} {
+    tunrung::plan [dict create generator pair cell $cell device $device w 1.0 l 1.0 fingers 4 shared source \
+        rows $rows]
+}
+
+test layout-check-clean-pair {the pair npair_w8_l2, painted from its parameters, passes} -body {
+    set parameters [tunrung::params::read_file [file join $root primitives npair_w8_l2.params]]
+    dict set parameters cell lc_npair_w8_l2
+    run_check [save_plan [tunrung::plan $parameters]]
+} -match glob -result "status 0\nlc_npair_w8_l2 (cell lc_npair_w8_l2): pass, 10 fingers,\
+    centroid spread 0.00 nm in x and 0.00 nm in y*"
+
+test layout-check-clean-pair-two-rows {a clean cross-coupled pfet pair in two rows passes} -body {
+    run_check [save_plan [pair_plan lc_pair_two_rows pfet_01v8 2]]
+} -match glob -result "status 0\nlc_pair_two_rows (cell lc_pair_two_rows): pass, 12 fingers,\
+    centroid spread 0.00 nm in x and 0.00 nm in y*"
+
+test layout-check-pair-centroid-x-a-10 {a pair whose A gates moved 10 nm fails} -body {
+    run_check [save_plan [shift_gates [pair_plan lc_pair_a_10 nfet_01v8 1] A {10 10 10 10}]]
+} -match glob -result "status 1\n*FAIL: matched sky130_fd_pr__nfet_01v8 devices are off centroid by 10.00 nm in x,*"
+
+test layout-check-pair-centroid-x-b-5 {a pair whose B gates moved 5 nm passes} -body {
+    run_check [save_plan [shift_gates [pair_plan lc_pair_b_5 nfet_01v8 1] B {5 5 5 5}]]
+} -match glob -result "status 0\n*pass, 10 fingers, centroid spread 5.00 nm in x and 0.00 nm in y*"
+
+test layout-check-pair-upper-right-dummy-missing {a two-row pair without the upper row's right dummy fails} -body {
+    set plan [pair_plan lc_pair_no_dummy nfet_01v8 2]
+    set top [tcl::mathfunc::max {*}[lmap {who y} [dict get $plan record_y] {set y}]]
+    set ends {}
+    foreach {who x} [dict get $plan record] {other y} [dict get $plan record_y] {
+        if {$who eq "dummy" && $y == $top} {lappend ends $x}
+    }
+    set x [tcl::mathfunc::max {*}$ends]
+    set plan [without $plan [concat [shapes_at $plan poly $x] [shapes_at $plan pc $x]]]
+    run_check [save_plan $plan]
+} -match glob -result "status 1\nlc_pair_no_dummy (cell lc_pair_no_dummy): FAIL: the row at y = *\
+    has no dummy at its right end:*\nlayout check:*"
+
+test layout-check-pair-nested {a pair and a mirror in one parent are both found} -body {
+    save_plan [pair_plan lc_child_pair nfet_01v8 1]
+    save_plan [mirror_plan lc_child_mirror pfet_01v8]
+    run_check [save_parent lc_parent_pair {lc_child_pair lc_child_mirror}]
+} -match glob -result [join {"status 0" "lc_parent_pair/lc_child_pair_0 (cell lc_child_pair): pass,*"
+    "lc_parent_pair/lc_child_mirror_0 (cell lc_child_mirror): pass,*"} \n]
+
 # files and tools
 test layout-check-missing-file {a missing .mag fails} -body {
     run_check [file join $work lc_nowhere.mag]
@@ -262,18 +308,19 @@ test layout-check-no-kit {the check fails without PDK_ROOT} -body {
 
 # readers
 test layout-check-ext-good {a good extraction is read} -body {
-    set ext [tunrung::layout::read_ext [file join $cases good.ext]]
+    set ext [tunrung::layout::read_ext [file join $cases good.ext.txt]]
     list [dict get $ext uses] [lmap device [dict get $ext devices] {
         list [dict get $device polarity] [dict get $device gate] [dict get $device diffusion]}]
 } -result {{{mirror_a mirror_a_0 {1 0 162 0 1 274}}} {{n IN {OUT VSS}} {p VDD VDD}}}
 
 foreach {file message} {
-    unknown_keyword.ext  {unknown_keyword.ext line 6: cannot read 'transistor "IN" 0 0'}
-    garbled_device.ext   {garbled_device.ext line 6: the terminals are not read in *}
-    unbalanced_quote.ext {unbalanced_quote.ext line 4: an unbalanced quote in 'OUT"'}
-    no_tech.ext          {no_tech.ext has no tech line}
+    unknown_keyword.ext.txt  {unknown_keyword.ext.txt line 6: cannot read 'transistor "IN" 0 0'}
+    garbled_device.ext.txt   {garbled_device.ext.txt line 6: the terminals are not read in *}
+    unbalanced_quote.ext.txt {unbalanced_quote.ext.txt line 4: an unbalanced quote in 'OUT"'}
+    no_tech.ext.txt          {no_tech.ext.txt has no tech line}
 } {
-    test layout-check-ext-[file rootname $file] "an extraction with [string map {_ { }} [file rootname $file]] fails" -body {
+    set case [file rootname [file rootname $file]]
+    test layout-check-ext-$case "an extraction with [string map {_ { }} $case] fails" -body {
         catch {tunrung::layout::read_ext [file join $cases $file]} message
         return $message
     } -match glob -result $message
