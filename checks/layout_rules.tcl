@@ -10,7 +10,12 @@ namespace eval tunrung::layout {
         tech version style scale timestamp resistclasses parameters port node substrate equiv merge cap
         subcap device use killnode attr resist distance abstract
     }
-    variable mag_sections_skipped {checkpaint labels properties}
+    # sections of a .mag file that hold no paint, with the lines each may hold
+    variable mag_sections_skipped {
+        checkpaint {^rect( -?\d+){4}$}
+        labels {^(rlabel|flabel|port) }
+        properties {^string }
+    }
 }
 
 proc tunrung::layout::read_text {path} {
@@ -119,10 +124,8 @@ proc tunrung::layout::read_mag {path} {
         }
         if {$section eq ""} {
             if {![regexp {^(tech|magscale|timestamp) } $line]} {error "$where: cannot read '$line'"}
-        } elseif {$section in $mag_sections_skipped} {
-            if {$section eq "checkpaint" && ![regexp {^rect( -?\d+){4}$} $line]} {
-                error "$where: cannot read '$line'"
-            }
+        } elseif {[dict exists $mag_sections_skipped $section]} {
+            if {![regexp [dict get $mag_sections_skipped $section] $line]} {error "$where: cannot read '$line'"}
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
             dict lappend tiles $section [list $x1 $y1 $x2 $y2]
         } else {

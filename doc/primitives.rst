@@ -182,7 +182,7 @@ pair-centroid-x-a-10                    the A gates of a pair moved 10 nm       
 pair-centroid-x-b-5                     the B gates of a pair moved 5 nm                     pass
 pair-upper-right-dummy-missing          the upper row's right-hand dummy gate left out       fail
 pair-nested                             a pair and a mirror in one parent cell               pass
-missing-file, unreadable-*              no file, or three broken ``.mag`` files              fail
+missing-file, unreadable-*              no file, three broken files, a missing subcell       fail
 no-instance, no-arguments               a cell of poly only, or no file named                fail
 no-magic, no-kit                        Magic not on the PATH, or PDK_ROOT unset             fail
 ext-*, mag-*                            the readers on good, broken and missing files        see below
@@ -190,7 +190,7 @@ enclosed-*                              closed, gapped, corner-only and no rings
 ======================================  ===================================================  ========
 
 The reader cases read a good extraction, and stop with an error that names the file, and the line where there
-is one, on a missing extraction and on seven broken files. The failing cases also check that the message names the instance and the rule. The nested-faulty case checks
+is one, on a missing extraction and on eight broken files. The failing cases also check that the message names the instance and the rule. The nested-faulty case checks
 that the faulty instance is named by its place under the parent cell.
 
 Two planted faults in ``signoff/primitives.toml`` run the check on the 2 uA mirror. In

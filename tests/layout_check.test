@@ -280,6 +280,7 @@ foreach {name file} {
     not-magic    not_magic.mag
     garbled-rect garbled_rect.mag
     no-end       no_end.mag
+    missing-child missing_child.mag
 } {
     test layout-check-unreadable-$name "an unreadable .mag ($file) fails" -body {
         run_check [file join $cases $file]
@@ -335,6 +336,7 @@ foreach {file message} {
     not_magic.mag    {not_magic.mag is not a Magic layout}
     garbled_rect.mag {garbled_rect.mag line 6: cannot read 'rect 0 0 200'}
     no_end.mag       {no_end.mag has no end}
+    bad_label.mag    {bad_label.mag line 8: cannot read 'label IN 0 0'}
 } {
     test layout-check-mag-[file rootname $file] "the flat layout reader refuses $file" -body {
         catch {tunrung::layout::read_mag [file join $cases $file]} message

@@ -1,0 +1,9 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797887620
+<< poly >>
+rect 0 0 200 40
+<< labels >>
+label IN 0 0
+<< end >>
