@@ -190,8 +190,9 @@ enclosed-*                              closed, gapped, corner-only and no rings
 ======================================  ===================================================  ========
 
 The reader cases read a good extraction, and stop with an error that names the file, and the line where there
-is one, on a missing extraction and on eight broken files. The failing cases also check that the message names the instance and the rule. The nested-faulty case checks
-that the faulty instance is named by its place under the parent cell.
+is one, on a missing extraction and on eight broken files. The failing cases also check that the message
+names the instance and the rule. The nested-faulty case checks that the faulty instance is named by its place
+under the parent cell.
 
 Two planted faults in ``signoff/primitives.toml`` run the check on the 2 uA mirror. In
 ``mirror_finger_off_centroid`` the finger order becomes ABAB, and the check must say ``off centroid``. In
