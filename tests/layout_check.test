@@ -134,7 +134,8 @@ test layout-check-signed-off-mirror {the signed-off 2 uA mirror, painted from it
 # ring
 test layout-check-ring-side-missing {a ring with its right side missing fails} -body {
     run_check [save_plan [ring_side_removed [mirror_plan lc_ring_side nfet_01v8]]]
-} -match glob -result "status 1\n*lc_ring_side (cell lc_ring_side): FAIL: no closed ptap ring encloses 10 of its 10 nfet fingers*"
+} -match glob -result "status 1\n*lc_ring_side (cell lc_ring_side): FAIL: no closed ptap ring encloses\
+    10 of its 10 nfet fingers*"
 
 test layout-check-ring-wrong-kind {an ntap ring around nfets fails and says what it found} -body {
     set plan [mirror_plan lc_ring_kind nfet_01v8]
@@ -156,7 +157,8 @@ test layout-check-ring-wrong-kind {an ntap ring around nfets fails and says what
         [list nwell [expr {$X2 - $i}] [expr {$Y1 + $i}] [expr {$X2 + $o}] [expr {$Y2 - $i}]]
     dict set plan shapes $shapes
     run_check [save_plan $plan]
-} -match glob -result "status 1\n*FAIL: no closed ptap ring encloses 10 of its 10 nfet fingers, which an ntap ring encloses instead*"
+} -match glob -result "status 1\n*FAIL: no closed ptap ring encloses 10 of its 10 nfet fingers,\
+    which an ntap ring encloses instead*"
 
 # dummies
 test layout-check-right-dummy-missing {a row without its right-hand dummy fails} -body {
@@ -165,14 +167,16 @@ test layout-check-right-dummy-missing {a row without its right-hand dummy fails}
     set plan [without $plan [concat [shapes_at $plan poly $x] [shapes_at $plan pc $x]]]
     run_check [save_plan $plan]
 } -match glob -result "status 1\nlc_no_right_dummy (cell lc_no_right_dummy): FAIL: the row at y = *\
-    has no dummy at its right end: the end finger has gate IN and diffusion IN/VSS, and the rail is VSS\nlayout check:*"
+    has no dummy at its right end: the end finger has gate IN and diffusion IN/VSS, and the rail\
+    is VSS\nlayout check:*"
 
 test layout-check-left-dummy-missing {a row without its left-hand dummy fails} -body {
     set plan [mirror_plan lc_no_left_dummy nfet_01v8]
     set x [lindex [gate_positions $plan dummy] 0]
     set plan [without $plan [concat [shapes_at $plan poly $x] [shapes_at $plan pc $x]]]
     run_check [save_plan $plan]
-} -match glob -result "status 1\n*FAIL: the row at y = * has no dummy at its left end: the end finger has gate IN and diffusion */IN,*"
+} -match glob -result "status 1\n*FAIL: the row at y = * has no dummy at its left end:\
+    the end finger has gate IN and diffusion */IN,*"
 
 # centroids
 foreach {name owner distances status} {
@@ -185,7 +189,8 @@ foreach {name owner distances status} {
 } {
     set spread [expr {abs([tcl::mathop::+ {*}$distances]) / 4.0}]
     test layout-check-centroid-$name "moving the $owner fingers by $distances nm gives a spread of $spread nm" -body {
-        run_check [save_plan [shift_gates [mirror_plan lc_centroid_[string map {- _ . _} $name] nfet_01v8] $owner $distances]]
+        set plan [mirror_plan lc_centroid_[string map {- _ . _} $name] nfet_01v8]
+        run_check [save_plan [shift_gates $plan $owner $distances]]
     } -match glob -result [expr {$status ? "status 1\n*FAIL: matched sky130_fd_pr__nfet_01v8 devices are off\
         centroid by [format %.2f $spread] nm in x, more than the 5 nm grid*" :
         "status 0\n*pass, 10 fingers, centroid spread [format %.2f $spread] nm in x and 0.00 nm in y*"}]
@@ -198,7 +203,7 @@ foreach {name owner extensions status} {
     y-out-5    OUT {10 10 10 10} 0
 } {
     set spread [format %.2f [expr {[tcl::mathop::+ {*}$extensions] / 8.0}]]
-    test layout-check-centroid-$name "raising the $owner gates by half of $extensions nm gives a spread of $spread nm" -body {
+    test layout-check-centroid-$name "raising the $owner gates by half of $extensions nm gives $spread nm" -body {
         run_check [save_plan [raise_gates [mirror_plan lc_centroid_[string map {- _ . _} $name] nfet_01v8] $owner \
             $extensions]]
     } -match glob -result [expr {$status ? "status 1\n*FAIL: matched sky130_fd_pr__nfet_01v8 devices are off\
@@ -211,7 +216,8 @@ test layout-check-nested-clean {a clean instance one level down is found and che
     save_plan [mirror_plan lc_child_clean nfet_01v8]
     run_check [save_parent lc_parent_clean lc_child_clean]
 } -result "status 0\nlc_parent_clean/lc_child_clean_0 (cell lc_child_clean): pass, 10 fingers,\
-    centroid spread 0.00 nm in x and 0.00 nm in y\nlayout check: 1 instances in 1 files, 0 failed, 0 files not checked"
+    centroid spread 0.00 nm in x and 0.00 nm in y\nlayout check: 1 instances in 1 files, 0 failed,\
+    0 files not checked"
 
 test layout-check-nested-faulty {a faulty instance beside a clean one fails with its name} -body {
     save_plan [mirror_plan lc_child_good nfet_01v8]
