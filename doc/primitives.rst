@@ -91,29 +91,13 @@ between the corners, no further apart than the pitch, with a contact at each cor
 1.0 um and the smallest is 0.69 um. Below twice the contact pitch of 0.34 um, even spacing between fixed
 corner contacts cannot always keep every contact a contact pitch from the next.
 
-Placement record
-----------------
-
-Each cell carries its placement as string properties, which later checks read from the ``.mag`` file.
-
-=====================  ====================================================================
-Property               Contents
-=====================  ====================================================================
-tunrung_generator      the generator's name
-tunrung_fingers        each finger from left to right, as its owner and its centre x in nm
-tunrung_ring           the ring's name, tap kind, pitch in nm and the owners it encloses
-tunrung_parameters     the parameter dictionary the cell was built from
-=====================  ====================================================================
-
-``checks/placement.tcl`` reads ``tunrung_fingers`` and fails when the centroids of matched devices differ by
-more than the grid. It is a quick check of the record only. The gate is the layout check below, which reads
-the layout itself.
-
 Layout check
 ------------
 
 ``checks/layout.tcl`` checks every pair and mirror instance in a layout from what Magic extracts, because an
-R and C extraction cannot see a missing ring or dummy or a shifted finger. For each ``.mag`` file it runs
+R and C extraction cannot see a missing ring or dummy or a shifted finger. It reads the layout and not the
+placement record below, and it is the gate on placement. ``checks/placement.tcl`` stays as a quick check of
+the record. For each ``.mag`` file it runs
 Magic in batch mode with the kit's magicrc, extracts the cell and its subcells, and walks down the hierarchy
 through the ``use`` lines of the extraction. A cell whose ``tunrung_generator`` property is ``mirror`` or
 ``pair`` is an instance to check, whatever cell it is placed in. The property names the kind and nothing of
@@ -198,6 +182,23 @@ Two planted faults in ``signoff/primitives.toml`` run the check on the 2 uA mirr
 ``mirror_finger_off_centroid`` the finger order becomes ABAB, and the check must say ``off centroid``. In
 ``ring_removed`` the painting step leaves out the tap diffusion and contacts of that mirror's ring, and the
 check must say ``no closed ptap ring``.
+
+Placement record
+----------------
+
+Each cell carries its placement as string properties, which later checks read from the ``.mag`` file.
+
+=====================  ====================================================================
+Property               Contents
+=====================  ====================================================================
+tunrung_generator      the generator's name
+tunrung_fingers        each finger from left to right, as its owner and its centre x in nm
+tunrung_ring           the ring's name, tap kind, pitch in nm and the owners it encloses
+tunrung_parameters     the parameter dictionary the cell was built from
+=====================  ====================================================================
+
+``checks/placement.tcl`` reads ``tunrung_fingers`` and fails when the centroids of matched devices differ by
+more than the 5 nm grid.
 
 Cells
 -----
