@@ -147,6 +147,7 @@ Case                                    Layout                                  
 clean-nfet-mirror, clean-pfet-mirror    as generated                                         pass
 signed-off-mirror                       mirror_1to1_2u's parameters                          pass
 ring-side-missing                       the ring's right side and its contacts left out      fail
+ring-gap                                a 0.3 um gap in the top side of the ring             fail
 ring-wrong-kind                         the ring of an nfet mirror drawn as ntap on n-well   fail
 right-dummy-missing                     the gate of the right-hand dummy left out            fail
 left-dummy-missing                      the gate of the left-hand dummy left out             fail
