@@ -148,9 +148,11 @@ test layout-check-ring-gap {a ring with a 0.3 um gap in its top side fails} -bod
         if {$kind eq "psc" && $b >= $y1 && $c > $middle - 150 && $a < $middle + 150} {lappend cut $shape}
     }
     set plan [without $plan [concat [list $top] $cut]]
-    dict lappend plan shapes [list psd $x1 $y1 [expr {$middle - 150}] $y2] [list psd [expr {$middle + 150}] $y1 $x2 $y2]
+    dict lappend plan shapes [list psd $x1 $y1 [expr {$middle - 150}] $y2] \
+        [list psd [expr {$middle + 150}] $y1 $x2 $y2]
     run_check [save_plan $plan]
-} -match glob -result "status 1\nlc_ring_gap (cell lc_ring_gap): FAIL: no closed ptap ring encloses 10 of its 10 nfet fingers*"
+} -match glob -result "status 1\nlc_ring_gap (cell lc_ring_gap): FAIL: no closed ptap ring encloses\
+    10 of its 10 nfet fingers*"
 
 test layout-check-ring-wrong-kind {an ntap ring around nfets fails and says what it found} -body {
     set plan [mirror_plan lc_ring_kind nfet_01v8]
