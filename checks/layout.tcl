@@ -4,34 +4,8 @@ lappend auto_path [file join $root generators]
 package require tunrung
 source [file join $root checks layout_rules.tcl]
 
-# Every line Magic prints in a good run. Any other line fails the check.
-set magic_lines {
-    {^$}
-    {^Magic \d+\.\d+ revision \d+ - Compiled on .*$}
-    {^Starting magic under Tcl interpreter$}
-    {^Using the terminal as the console\.$}
-    {^WARNING: RLIMIT_NOFILE is above 1024 and Tcl_Version<9 this may cause runtime issues \[rlim_cur=\d+\]$}
-    {^Using NULL graphics device\.$}
-    {^Processing system \.magicrc file$}
-    {^Switching to \S+ tool\.$}
-    {^Sourcing design \.magicrc for technology sky130A \.\.\.$}
-    {^\d+ Magic internal units = 1 Lambda$}
-    {^Input style \S+: scaleFactor=\d+, multiplier=\d+$}
-    {^The following types are not handled by extraction and will be treated as non-electrical types:$}
-    {^ubm$}
-    {^Scaled tech values by \d+ / \d+ to match internal grid scaling$}
-    {^Loading sky130A Device Generator Menu \.\.\.$}
-    {^Loading "\S+" from command line\.$}
-    {^Cell \S+ read from path \S+$}
-    {^Scaled magic input cell \S+ geometry by factor of \d+$}
-    {^Extracting \S+ into \S+\.ext:$}
-    {^\S+: \d+ warnings?$}
-    {^Total of \d+ warnings?\.$}
-    {^Property name "tunrung_generator" is not defined$}
-}
-
 proc run_magic {path work} {
-    global env root magic_lines
+    global env root
     if {![info exists env(PDK_ROOT)]} {error "PDK_ROOT is not set"}
     set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     if {![file readable $rc]} {error "cannot read the kit's magicrc $rc"}
@@ -43,39 +17,10 @@ proc run_magic {path work} {
     set status [catch {exec magic -dnull -noconsole -rcfile $rc [file join $root checks layout_magic.tcl] \
         << "" 2>@1} output]
     if {$status} {error "Magic failed: [lindex [split [string trim $output] \n] end]"}
-    foreach line [split $output \n] {
-        set line [string trim $line]
-        if {[regexp {^tunrung-layout: error: (.*)$} $line -> message]} {error "Magic: $message"}
-        set known 0
-        foreach pattern $magic_lines {
-            if {[regexp $pattern $line]} {set known 1; break}
-        }
-        if {!$known} {error "Magic printed a line the check cannot read: '$line'"}
-    }
+    tunrung::layout::read_magic_output $output
 }
 
-proc read_manifest {path} {
-    set manifest [dict create kinds [dict create] flats [dict create]]
-    set done 0
-    foreach line [split [tunrung::layout::read_text $path] \n] {
-        if {$line eq ""} continue
-        if {$done} {error "manifest: a line after the end"}
-        if {[catch {lindex $line 0} word]} {error "manifest: cannot read '$line'"}
-        switch -- $word {
-            top {dict set manifest top [lindex $line 1]}
-            nm_per_unit {dict set manifest nm_per_unit [lindex $line 1]}
-            cell {dict set manifest kinds [lindex $line 1] [lindex $line 2]}
-            flat {dict set manifest flats [lindex $line 1] [lindex $line 2]}
-            done {set done 1}
-            default {error "manifest: cannot read '$line'"}
-        }
-    }
-    if {!$done} {error "Magic did not finish its part"}
-    if {![string is double -strict [dict get $manifest nm_per_unit]]} {error "manifest: no unit"}
-    return $manifest
-}
-
-# Checks one layout file; prints a line per instance and returns the number of failed instances.
+# Checks one layout file, prints a line per instance and returns the counts of instances and failures.
 proc check_file {path} {
     global root
     set path [file normalize $path]
@@ -83,7 +28,7 @@ proc check_file {path} {
     if {![file isfile $path] || ![file readable $path]} {error "cannot read $path"}
     set work [file join $root build layout_check $name]
     run_magic $path $work
-    set manifest [read_manifest [file join $work manifest]]
+    set manifest [tunrung::layout::read_manifest [file join $work manifest]]
     set extractions [dict create]
     dict for {def kind} [dict get $manifest kinds] {
         if {$kind ni {"" mirror pair cap_array res_array guard_ring}} {
@@ -99,6 +44,7 @@ proc check_file {path} {
     foreach instance $found {
         lassign $instance place def
         if {![dict exists $verdicts $def]} {
+            if {![dict exists $manifest flats $def]} {error "Magic made no flat copy of $def"}
             set flat [dict get $manifest flats $def]
             dict set verdicts $def [tunrung::layout::judge \
                 [tunrung::layout::read_ext [file join $work $flat.ext]] \

@@ -1,4 +1,4 @@
-# The layout check's readers of Magic's .ext and flat .mag files, and its three rules.
+# The layout check's readers of Magic's output, .ext and flat .mag files, and its three rules.
 
 namespace eval tunrung::layout {
     # Magic's tile types of tap diffusion, with and without a contact
@@ -9,6 +9,31 @@ namespace eval tunrung::layout {
     variable ext_keywords {
         tech version style scale timestamp resistclasses parameters port node substrate equiv merge cap
         subcap device use killnode attr resist distance abstract
+    }
+    # every line Magic prints in a good run
+    variable magic_lines {
+        {^$}
+        {^Magic \d+\.\d+ revision \d+ - Compiled on .*$}
+        {^Starting magic under Tcl interpreter$}
+        {^Using the terminal as the console\.$}
+        {^WARNING: RLIMIT_NOFILE is above 1024 and Tcl_Version<9 this may cause runtime issues \[rlim_cur=\d+\]$}
+        {^Using NULL graphics device\.$}
+        {^Processing system \.magicrc file$}
+        {^Switching to \S+ tool\.$}
+        {^Sourcing design \.magicrc for technology sky130A \.\.\.$}
+        {^\d+ Magic internal units = 1 Lambda$}
+        {^Input style \S+: scaleFactor=\d+, multiplier=\d+$}
+        {^The following types are not handled by extraction and will be treated as non-electrical types:$}
+        {^ubm$}
+        {^Scaled tech values by \d+ / \d+ to match internal grid scaling$}
+        {^Loading sky130A Device Generator Menu \.\.\.$}
+        {^Loading "\S+" from command line\.$}
+        {^Cell \S+ read from path \S+$}
+        {^Scaled magic input cell \S+ geometry by factor of \d+$}
+        {^Extracting \S+ into \S+\.ext:$}
+        {^\S+: \d+ warnings?$}
+        {^Total of \d+ warnings?\.$}
+        {^Property name "tunrung_generator" is not defined$}
     }
     # sections of a .mag file that hold no paint, with the lines each may hold
     variable mag_sections_skipped {
@@ -24,6 +49,45 @@ proc tunrung::layout::read_text {path} {
     set text [read $f]
     close $f
     return $text
+}
+
+# Magic's printed output: an error of the check's Magic side, or any line of an unknown kind, fails.
+proc tunrung::layout::read_magic_output {output} {
+    variable magic_lines
+    foreach line [split $output \n] {
+        set line [string trim $line]
+        if {[regexp {^tunrung-layout: error: (.*)$} $line -> message]} {error "Magic: $message"}
+        set known 0
+        foreach pattern $magic_lines {
+            if {[regexp $pattern $line]} {set known 1; break}
+        }
+        if {!$known} {error "Magic printed a line the check cannot read: '$line'"}
+    }
+}
+
+# The list of cells, kinds and flat copies that the check's Magic side writes.
+proc tunrung::layout::read_manifest {path} {
+    set manifest [dict create kinds [dict create] flats [dict create]]
+    set done 0
+    foreach line [split [read_text $path] \n] {
+        if {$line eq ""} continue
+        if {$done} {error "manifest: a line after the end"}
+        if {[catch {lindex $line 0} word]} {error "manifest: cannot read '$line'"}
+        switch -- $word {
+            top {dict set manifest top [lindex $line 1]}
+            nm_per_unit {dict set manifest nm_per_unit [lindex $line 1]}
+            cell {dict set manifest kinds [lindex $line 1] [lindex $line 2]}
+            flat {dict set manifest flats [lindex $line 1] [lindex $line 2]}
+            done {set done 1}
+            default {error "manifest: cannot read '$line'"}
+        }
+    }
+    if {!$done} {error "Magic did not finish its part"}
+    foreach key {top nm_per_unit} {
+        if {![dict exists $manifest $key]} {error "manifest: no $key line"}
+    }
+    if {![string is double -strict [dict get $manifest nm_per_unit]]} {error "manifest: no unit"}
+    return $manifest
 }
 
 # Words and quoted strings of a line, each as a pair of its text and whether it was quoted.

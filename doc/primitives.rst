@@ -170,12 +170,14 @@ pair-nested                             a pair and a mirror in one parent cell  
 missing-file, unreadable-*              no file, three broken files, a missing subcell       fail
 no-instance, no-arguments               a cell of poly only, or no file named                fail
 no-magic, no-kit                        Magic not on the PATH, or PDK_ROOT unset             fail
-ext-*, mag-*                            the readers on good, broken and missing files        see below
+ext-*, mag-*, manifest-*               the readers on good, broken and missing files        see below
+magic-output-*                          a good run's lines, an unknown line, an error        pass, fail
 enclosed-*                              closed, gapped, corner-only and no rings of squares  as named
 ======================================  ===================================================  ========
 
-The reader cases read a good extraction, and stop with an error that names the file, and the line where there
-is one, on a missing extraction and on eight broken files. The failing cases also check that the message
+The reader cases read a good extraction and a good list of cells from the check's Magic side, and stop with an
+error that names the file, and the line where there is one, on a missing extraction and on eleven broken
+files. The failing cases also check that the message
 names the instance and the rule. The nested-faulty case checks that the faulty instance is named by its place
 under the parent cell.
 

@@ -367,6 +367,31 @@ foreach {file message} {
     } -result $message
 }
 
+test layout-check-magic-output-good {Magic's lines from a good run are read} -body {
+    tunrung::layout::read_magic_output "Using NULL graphics device.\nCell lc_a read from path /tmp\n\
+        Extracting lc_a into /tmp/lc_a.ext:\nlc_a: 2 warnings\nTotal of 2 warnings."
+} -result {}
+test layout-check-magic-output-unknown {a line Magic prints that the check does not know fails} -body {
+    catch {tunrung::layout::read_magic_output "Using NULL graphics device.\nFile lc_a contained format error"} message
+    return $message
+} -result "Magic printed a line the check cannot read: 'File lc_a contained format error'"
+test layout-check-magic-output-error {an error of the check's Magic side fails} -body {
+    catch {tunrung::layout::read_magic_output "tunrung-layout: error: Magic did not load lc_a"} message
+    return $message
+} -result "Magic: Magic did not load lc_a"
+
+foreach {file message} {
+    manifest_good.txt     {}
+    manifest_no_done.txt  {Magic did not finish its part}
+    manifest_no_unit.txt  {manifest: no nm_per_unit line}
+    manifest_garbled.txt  {manifest: cannot read 'kind lc_a mirror'}
+} {
+    test layout-check-[file rootname $file] "the manifest reader on $file" -body {
+        if {[catch {tunrung::layout::read_manifest [file join $cases $file]} result]} {return $result}
+        return {}
+    } -result $message
+}
+
 # enclosure on hand-drawn squares: a ring of four bars round the point 5 5
 set bars {{0 0 10 1} {0 9 10 10} {0 1 1 9} {9 1 10 9}}
 test layout-check-enclosed-closed {a closed ring encloses its centre and not a point outside} -body {
