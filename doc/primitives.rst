@@ -170,7 +170,7 @@ pair-nested                             a pair and a mirror in one parent cell  
 missing-file, unreadable-*              no file, three broken files, a missing subcell       fail
 no-instance, no-arguments               a cell of poly only, or no file named                fail
 no-magic, no-kit                        Magic not on the PATH, or PDK_ROOT unset             fail
-ext-*, mag-*, manifest-*               the readers on good, broken and missing files        see below
+ext-*, mag-*, manifest-*                the readers on good, broken and missing files        see below
 magic-output-*                          a good run's lines, an unknown line, an error        pass, fail
 enclosed-*                              closed, gapped, corner-only and no rings of squares  as named
 ======================================  ===================================================  ========
