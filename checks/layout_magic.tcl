@@ -1,5 +1,4 @@
-# Magic batch side of the layout check, started by checks/layout.tcl.
-# Extracts the layout in TUNRUNG_LAYOUT and a flat copy of each pair and mirror cell into TUNRUNG_LAYOUT_WORK.
+# Magic batch side of checks/layout.tcl: extracts a layout and a flat copy of each pair and mirror cell.
 
 proc tunrung_layout_walk {def manifest} {
     global tunrung_layout_seen
