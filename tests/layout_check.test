@@ -1,0 +1,410 @@
+# run: magic
+# The layout check on clean, planted and nested layouts, and its readers on broken input.
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root generators]
+package require tunrung
+source [file join $root checks layout_rules.tcl]
+
+set work [file join $root build tests layout_check]
+file delete -force $work
+file mkdir $work
+set cases [file join $root tests cases layout_check]
+set tclsh [auto_execok tclsh]
+
+proc mirror_plan {cell device} {
+    tunrung::plan [dict create generator mirror cell $cell device $device w 1.0 l 1.0 fingers {IN 4 OUT 4}]
+}
+
+proc save_plan {plan} {
+    tunrung::draw::paint_cell $plan
+    set here [pwd]
+    cd $::work
+    save [dict get $plan cell]
+    cd $here
+    return [file join $::work [dict get $plan cell].mag]
+}
+
+# A parent cell with the named cells placed side by side, saved beside them.
+proc save_parent {cell children} {
+    load $cell -silent
+    set x 0
+    foreach child $children {
+        box ${x}um 0um ${x}um 0um
+        getcell $child
+        incr x 100
+    }
+    set here [pwd]
+    cd $::work
+    save $cell
+    cd $here
+    return [file join $::work $cell.mag]
+}
+
+proc run_check {args} {
+    set status [catch {exec $::tclsh [file join $::root checks layout.tcl] {*}$args 2>@1} output]
+    return "status $status\n$output"
+}
+
+proc gate_positions {plan owner} {
+    set result {}
+    foreach {who x} [dict get $plan record] {
+        if {$who eq $owner} {lappend result $x}
+    }
+    return $result
+}
+
+# Shapes of one layer whose x range holds the position, and that are as wide as the given width, if any.
+proc shapes_at {plan layer x {width ""}} {
+    set result {}
+    foreach shape [dict get $plan shapes] {
+        lassign $shape kind x1 y1 x2 y2
+        if {$kind ne $layer || $x <= $x1 || $x >= $x2} continue
+        if {$width ne "" && $x2 - $x1 != $width} continue
+        lappend result $shape
+    }
+    return $result
+}
+
+proc without {plan shapes} {
+    set kept {}
+    foreach shape [dict get $plan shapes] {
+        if {$shape ni $shapes} {lappend kept $shape}
+    }
+    dict set plan shapes $kept
+    return $plan
+}
+
+# Move the gates of some fingers sideways by the given nanometres each.
+proc shift_gates {plan owner distances} {
+    set l 1000
+    set moved {}
+    foreach x [gate_positions $plan $owner] distance $distances {
+        if {$x eq ""} break
+        foreach shape [shapes_at $plan poly $x $l] {
+            lassign $shape layer x1 y1 x2 y2
+            set plan [without $plan [list $shape]]
+            lappend moved [list poly [expr {$x1 + $distance}] $y1 [expr {$x2 + $distance}] $y2]
+        }
+    }
+    dict lappend plan shapes {*}$moved
+    return $plan
+}
+
+# Widen the gates of some fingers upwards, which moves their centres up by half of each extension.
+proc raise_gates {plan owner extensions} {
+    set w 1000
+    foreach x [gate_positions $plan $owner] extension $extensions {
+        if {$x eq ""} break
+        set left [expr {round($x - 500)}]
+        dict lappend plan shapes [list ndiff $left $w [expr {$left + 1000}] [expr {$w + $extension}]]
+    }
+    return $plan
+}
+
+proc ring_side_removed {plan} {
+    set ring [dict get $plan ring]
+    lassign [dict get $ring centre_line] cx1 cy1 cx2 cy2
+    set removed [list [lindex [dict get $ring shapes] 3]]
+    foreach shape [dict get $plan shapes] {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer eq "psc" && ($x1 + $x2) / 2 == $cx2 && ($y1 + $y2) / 2 > $cy1 && ($y1 + $y2) / 2 < $cy2} {
+            lappend removed $shape
+        }
+    }
+    return [without $plan $removed]
+}
+
+# clean cells
+test layout-check-clean-nfet-mirror {a clean nfet mirror passes} -body {
+    run_check [save_plan [mirror_plan lc_clean_n nfet_01v8]]
+} -match glob -result "status 0\nlc_clean_n (cell lc_clean_n): pass, 10 fingers,*"
+
+test layout-check-clean-pfet-mirror {a clean pfet mirror passes} -body {
+    run_check [save_plan [mirror_plan lc_clean_p pfet_01v8]]
+} -match glob -result "status 0\nlc_clean_p (cell lc_clean_p): pass, 10 fingers,*"
+
+test layout-check-signed-off-mirror {the signed-off 2 uA mirror, painted from its parameters, passes} -body {
+    set parameters [tunrung::params::read_file [file join $root primitives mirror_1to1_2u.params]]
+    dict set parameters cell lc_mirror_1to1_2u
+    run_check [save_plan [tunrung::plan $parameters]]
+} -match glob -result "status 0\n*pass, 10 fingers, centroid spread 0.00 nm in x and 0.00 nm in y*"
+
+# ring
+test layout-check-ring-side-missing {a ring with its right side missing fails} -body {
+    run_check [save_plan [ring_side_removed [mirror_plan lc_ring_side nfet_01v8]]]
+} -match glob -result "status 1\n*lc_ring_side (cell lc_ring_side): FAIL: no closed ptap ring encloses\
+    10 of its 10 nfet fingers*"
+
+test layout-check-ring-gap {a ring with a 0.3 um gap in its top side fails} -body {
+    set plan [mirror_plan lc_ring_gap nfet_01v8]
+    set top [lindex [dict get $plan ring shapes] 1]
+    lassign $top layer x1 y1 x2 y2
+    set middle [expr {($x1 + $x2) / 2 / 5 * 5}]
+    set cut {}
+    foreach shape [dict get $plan shapes] {
+        lassign $shape kind a b c d
+        if {$kind eq "psc" && $b >= $y1 && $c > $middle - 150 && $a < $middle + 150} {lappend cut $shape}
+    }
+    set plan [without $plan [concat [list $top] $cut]]
+    dict lappend plan shapes [list psd $x1 $y1 [expr {$middle - 150}] $y2] \
+        [list psd [expr {$middle + 150}] $y1 $x2 $y2]
+    run_check [save_plan $plan]
+} -match glob -result "status 1\nlc_ring_gap (cell lc_ring_gap): FAIL: no closed ptap ring encloses\
+    10 of its 10 nfet fingers*"
+
+test layout-check-ring-wrong-kind {an ntap ring around nfets fails and says what it found} -body {
+    set plan [mirror_plan lc_ring_kind nfet_01v8]
+    set shapes {}
+    foreach shape [dict get $plan shapes] {
+        switch -- [lindex $shape 0] {
+            psd {lset shape 0 nsd}
+            psc {lset shape 0 nsc}
+        }
+        lappend shapes $shape
+    }
+    # n-well under the ring only, 0.18 um beyond the tap on both edges
+    lassign [dict get $plan ring outer] X1 Y1 X2 Y2
+    set o 180
+    set i [expr {410 + 180}]
+    lappend shapes [list nwell [expr {$X1 - $o}] [expr {$Y1 - $o}] [expr {$X2 + $o}] [expr {$Y1 + $i}]] \
+        [list nwell [expr {$X1 - $o}] [expr {$Y2 - $i}] [expr {$X2 + $o}] [expr {$Y2 + $o}]] \
+        [list nwell [expr {$X1 - $o}] [expr {$Y1 + $i}] [expr {$X1 + $i}] [expr {$Y2 - $i}]] \
+        [list nwell [expr {$X2 - $i}] [expr {$Y1 + $i}] [expr {$X2 + $o}] [expr {$Y2 - $i}]]
+    dict set plan shapes $shapes
+    run_check [save_plan $plan]
+} -match glob -result "status 1\n*FAIL: no closed ptap ring encloses 10 of its 10 nfet fingers,\
+    which an ntap ring encloses instead*"
+
+# dummies
+test layout-check-right-dummy-missing {a row without its right-hand dummy fails} -body {
+    set plan [mirror_plan lc_no_right_dummy nfet_01v8]
+    set x [lindex [gate_positions $plan dummy] end]
+    set plan [without $plan [concat [shapes_at $plan poly $x] [shapes_at $plan pc $x]]]
+    run_check [save_plan $plan]
+} -match glob -result "status 1\nlc_no_right_dummy (cell lc_no_right_dummy): FAIL: the row at y = *\
+    has no dummy at its right end: the end finger has gate IN and diffusion IN/VSS, and the rail\
+    is VSS\nlayout check:*"
+
+test layout-check-left-dummy-missing {a row without its left-hand dummy fails} -body {
+    set plan [mirror_plan lc_no_left_dummy nfet_01v8]
+    set x [lindex [gate_positions $plan dummy] 0]
+    set plan [without $plan [concat [shapes_at $plan poly $x] [shapes_at $plan pc $x]]]
+    run_check [save_plan $plan]
+} -match glob -result "status 1\n*FAIL: the row at y = * has no dummy at its left end:\
+    the end finger has gate IN and diffusion */IN,*"
+
+# centroids
+foreach {name owner distances status} {
+    x-out-10      OUT {10 10 10 10} 1
+    x-in-10       IN  {10 10 10 10} 1
+    x-out-minus-10 OUT {-10 -10 -10 -10} 1
+    x-out-6.25    OUT {5 5 5 10}    1
+    x-out-5       OUT {5 5 5 5}     0
+    x-in-minus-5  IN  {-5 -5 -5 -5} 0
+} {
+    set spread [expr {abs([tcl::mathop::+ {*}$distances]) / 4.0}]
+    test layout-check-centroid-$name "moving the $owner fingers by $distances nm gives a spread of $spread nm" -body {
+        set plan [mirror_plan lc_centroid_[string map {- _ . _} $name] nfet_01v8]
+        run_check [save_plan [shift_gates $plan $owner $distances]]
+    } -match glob -result [expr {$status ? "status 1\n*FAIL: matched sky130_fd_pr__nfet_01v8 devices are off\
+        centroid by [format %.2f $spread] nm in x, more than the 5 nm grid*" :
+        "status 0\n*pass, 10 fingers, centroid spread [format %.2f $spread] nm in x and 0.00 nm in y*"}]
+}
+
+foreach {name owner extensions status} {
+    y-out-10   OUT {20 20 20 20} 1
+    y-in-10    IN  {20 20 20 20} 1
+    y-out-6.25 OUT {10 10 10 20} 1
+    y-out-5    OUT {10 10 10 10} 0
+} {
+    set spread [format %.2f [expr {[tcl::mathop::+ {*}$extensions] / 8.0}]]
+    test layout-check-centroid-$name "raising the $owner gates by half of $extensions nm gives $spread nm" -body {
+        run_check [save_plan [raise_gates [mirror_plan lc_centroid_[string map {- _ . _} $name] nfet_01v8] $owner \
+            $extensions]]
+    } -match glob -result [expr {$status ? "status 1\n*FAIL: matched sky130_fd_pr__nfet_01v8 devices are off\
+        centroid by $spread nm in y, more than the 5 nm grid*" :
+        "status 0\n*pass, 10 fingers, centroid spread 0.00 nm in x and $spread nm in y*"}]
+}
+
+# nested instances
+test layout-check-nested-clean {a clean instance one level down is found and checked} -body {
+    save_plan [mirror_plan lc_child_clean nfet_01v8]
+    run_check [save_parent lc_parent_clean lc_child_clean]
+} -result "status 0\nlc_parent_clean/lc_child_clean_0 (cell lc_child_clean): pass, 10 fingers,\
+    centroid spread 0.00 nm in x and 0.00 nm in y\nlayout check: 1 instances in 1 files, 0 failed,\
+    0 files not checked"
+
+test layout-check-nested-faulty {a faulty instance beside a clean one fails with its name} -body {
+    save_plan [mirror_plan lc_child_good nfet_01v8]
+    save_plan [ring_side_removed [mirror_plan lc_child_open nfet_01v8]]
+    run_check [save_parent lc_parent_mixed {lc_child_good lc_child_open}]
+} -match glob -result "status 1\n*lc_parent_mixed/lc_child_open_0 (cell lc_child_open): FAIL: no closed ptap ring*"
+
+test layout-check-nested-two-levels {an instance two levels down is found} -body {
+    save_plan [mirror_plan lc_child_deep pfet_01v8]
+    save_parent lc_middle lc_child_deep
+    run_check [save_parent lc_upper lc_middle]
+} -match glob -result "status 0\nlc_upper/lc_middle_0/lc_child_deep_0 (cell lc_child_deep): pass,*"
+
+# pairs, which need the pair generator
+proc pair_plan {cell device rows} {
+    tunrung::plan [dict create generator pair cell $cell device $device w 1.0 l 1.0 fingers 4 shared source \
+        rows $rows]
+}
+
+test layout-check-clean-pair {the pair npair_w8_l2, painted from its parameters, passes} -body {
+    set parameters [tunrung::params::read_file [file join $root primitives npair_w8_l2.params]]
+    dict set parameters cell lc_npair_w8_l2
+    run_check [save_plan [tunrung::plan $parameters]]
+} -match glob -result "status 0\nlc_npair_w8_l2 (cell lc_npair_w8_l2): pass, 10 fingers,\
+    centroid spread 0.00 nm in x and 0.00 nm in y*"
+
+test layout-check-clean-pair-two-rows {a clean cross-coupled pfet pair in two rows passes} -body {
+    run_check [save_plan [pair_plan lc_pair_two_rows pfet_01v8 2]]
+} -match glob -result "status 0\nlc_pair_two_rows (cell lc_pair_two_rows): pass, 12 fingers,\
+    centroid spread 0.00 nm in x and 0.00 nm in y*"
+
+test layout-check-pair-centroid-x-a-10 {a pair whose A gates moved 10 nm fails} -body {
+    run_check [save_plan [shift_gates [pair_plan lc_pair_a_10 nfet_01v8 1] A {10 10 10 10}]]
+} -match glob -result "status 1\n*FAIL: matched sky130_fd_pr__nfet_01v8 devices are off centroid by 10.00 nm in x,*"
+
+test layout-check-pair-centroid-x-b-5 {a pair whose B gates moved 5 nm passes} -body {
+    run_check [save_plan [shift_gates [pair_plan lc_pair_b_5 nfet_01v8 1] B {5 5 5 5}]]
+} -match glob -result "status 0\n*pass, 10 fingers, centroid spread 5.00 nm in x and 0.00 nm in y*"
+
+test layout-check-pair-upper-right-dummy-missing {a two-row pair without the upper row's right dummy fails} -body {
+    set plan [pair_plan lc_pair_no_dummy nfet_01v8 2]
+    set top [tcl::mathfunc::max {*}[lmap {who y} [dict get $plan record_y] {set y}]]
+    set ends {}
+    foreach {who x} [dict get $plan record] {other y} [dict get $plan record_y] {
+        if {$who eq "dummy" && $y == $top} {lappend ends $x}
+    }
+    set x [tcl::mathfunc::max {*}$ends]
+    set plan [without $plan [concat [shapes_at $plan poly $x] [shapes_at $plan pc $x]]]
+    run_check [save_plan $plan]
+} -match glob -result "status 1\nlc_pair_no_dummy (cell lc_pair_no_dummy): FAIL: the row at y = *\
+    has no dummy at its right end:*\nlayout check:*"
+
+test layout-check-pair-nested {a pair and a mirror in one parent are both found} -body {
+    save_plan [pair_plan lc_child_pair nfet_01v8 1]
+    save_plan [mirror_plan lc_child_mirror pfet_01v8]
+    run_check [save_parent lc_parent_pair {lc_child_pair lc_child_mirror}]
+} -match glob -result [join {"status 0" "lc_parent_pair/lc_child_pair_0 (cell lc_child_pair): pass,*"
+    "lc_parent_pair/lc_child_mirror_0 (cell lc_child_mirror): pass,*"} \n]
+
+# files and tools
+test layout-check-missing-file {a missing .mag fails} -body {
+    run_check [file join $work lc_nowhere.mag]
+} -match glob -result "status 1\nlc_nowhere.mag: FAIL: cannot check: cannot read *"
+
+foreach {name file} {
+    not-magic    not_magic.mag
+    garbled-rect garbled_rect.mag
+    no-end       no_end.mag
+    missing-child missing_child.mag
+} {
+    test layout-check-unreadable-$name "an unreadable .mag ($file) fails" -body {
+        run_check [file join $cases $file]
+    } -match glob -result "status 1\n$file: FAIL: cannot check: Magic printed a line the check cannot read:*"
+}
+
+test layout-check-no-instance {a layout without a pair or mirror fails} -body {
+    run_check [file join $cases no_instance.mag]
+} -match glob -result "status 1\nno_instance.mag: FAIL: cannot check: no pair or mirror instance*"
+
+test layout-check-no-arguments {the check without a file fails} -body {
+    run_check
+} -match glob -result "status 1\nusage:*"
+
+test layout-check-no-magic {the check fails when Magic is not on the PATH} -body {
+    set path [save_plan [mirror_plan lc_no_magic nfet_01v8]]
+    set status [catch {exec env PATH=/nonexistent $::tclsh [file join $root checks layout.tcl] $path 2>@1} output]
+    return "status $status\n$output"
+} -match glob -result "status 1\n*FAIL: cannot check: Magic is not on the PATH*"
+
+test layout-check-no-kit {the check fails without PDK_ROOT} -body {
+    set path [save_plan [mirror_plan lc_no_kit nfet_01v8]]
+    set status [catch {exec env -u PDK_ROOT $::tclsh [file join $root checks layout.tcl] $path 2>@1} output]
+    return "status $status\n$output"
+} -match glob -result "status 1\n*FAIL: cannot check: PDK_ROOT is not set*"
+
+# readers
+test layout-check-ext-good {a good extraction is read} -body {
+    set ext [tunrung::layout::read_ext [file join $cases good.ext.txt]]
+    list [dict get $ext uses] [lmap device [dict get $ext devices] {
+        list [dict get $device polarity] [dict get $device gate] [dict get $device diffusion]}]
+} -result {{{mirror_a mirror_a_0 {1 0 162 0 1 274}}} {{n IN {OUT VSS}} {p VDD VDD}}}
+
+foreach {file message} {
+    unknown_keyword.ext.txt  {unknown_keyword.ext.txt line 6: cannot read 'transistor "IN" 0 0'}
+    garbled_device.ext.txt   {garbled_device.ext.txt line 6: the terminals are not read in *}
+    unbalanced_quote.ext.txt {unbalanced_quote.ext.txt line 4: an unbalanced quote in 'OUT"'}
+    no_tech.ext.txt          {no_tech.ext.txt has no tech line}
+} {
+    set case [file rootname [file rootname $file]]
+    test layout-check-ext-$case "an extraction with [string map {_ { }} $case] fails" -body {
+        catch {tunrung::layout::read_ext [file join $cases $file]} message
+        return $message
+    } -match glob -result $message
+}
+
+test layout-check-ext-missing {a missing extraction fails} -body {
+    catch {tunrung::layout::read_ext [file join $cases nowhere.ext]} message
+    return $message
+} -match glob -result "cannot read *nowhere.ext"
+
+foreach {file message} {
+    not_magic.mag    {not_magic.mag is not a Magic layout}
+    garbled_rect.mag {garbled_rect.mag line 6: cannot read 'rect 0 0 200'}
+    no_end.mag       {no_end.mag has no end}
+    bad_label.mag    {bad_label.mag line 8: cannot read 'label IN 0 0'}
+} {
+    test layout-check-mag-[file rootname $file] "the flat layout reader refuses $file" -body {
+        catch {tunrung::layout::read_mag [file join $cases $file]} message
+        return $message
+    } -result $message
+}
+
+test layout-check-magic-output-good {Magic's lines from a good run are read} -body {
+    tunrung::layout::read_magic_output "Using NULL graphics device.\nCell lc_a read from path /tmp\n\
+        Extracting lc_a into /tmp/lc_a.ext:\nlc_a: 2 warnings\nTotal of 2 warnings."
+} -result {}
+test layout-check-magic-output-unknown {a line Magic prints that the check does not know fails} -body {
+    catch {tunrung::layout::read_magic_output "Using NULL graphics device.\nFile lc_a contained format error"} message
+    return $message
+} -result "Magic printed a line the check cannot read: 'File lc_a contained format error'"
+test layout-check-magic-output-error {an error of the check's Magic side fails} -body {
+    catch {tunrung::layout::read_magic_output "tunrung-layout: error: Magic did not load lc_a"} message
+    return $message
+} -result "Magic: Magic did not load lc_a"
+
+foreach {file message} {
+    manifest_good.txt     {}
+    manifest_no_done.txt  {Magic did not finish its part}
+    manifest_no_unit.txt  {manifest: no nm_per_unit line}
+    manifest_garbled.txt  {manifest: cannot read 'kind lc_a mirror'}
+} {
+    test layout-check-[file rootname $file] "the manifest reader on $file" -body {
+        if {[catch {tunrung::layout::read_manifest [file join $cases $file]} result]} {return $result}
+        return {}
+    } -result $message
+}
+
+# enclosure on hand-drawn squares: a ring of four bars round the point 5 5
+set bars {{0 0 10 1} {0 9 10 10} {0 1 1 9} {9 1 10 9}}
+test layout-check-enclosed-closed {a closed ring encloses its centre and not a point outside} -body {
+    tunrung::layout::enclosed $bars {{5 5} {12 5}}
+} -result {1 0}
+test layout-check-enclosed-gap {a ring with a gap in one side encloses nothing} -body {
+    tunrung::layout::enclosed {{0 0 10 1} {0 9 10 10} {0 1 1 9} {9 1 10 4} {9 5 10 9}} {{5 5}}
+} -result 0
+test layout-check-enclosed-corner {a ring whose sides meet only at a corner is open} -body {
+    tunrung::layout::enclosed {{0 0 10 1} {0 9 10 10} {0 1 1 9} {10 1 11 9}} {{5 5}}
+} -result 0
+test layout-check-enclosed-none {no tap encloses nothing} -body {
+    tunrung::layout::enclosed {} {{5 5}}
+} -result 0
+
+cleanupTests
