@@ -1,0 +1,224 @@
+# The kit's threshold mismatch per finger, and signoff's measured sigmas set against a hand estimate.
+
+namespace eval mismatch {
+    variable factor 1.5
+    variable assignments_read [dict create]
+    namespace export decimal spice_number read_text kit_folder matching_constant subckt_assignments evaluate \
+        finger_sigma_vt agrees
+}
+
+# A plain decimal number, as SPICE and signoff write them; rejects hex, NaN, Inf and padding.
+proc mismatch::decimal {text what} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        error "$what: '$text' is not a number"
+    }
+    return [expr {double($text)}]
+}
+
+proc mismatch::spice_number {text what} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set lower [string tolower $text]
+    foreach {suffix scale} $scales {
+        set mantissa [string range $lower 0 end-[string length $suffix]]
+        if {[string match *$suffix $lower] && [regexp {[0-9.]$} $mantissa]} {
+            return [expr {[decimal $mantissa $what] * $scale}]
+        }
+    }
+    return [decimal $text $what]
+}
+
+proc mismatch::read_text {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read $what '$path'"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+proc mismatch::kit_folder {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so the kit's models cannot be read"
+    }
+    return [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+}
+
+# Kit parameters
+
+proc mismatch::matching_constant {kit name} {
+    set path [file join $kit continuous models_global.spice]
+    set text [read_text $path "the kit's global model file"]
+    if {![regexp -line "^\\+\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
+        error "$path: no matching constant '$name'"
+    }
+    return [decimal $value "$path: $name"]
+}
+
+# The {expression} assignments in the instance part of the kit's subcircuit for one device.
+proc mismatch::subckt_assignments {kit model} {
+    variable assignments_read
+    if {[dict exists $assignments_read $kit $model]} {
+        return [dict get $assignments_read $kit $model]
+    }
+    set path [file join $kit continuous models_fet.spice]
+    set text [read_text $path "the kit's FET model file"]
+    set name sky130_fd_pr__$model
+    if {![regexp -indices -line "^\\.subckt\\s+$name\\s" $text start]} {
+        error "$path: no subcircuit $name"
+    }
+    set text [string range $text [lindex $start 0] end]
+    if {![regexp -indices -line {^\.model\s} $text stop]} {
+        error "$path: the subcircuit $name has no .model card"
+    }
+    set text [string range $text 0 [lindex $stop 0]-1]
+    regsub -all -line {^\*.*$} $text {} text
+    regsub -all {\n\+} $text { } text
+    set assignments [dict create]
+    foreach {all key value} [regexp -all -inline {(\w+)\s*=\s*\{([^{}]*)\}} $text] {
+        # the device line passes l = {l} and the like through unchanged
+        if {$key ne [string trim $value]} {dict set assignments $key $value}
+    }
+    if {![dict exists $assignments delvto]} {
+        error "$path: the subcircuit $name sets no delvto"
+    }
+    check_random_in_delvto $model $assignments
+    dict set assignments_read $kit $model $assignments
+    return $assignments
+}
+
+# The estimates model mismatch as a threshold shift alone, so a random draw anywhere else must stop them.
+proc mismatch::check_random_in_delvto {model assignments} {
+    set reached {}
+    set waiting [list delvto]
+    while {[llength $waiting] > 0} {
+        set waiting [lassign $waiting key]
+        if {$key in $reached} continue
+        lappend reached $key
+        foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $assignments $key]] {
+            if {[dict exists $assignments $token]} {lappend waiting $token}
+        }
+    }
+    dict for {key value} $assignments {
+        if {$key ni $reached && [regexp -nocase {\m(a?gauss|a?unif|limit)\s*\(} $value]} {
+            error "the kit's $model draws a random value in '$key', outside delvto, which the estimate does not model"
+        }
+    }
+}
+
+# Evaluate one kit expression in Tcl. The names that the estimate knows are listed here;
+# any other name fails, so a change in the kit cannot slip into the estimate unread.
+proc mismatch::evaluate {kit model expression values gauss} {
+    set assignments [subckt_assignments $kit $model]
+    regsub -all -nocase {agauss\([^()]*\)} $expression "($gauss)" expression
+    set result ""
+    set rest $expression
+    while {[regexp {^([^A-Za-z0-9_.]*)([A-Za-z_][A-Za-z0-9_]*|[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(.*)$} \
+            $rest -> before token rest]} {
+        append result $before
+        if {[regexp {^[0-9.]} $token]} {
+            # scan, because Tcl would read a literal such as 08 as octal
+            append result [scan $token %g]
+        } elseif {[string index [string trimleft $rest] 0] eq "("} {
+            if {$token ne "sqrt"} {
+                error "the kit's delvto of $model calls '$token', which the estimate does not know"
+            }
+            append result $token
+        } elseif {[dict exists $values $token]} {
+            append result [expr {double([dict get $values $token])}]
+        } elseif {[dict exists $assignments $token]} {
+            append result "([evaluate $kit $model [dict get $assignments $token] $values $gauss])"
+        } elseif {[string match sw_mm_vth0_* $token]} {
+            append result [matching_constant $kit $token]
+        } elseif {[string match sw_vth0_* $token]} {
+            # corner and process shifts: zero at tt, and they cancel in the difference below
+            append result 0.0
+        } else {
+            error "the kit's delvto of $model names '$token', which the estimate does not know"
+        }
+    }
+    append result $rest
+    if {![regexp {^[-+*/(). 0-9eEsqrt]*$} $result]} {
+        error "the kit's delvto of $model could not be read: '$expression'"
+    }
+    return [expr $result]
+}
+
+# Sigma of one finger's VT shift in volts: the part of delvto that moves with the kit's AGAUSS(0,1,1).
+proc mismatch::finger_sigma_vt {kit model w l} {
+    set values [dict create w $w l $l mult 1 mismatch_factor 1 MC_MM_SWITCH 1]
+    set delvto [dict get [subckt_assignments $kit $model] delvto]
+    return [expr {[evaluate $kit $model $delvto $values 1] - [evaluate $kit $model $delvto $values 0]}]
+}
+
+# Signoff's figures
+
+# Every line of one spec row in signoff's values.csv, as a list of {where netlist value}.
+proc mismatch::read_sigmas {path row unit} {
+    package require csv
+    set text [read_text $path "signoff's figures"]
+    set lines [split [string trimright $text \n] \n]
+    set header [csv::split [lindex $lines 0]]
+    set columns {}
+    foreach name {row where value unit netlist} {
+        set index [lsearch -exact $header $name]
+        if {$index < 0} {
+            error "$path: the header '[lindex $lines 0]' has no column '$name'"
+        }
+        lappend columns $index
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [csv::split $line]
+        if {[llength $fields] != [llength $header]} {
+            error "$path: line $number has [llength $fields] fields, not [llength $header]: '$line'"
+        }
+        lassign [lmap index $columns {lindex $fields $index}] name where value given netlist
+        if {$name ne $row} continue
+        set value [decimal $value "$path: line $number, the value of $row"]
+        if {$value <= 0} {
+            error "$path: line $number gives $row as $value, and a sigma is positive"
+        }
+        if {$given ne $unit} {
+            error "$path: line $number gives $row in '$given', not in $unit"
+        }
+        if {![regexp {sigma of \d+ samples} $where]} {
+            error "$path: line $number gives $row at '$where', which is not a sigma of samples"
+        }
+        lappend rows [list $where $netlist $value]
+    }
+    if {[llength $rows] == 0} {
+        error "$path: no row '$row'"
+    }
+    return $rows
+}
+
+proc mismatch::agrees {estimate measured} {
+    variable factor
+    if {$estimate <= 0 || $measured <= 0} {
+        error "a sigma must be positive (estimate $estimate, measured $measured)"
+    }
+    set ratio [expr {$measured / $estimate}]
+    return [expr {$ratio <= $factor && $ratio >= 1.0 / $factor}]
+}
+
+# Compares every line of the row with the estimate. Returns the lines to print and the count that disagree.
+proc mismatch::compare {path row unit estimate} {
+    variable factor
+    set lines {}
+    set disagree 0
+    foreach measured [read_sigmas $path $row $unit] {
+        lassign $measured where netlist value
+        if {[agrees $estimate $value]} {
+            set verdict "agrees within a factor of $factor"
+        } else {
+            set verdict "DISAGREES by more than a factor of $factor"
+            incr disagree
+        }
+        lappend lines [format "measured %.3f %s on the %s (%s) against the hand estimate %.3f %s, ratio %.2f: %s" \
+            $value $unit $netlist $where $estimate $unit [expr {$value / $estimate}] $verdict]
+    }
+    return [list $lines $disagree]
+}
