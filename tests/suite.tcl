@@ -43,6 +43,8 @@ foreach config {primitives adc} {
 
 step "mirror sigma against the hand estimate" \
     {tclsh design/mirror_sigma.tcl compare build/signoff/primitives/spec/values.csv}
+step "pair offset sigma against the hand estimate" \
+    {tclsh design/pair_sigma.tcl compare build/signoff/primitives/spec/values.csv}
 
 puts "\n== open items (signoff/pending)"
 set f [open signoff/pending]
