@@ -266,3 +266,40 @@ signoff sim, ``--samples 300``                0.95 %          0.98 %
 ============================================  ==============  ====================
 
 Three hundred samples give the sigma to about 4 %, so the two forms do not differ beyond sampling.
+
+Offset of the nMOS pair
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``benches/pair_offset.sp`` biases npair_w8_l2 as the comparator's folded first stage does. An ideal
+2 uA source draws the tail current from S, both drains are held at VDD less 0.2 V, where the folding pFET
+current sources hold them, and the gates sit at 1.15 V, the middle of the followers' output range at tt. A
+servo splits a differential voltage across the gates until both drains carry 1 uA, and the bench prints
+``offset_mv = 1000 (V(GB) - V(GA))``. That is the source in series with GA that stands for the mismatch, so
+the figure is positive when A conducts more than B at equal gate voltages.
+
+The kit models mismatch as a threshold shift per finger and nothing else, and a threshold shift refers to the
+gate one to one, so the estimate needs no operating point. Each 2.0 x 2.0 um finger has a threshold sigma of
+1.89 mV from the kit's delvto expression, and four fingers a side give 1.89 mV times sqrt(1/4 + 1/4), or
+1.34 mV (``tclsh design/pair_sigma.tcl estimate``). The pair's and the mirror's estimates read the kit
+through ``design/mismatch.tcl``, which stops when the kit draws a random value outside delvto.
+
+==================================================================  ==========
+Run                                                                 Sigma
+==================================================================  ==========
+hand estimate, design/pair_sigma.tcl                                1.34 mV
+signoff run signoff/primitives.toml, extracted, tt, 40 samples      1.43 mV
+signoff sim, pair_offset, schematic, tt, 40 samples                 1.10 mV
+signoff sim, pair_offset, extracted, tt, ``--samples 300``          1.39 mV
+==================================================================  ==========
+
+The signoff figure lies 1.07 times above the estimate, inside the factor of 1.5 that ``make test`` checks
+after each sign-off run. The schematic run draws other values for the same fingers, because the extracted
+netlist lists them in another order, and lies 0.82 times the estimate. Three hundred samples, with the sample
+numbers as seeds, give 1.04 times the estimate. The row's limit is 2 mV, the architecture's offset budget for
+the comparator's first stage.
+
+The unit tests in ``tests/pair_sigma.test`` check the bench's sense and scale. They run it on the schematic
+at tt without mismatch, with a source planted in series with one gate, and require the planted value within
+2 %. A 3 mV source at GA reads 3.000 mV, the same at GB reads -3.000 mV, and -20 mV at GA reads -19.999 mV.
+The offset does not depend on the gate level. Moving the gates from 1.0 to 1.3 V in copies of the schematic
+runs of samples 1 to 3, which are not committed, changed their offsets by less than 0.2 %.
