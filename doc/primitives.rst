@@ -302,4 +302,4 @@ The unit tests in ``tests/pair_sigma.test`` check the bench's sense and scale. T
 at tt without mismatch, with a source planted in series with one gate, and require the planted value within
 2 %. A 3 mV source at GA reads 3.000 mV, the same at GB reads -3.000 mV, and -20 mV at GA reads -19.999 mV.
 The offset does not depend on the gate level. Moving the gates from 1.0 to 1.3 V in copies of the schematic
-runs of samples 1 to 3, which are not committed, changed their offsets by less than 0.2 %.
+runs of samples 1 to 3, which are not committed, changed their offsets by at most 3 uV, or 0.3 %.
