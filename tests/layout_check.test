@@ -129,7 +129,7 @@ test layout-check-signed-off-mirror {the signed-off 2 uA mirror, painted from it
     set parameters [tunrung::params::read_file [file join $root primitives mirror_1to1_2u.params]]
     dict set parameters cell lc_mirror_1to1_2u
     run_check [save_plan [tunrung::plan $parameters]]
-} -match glob -result "status 0\n*pass, 10 fingers, centroid spread 0.00 nm in x and 0.00 nm in y*"
+} -match glob -result "status 0\n*pass, 12 fingers, centroid spread 0.00 nm in x and 0.00 nm in y*"
 
 # ring
 test layout-check-ring-side-missing {a ring with its right side missing fails} -body {

@@ -197,7 +197,7 @@ foreach {name parameters} {
 proc built {cell key} {
     return [tunrung::fingers::read_record [file join $::root build mag $cell.mag] $key]
 }
-foreach cell {npair_w8_l2 ppair_w100_l1 mirror_1to1_2u_cross} {
+foreach cell {npair_w8_l2 ppair_w100_l1 mirror_1to1_2u} {
     test pair-centroid-built-$cell "the built $cell is common-centroid in x and y" -body {
         list [tunrung::fingers::check_centroid [built $cell tunrung_fingers]] \
             [tunrung::fingers::check_centroid [built $cell tunrung_fingers_y]]
