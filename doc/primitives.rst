@@ -105,6 +105,7 @@ Example
     fingers   {IN 4 OUT 4}
     dummies   1
     tap_pitch 1.0
+    rows      2
 
 A bad dictionary stops the build with an error that names the file and the key, for example
 ``primitives/mirror_1to1_2u.params: the key 'w' (0.415 um) is below the kit's minimum of 0.42 um for
@@ -274,8 +275,7 @@ Tests
 ~~~~~
 
 ``tests/layout_check.test`` paints mirrors and pairs of 1 x 1 um fingers, four a device, changes their plans
-before painting, and runs the check on the saved layouts. The six pair cases need the pair generator and are
-listed in ``tests/misses`` until it is merged.
+before painting, and runs the check on the saved layouts.
 
 ======================================  ===================================================  ========
 Case                                    Layout                                               Result
@@ -317,10 +317,19 @@ files. The failing cases also check that the message
 names the instance and the rule. The nested-faulty case checks that the faulty instance is named by its place
 under the parent cell.
 
-Two planted faults in ``signoff/primitives.toml`` run the check on the 2 uA mirror. In
-``mirror_finger_off_centroid`` the finger order becomes ABAB, and the check must say ``off centroid``. In
-``ring_removed`` the painting step leaves out the tap diffusion and contacts of that mirror's ring, and the
-check must say ``no closed ptap ring``.
+Three planted faults in ``signoff/primitives.toml`` run the check on a built cell.
+
+==========================  ================  ==============================================  =====================
+Fault                       Cell checked      What the patch does                             The check must say
+==========================  ================  ==============================================  =====================
+mirror_finger_off_centroid  pmirror_1to1_25n  one-row palindromes repeat their first half     ``off centroid``
+ring_removed                mirror_1to1_2u    the ring's tap diffusion and contacts left out  ``no closed ptap ring``
+centroid_entry              npair_w8_l2       the one-row pair's last two finger pairs swap   ``off centroid``
+==========================  ================  ==============================================  =====================
+
+The first fault runs on the pFET mirror because the 2 uA mirror is built in two rows, whose 1:1 pattern
+does not come from the palindrome, and the patched build checked that way still passes. No planted fault
+moves the two-row pattern itself.
 
 Placement record
 ----------------
@@ -358,20 +367,19 @@ another with a digit appended cannot repeat a name.
 Cells
 -----
 
-Three mirrors and two pairs are built and listed in ``signoff/primitives.toml``, where each passes signoff's
+Two mirrors and two pairs are built and listed in ``signoff/primitives.toml``, where each passes signoff's
 drc, lvs, pex and lef checks. The sizes are those of the LEF from the build.
 
 ====================  =========  ======================  ===========  ==============================================
 Cell                  Device     Fingers (w x l, um)     Size (um)    Use
 ====================  =========  ======================  ===========  ==============================================
-mirror_1to1_2u        nfet_01v8  4 + 4 of 0.8 x 9.0      94.8 x 5.1   the specification's 1:1 mirror at 2 uA
-mirror_1to1_2u_cross  nfet_01v8  4 + 4 of 0.8 x 9.0      58.1 x 7.9   the same mirror in two cross-coupled rows
+mirror_1to1_2u        nfet_01v8  4 + 4 of 0.8 x 9.0      58.1 x 7.9   the specification's 1:1 mirror at 2 uA, two rows
 pmirror_1to1_25n      pfet_01v8  4 + 4 of 2.5 x 9.0      95.2 x 7.1   a 1:1 pFET mirror near the ramp's 25 nA
 npair_w8_l2           nfet_01v8  4 + 4 of 2.0 x 2.0      25.9 x 8.1   the comparator's folded nMOS pair, shared source
 ppair_w100_l1         pfet_01v8  40 + 40 of 2.5 x 1.0    59.8 x 14.8  the two pFET source followers, shared drain, two rows
 ====================  =========  ======================  ===========  ==============================================
 
-The 2 uA mirror is long and narrow so that it runs near strong inversion, where gm/I is low (8.3 /V at
+The 2 uA mirror's fingers are long and narrow so that it runs near strong inversion, where gm/I is low (8.3 /V at
 tt) and the kit's threshold mismatch moves the current least. Its diode voltage is 0.77 V at tt. Both mirror
 finger sizes lie inside one model bin of the kit, away from the bin edges at 1 and 3 um of width. The source
 followers' 2.5 um fingers lie in the middle of the pfet_01v8 bin from 2 to 3 um of width. Their length of
@@ -386,30 +394,24 @@ constant of 3.356 mV um for nfet_01v8, so each 0.8 x 9 um finger has a threshold
 fingers a side and gm/I of 8.31 /V from a single-device ngspice run give a hand estimate of 0.94 %
 (``tclsh design/mirror_sigma.tcl estimate``).
 
-=====================================================  ==========
-Run                                                    Sigma
-=====================================================  ==========
-hand estimate, design/mirror_sigma.tcl                 0.94 %
-signoff run signoff/primitives.toml, extracted, tt     1.13 %
-=====================================================  ==========
+We built this mirror in one row (94.8 x 5.1 um) and in two cross-coupled rows (58.1 x 7.9 um) and measured
+both on the extracted netlists at tt with the seeds set to the sample numbers. Both meet the specification's
+2 % limit and do not differ beyond sampling, so we keep the two-row form, whose aspect ratio is 7.4 against
+18.7, as the signed-off mirror_1to1_2u. The one-row form is still drawn by ``rows 1``, as pmirror_1to1_25n is.
 
-The signoff figure is the sample deviation of 40 fixed-seed samples on the extracted netlist. It lies 1.20
-times above the estimate, inside the factor of 1.5 that ``make test`` checks after each sign-off run. Forty
-samples give the sigma itself to about 11 %, so most of that gap is sampling. The specification's limit is
-2 %.
+=====================================================================  ==========  ==========
+Run                                                                    One row     Two rows
+=====================================================================  ==========  ==========
+hand estimate, ``tclsh design/mirror_sigma.tcl estimate``              0.94 %      0.94 %
+``signoff run signoff/primitives.toml``, 40 samples                    1.13 %      1.14 %
+``signoff sim signoff/primitives.toml mirror_match --samples 300``     0.95 %      0.98 %
+=====================================================================  ==========  ==========
 
-The two-row form has the same devices. We measured both forms with ``signoff sim`` on the extracted netlists
-at tt, the two-row form through copies of the bench and of the configuration that name
-mirror_1to1_2u_cross, which are not committed. The seeds are the sample numbers.
-
-============================================  ==============  ====================
-Run                                           mirror_1to1_2u  mirror_1to1_2u_cross
-============================================  ==============  ====================
-signoff sim, 40 samples                       1.13 %          1.14 %
-signoff sim, ``--samples 300``                0.95 %          0.98 %
-============================================  ==============  ====================
-
-Three hundred samples give the sigma to about 4 %, so the two forms do not differ beyond sampling.
+The one-row figures come from commit 046d272, where mirror_1to1_2u was the one-row form. The two-row figures
+come from the configuration as committed now. The signoff figure is the sample deviation of 40 fixed-seed
+samples, and ``make test`` checks after each sign-off run that it lies within a factor of 1.5 of the
+estimate. It lies 1.21 times above it. Forty samples give the sigma itself to about 11 % and three hundred to
+about 4 %, so most of that gap is sampling.
 
 Offset of the nMOS pair
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -12,7 +12,8 @@ A fresh machine needs the sky130A kit under `$PDK_ROOT`, Magic, Netgen, ngspice,
 and the sign-off command `signoff` on the PATH. `.ci/run` installs the Debian packages that are missing. Then
 
     make          # every primitive's layout, netlist and LEF into build/
-    make test     # unit tests, then signoff run on each configuration, then signoff/pending
+    make test     # unit tests, the layout check, signoff run on each configuration, the sigma
+                  # comparisons, then signoff/pending
 
 `make views` copies the built LEF and SPICE views into `views/`, where they are committed and compared with
 each new build.
@@ -26,7 +27,7 @@ pending list, and `make test` counts it as a run that did its job, not as sign-o
 
 | Configuration | Cells | Limits |
 |---|---|---|
-| signoff/primitives.toml | mirror_1to1_2u, mirror_1to1_2u_cross, pmirror_1to1_25n, npair_w8_l2, ppair_w100_l1 | the specification's primitive rows |
+| signoff/primitives.toml | mirror_1to1_2u, pmirror_1to1_25n, npair_w8_l2, ppair_w100_l1 | the specification's primitive rows and our pair offset row |
 | signoff/adc.toml | adc_core (no layout yet) | the specification's column rows |
 
 ## Layout of the repository
@@ -37,7 +38,7 @@ pending list, and `make test` counts it as a run that did its job, not as sign-o
 | primitives/ | one parameter file per primitive cell |
 | benches/ | ngspice decks that signoff runs |
 | design/ | hand estimates and short studies |
-| checks/ | the project's own layout checks |
+| checks/ | the layout check (rings, dummies and centroids from Magic's extraction) and the placement record check |
 | signoff/ | configurations, locked limits and the pending list |
 | views/ | committed LEF and SPICE views |
 | doc/ | generator manual and design review |
