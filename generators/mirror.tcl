@@ -114,20 +114,7 @@ proc tunrung::mirror::plan {parameters {what ""}} {
 
     set joins [expr {$rows == 2 ? [dict create $input left] : {}}]
     set finished [tunrung::rows::finish $device $tap_pitch $shapes $buses $joins $nets]
-    set shapes [dict get $finished shapes]
     set pins [dict create dummy [list $rail $rail $rail]]
     foreach net [dict keys $fingers] {dict set pins $net [list $net $input $rail]}
-    set records [tunrung::rows::records $rows_placed $pins]
-    set all_gates [concat {*}[lmap row $rows_placed {lindex $row 0}]]
-    set properties [dict create \
-        tunrung_generator mirror \
-        tunrung_fingers [dict get $records record] \
-        tunrung_fingers_y [dict get $records record_y] \
-        tunrung_ring [list ring1 [dict get $kind tap] pitch_nm $tap_pitch encloses [lsort -unique $all_gates]] \
-        tunrung_parameters [list {*}$parameters]]
-    return [dict create cell $cell shapes $shapes ports [dict get $finished ports] properties $properties \
-        supplies [dict create $rail [dict get $kind rail_use]] \
-        bbox [tunrung::draw::bounds $shapes] ring [dict get $finished ring] record [dict get $records record] \
-        record_y [dict get $records record_y] \
-        subckt [list $cell $nets [dict get $records devices] [dict get $kind model] $w $l $rail]]
+    return [tunrung::rows::plan mirror $cell $kind $w $l $tap_pitch $parameters $finished $rows_placed $pins $nets]
 }

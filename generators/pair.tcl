@@ -131,18 +131,5 @@ proc tunrung::pair::plan {parameters {what ""}} {
 
     set joins [expr {$rows == 2 ? [dict create GA left GB left $common right] : {}}]
     set finished [tunrung::rows::finish $device $tap_pitch $shapes $buses $joins $ports]
-    set shapes [dict get $finished shapes]
-    set records [tunrung::rows::records $placed $pins]
-    set all_gates [concat {*}[lmap row $placed {lindex $row 0}]]
-    set properties [dict create \
-        tunrung_generator pair \
-        tunrung_fingers [dict get $records record] \
-        tunrung_fingers_y [dict get $records record_y] \
-        tunrung_ring [list ring1 [dict get $kind tap] pitch_nm $tap_pitch encloses [lsort -unique $all_gates]] \
-        tunrung_parameters [list {*}$parameters]]
-    return [dict create cell $cell shapes $shapes ports [dict get $finished ports] properties $properties \
-        supplies [dict create $rail [dict get $kind rail_use]] \
-        bbox [tunrung::draw::bounds $shapes] ring [dict get $finished ring] record [dict get $records record] \
-        record_y [dict get $records record_y] \
-        subckt [list $cell $ports [dict get $records devices] [dict get $kind model] $w $l $rail]]
+    return [tunrung::rows::plan pair $cell $kind $w $l $tap_pitch $parameters $finished $placed $pins $ports]
 }

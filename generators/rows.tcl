@@ -314,3 +314,23 @@ proc tunrung::rows::records {rows pins} {
     }
     return [dict create devices $devices record $record record_y $record_y]
 }
+
+# The plan that a row generator returns: shapes, ports and ring from finish, the placement records as
+# properties, the supply use of the rail and the subcircuit.
+proc tunrung::rows::plan {generator cell kind w l tap_pitch parameters finished placed pins ports} {
+    set shapes [dict get $finished shapes]
+    set records [records $placed $pins]
+    set all_gates [concat {*}[lmap row $placed {lindex $row 0}]]
+    set rail [dict get $kind rail]
+    set properties [dict create \
+        tunrung_generator $generator \
+        tunrung_fingers [dict get $records record] \
+        tunrung_fingers_y [dict get $records record_y] \
+        tunrung_ring [list ring1 [dict get $kind tap] pitch_nm $tap_pitch encloses [lsort -unique $all_gates]] \
+        tunrung_parameters [list {*}$parameters]]
+    return [dict create cell $cell shapes $shapes ports [dict get $finished ports] properties $properties \
+        supplies [dict create $rail [dict get $kind rail_use]] \
+        bbox [tunrung::draw::bounds $shapes] ring [dict get $finished ring] record [dict get $records record] \
+        record_y [dict get $records record_y] \
+        subckt [list $cell $ports [dict get $records devices] [dict get $kind model] $w $l $rail]]
+}
