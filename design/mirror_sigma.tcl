@@ -36,7 +36,6 @@ proc mirror_sigma::gm_over_i {kit model w l fingers current folder} {
         pfet_01v8 {set rail vdd; set source "Ibias d 0 dc $current"}
         default {error "the estimate knows nfet_01v8 and pfet_01v8, not '$model'"}
     }
-    file mkdir $folder
     set lines [list "* gm/I of one mirror device" ".lib [file join $kit sky130.lib.spice] tt" ".temp 27" \
         "Vsupply vdd 0 1.8" $source]
     set terms {}
@@ -45,21 +44,7 @@ proc mirror_sigma::gm_over_i {kit model w l fingers current folder} {
         lappend terms "@m.x$i.msky130_fd_pr__$model\[gm\]"
     }
     lappend lines .control op "let gm_over_i = ([join $terms +]) / $current" "print gm_over_i" .endc .end
-    set f [open [file join $folder gm_over_i.sp] w]
-    puts $f [join $lines \n]
-    close $f
-    # the kit's ngspice settings, which signoff's runs use too
-    set f [open [file join $folder .spiceinit] w]
-    puts $f "set ngbehavior=hsa\nset ng_nomodcheck"
-    close $f
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b gm_over_i.sp 2>@1} output]
-    cd $here
-    if {$status} {
-        error "ngspice failed in $folder:\n$output"
-    }
-    return [parse_gm_over_i $output]
+    return [parse_gm_over_i [run_ngspice $folder gm_over_i [join $lines \n]]]
 }
 
 # The cell and its bench

@@ -4,7 +4,7 @@ namespace eval mismatch {
     variable factor 1.5
     variable assignments_read [dict create]
     namespace export decimal spice_number read_text kit_folder matching_constant subckt_assignments evaluate \
-        finger_sigma_vt agrees
+        finger_sigma_vt agrees run_ngspice
 }
 
 # A plain decimal number, as SPICE and signoff write them; rejects hex, NaN, Inf and padding.
@@ -35,6 +35,36 @@ proc mismatch::read_text {path what} {
     set text [read $f]
     close $f
     return $text
+}
+
+# ngspice exits 0 after an error inside a control section, so the log is read for error lines.
+proc mismatch::check_log {output} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {\merror\M} $line]} {
+            error "ngspice reported '[string trim $line]'"
+        }
+    }
+}
+
+# Runs one deck in its own folder, single threaded and with the kit's ngspice settings, which signoff's
+# runs use too. Returns ngspice's output.
+proc mismatch::run_ngspice {folder name deck} {
+    file mkdir $folder
+    set f [open [file join $folder $name.sp] w]
+    puts $f $deck
+    close $f
+    set f [open [file join $folder .spiceinit] w]
+    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $f
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed in $folder:\n$output"
+    }
+    check_log $output
+    return $output
 }
 
 proc mismatch::kit_folder {} {

@@ -72,13 +72,7 @@ proc pair_sigma::planted_deck {text gate millivolts} {
     return [string map [list $line $replacement] $text]
 }
 
-# Reads the figure from ngspice's log. ngspice exits 0 after an error in a control section.
 proc pair_sigma::parse_offset {output} {
-    foreach line [split $output \n] {
-        if {[regexp -nocase {\merror\M} $line]} {
-            error "ngspice reported '[string trim $line]'"
-        }
-    }
     set found [regexp -all -inline -line {^offset_mv = (\S+)\s*$} $output]
     if {[llength $found] != 2} {
         error "ngspice printed [expr {[llength $found] / 2}] offset_mv lines, not one:\
@@ -98,23 +92,7 @@ proc pair_sigma::run_planted {gate millivolts folder} {
     set deck [planted_deck [read_text $bench "the bench"] $gate $millivolts]
     set lines [split $deck \n]
     set header [list ".lib [file join $kit sky130.lib.spice] tt" ".include $schematic" ".temp 27" ".param vdd=1.8"]
-    set deck [join [linsert $lines 1 {*}$header] \n]
-    file mkdir $folder
-    set f [open [file join $folder planted.sp] w]
-    puts $f $deck
-    close $f
-    # the kit's ngspice settings, one thread
-    set f [open [file join $folder .spiceinit] w]
-    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $f
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b planted.sp 2>@1} output]
-    cd $here
-    if {$status} {
-        error "ngspice failed in $folder:\n$output"
-    }
-    return [parse_offset $output]
+    return [parse_offset [run_ngspice $folder planted [join [linsert $lines 1 {*}$header] \n]]]
 }
 
 # Signoff's figures

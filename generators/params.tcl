@@ -61,7 +61,7 @@ proc tunrung::params::read_file {path} {
 # parameter file's path), else the cell, else the generator.
 proc tunrung::params::subject {what parameters generator} {
     if {$what ne ""} {return $what}
-    if {![catch {dict get $parameters cell} cell] && [regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+    if {![catch {name "" cell [dict get $parameters cell]} cell]} {
         return $cell
     }
     return $generator

@@ -127,9 +127,17 @@ test pair_sigma-parse-garbled {a garbled number fails} -body {
     pair_sigma::parse_offset "offset_mv = 2.9.99\n"
 } -returnCodes error -result "ngspice's offset_mv: '2.9.99' is not a number"
 
-test pair_sigma-parse-error-line {an error line fails even beside a figure} -body {
-    pair_sigma::parse_offset "Error: no such vector offset\noffset_mv = 0.0\n"
+test pair_sigma-log-error-line {an error line in ngspice's log fails even beside a figure} -body {
+    mismatch::check_log "Error: no such vector offset\noffset_mv = 0.0\n"
 } -returnCodes error -result "ngspice reported 'Error: no such vector offset'"
+
+test pair_sigma-run-control-error {a deck whose control section errs fails, though ngspice exits 0} -body {
+    set folder [file join $root build tests ngspice_error]
+    list [catch {mismatch::run_ngspice $folder broken \
+        "* broken\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet x = nosuchvector\nprint x\n.endc\n.end"} message] \
+        [string match "ngspice reported 'Error: *nosuchvector*" $message] \
+        [string match "*set num_threads=1*" [mismatch::read_text [file join $folder .spiceinit] "the spinit"]]
+} -result {1 1 1}
 
 # Planting an offset in the bench
 
