@@ -23,14 +23,14 @@ foreach celsius $temperatures
     alter vsupply $supply
     dc vin $first $last $step
     let gain = deriv(v(out))
-    let last = length(gain) - 1
-    let top = gain[last]
-    let outtop = v(out)[last]
+    let final = length(gain) - 1
+    let top = gain[final]
+    let outtop = v(out)[final]
     let least = vecmin(gain)
     * input at the least gain
     let index = 0
     let where = 0
-    while index <= last
+    while index <= final
       if gain[index] eq least
         let where = v(in)[index]
       end

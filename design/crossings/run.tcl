@@ -27,7 +27,8 @@ namespace eval crossings {
 }
 source [file join $crossings::root design mismatch.tcl]
 
-# The kit's combined model files of one section, included as signoff's run header includes them.
+# The kit's combined model files of one section, included as signoff's run header includes them. ngspice loads
+# them in under a second this way, and in about 9 s through .lib.
 proc crossings::models {kit process res cap} {
     set corners {nom typical high high low low}
     if {![dict exists $corners $res] || ![dict exists $corners $cap]} {
@@ -186,7 +187,7 @@ proc crossings::follower_sizes {devices path} {
     foreach {name prefix} {follower follower follower_bias bias} {
         if {![dict exists $devices $name]} {error "$path: no device $name"}
         dict with devices $name {}
-        if {$model ne "pfet_01v8"} {error "$path: $name is a $model, and the follower study runs a pfet_01v8"}
+        if {$model ne "pfet_01v8"} {error "$path: $name is $model, and the follower study runs pfet_01v8"}
         if {$fingers < 1 || $fingers != round($fingers)} {error "$path: $name has $fingers fingers"}
         if {$l <= 0 || $w / $fingers < 0.42} {error "$path: $name has fingers of $w/$fingers by $l um"}
         if {$current <= 0} {error "$path: $name carries $current A"}
@@ -200,9 +201,9 @@ proc crossings::follower_sizes {devices path} {
 proc crossings::run_follower {folder kit point parameters} {
     variable here
     variable follower_deck
+    variable follower_inputs
     file delete -force $folder
     file mkdir $folder
-    variable follower_inputs
     lassign $point process temperatures supplies res cap
     lassign $follower_inputs first last step
     set points [list .control "set temperatures = ( $temperatures )" "set supplies = ( $supplies )" \
@@ -387,6 +388,9 @@ proc crossings::follower_gain {work kit sizes parameters} {
 
 proc crossings::main {arguments} {
     lassign [arguments $arguments] work sizes studies
+    if {"follower_gain" in $studies} {
+        set parameters [follower_sizes [read_sizes $sizes] $sizes]
+    }
 
     # Tools
     if {![info exists ::env(PDK_ROOT)]} {error "PDK_ROOT is not set"}
@@ -394,9 +398,6 @@ proc crossings::main {arguments} {
     set spinit $kit/spinit
     if {![file readable $spinit]} {error "cannot read $spinit"}
     if {[auto_execok ngspice] eq ""} {error "ngspice is not on the path"}
-    if {"follower_gain" in $studies} {
-        set parameters [follower_sizes [read_sizes $sizes] $sizes]
-    }
 
     set status 0
     foreach study $studies {
