@@ -30,6 +30,12 @@ namespace eval ekv {
     # than 3 % over 50 mV.
     variable guess_span 5
     variable plateau 0.03
+    # The second simulation, {vs vd} pairs from the bulk with the source grounded and raised. The grounded
+    # cases reach 10.4 %, and 15 % still catches a factor of 2 and a reversed drain term at 50 mV (33 %).
+    variable width_case {
+        devices {nfet_01v8 2 pfet_01v8 1} process tt temp 27 w 10 fingers 2
+        grounded {0 0.9 0 0.05} raised {0.2 1.1} coefficients {0.003 0.01 0.05} tolerance_pct 15
+    }
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
     variable kit_files {
@@ -676,6 +682,132 @@ proc ekv::require_tolerance {rows} {
     }
 }
 
+# A second simulation: a device of another width and finger count at three inversion coefficients, with the
+# source at the bulk and raised, in saturation and at a low drain, against the table's current.
+
+proc ekv::width_biases {sources} {
+    variable width_case
+    set biases {}
+    foreach {vs vd} [dict get $width_case $sources] {
+        foreach coefficient [dict get $width_case coefficients] {
+            lappend biases [list $vs $vd $coefficient]
+        }
+    }
+    return $biases
+}
+
+# Each bias {vs vd vg} is bulk-referenced, so the pFET's nodes sit that far below its well at VDD.
+proc ekv::width_deck {gates} {
+    variable width_case
+    variable supply
+    set w [dict get $width_case w]
+    set fingers [dict get $width_case fingers]
+    set lines [list "* EKV table against a W = $w um device" {*}[kit_includes [dict get $width_case process]]]
+    lappend lines "vwell well 0 $supply"
+    set control {}
+    foreach {device l} [dict get $width_case devices] {
+        if {$device eq "nfet_01v8"} {
+            lappend lines "vg_$device g_$device 0 0" "vs_$device s_$device 0 0" "vd_$device d_$device 0 0"                 "xdut_$device d_$device g_$device s_$device 0 sky130_fd_pr__nfet_01v8 w=$w l=$l nf=$fingers"
+            set sign 1
+            set offset 0
+        } else {
+            lappend lines "vg_$device well g_$device 0" "vs_$device well s_$device 0"                 "vd_$device dsense_$device d_$device 0" "vdrain_$device well dsense_$device 0"                 "xdut_$device d_$device g_$device s_$device well sky130_fd_pr__pfet_01v8 w=$w l=$l nf=$fingers"
+        }
+        set index 0
+        foreach bias [dict get $gates $device] {
+            lassign $bias vs vd vg
+            if {$device eq "nfet_01v8"} {
+                lappend control "alter vg_$device $vg" "alter vs_$device $vs" "alter vd_$device $vd" "op"                     "let id = -i(vd_$device)"
+            } else {
+                lappend control "alter vg_$device $vg" "alter vs_$device $vs" "alter vdrain_$device $vd" "op"                     "let id = -i(vd_$device)"
+            }
+            lappend control "echo CURRENT $device $index \$&id"
+            incr index
+        }
+    }
+    lappend lines ".control" "option temp=[dict get $width_case temp]" {*}$control ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The gates of each device's biases from the table, as a dict device -> list of {vs vd vg}.
+proc ekv::width_gates {table sources} {
+    variable width_case
+    set gates [dict create]
+    set w [dict get $width_case w]
+    foreach {device l} [dict get $width_case devices] {
+        set point [point $table $device $l [dict get $width_case process] [dict get $width_case temp]]
+        foreach bias [width_biases $sources] {
+            lassign $bias vs vd coefficient
+            set vg [gate $point $w $l [expr {$coefficient * [specific $point $w $l]}] $vs $vd]
+            dict lappend gates $device [list $vs $vd [format %.4f $vg]]
+        }
+    }
+    return $gates
+}
+
+# The simulated currents of the log as a dict device -> list of currents in bias order.
+proc ekv::width_currents {what text gates} {
+    set currents [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp -nocase {\merror\M} $line]} {error "$what: ngspice reported '[string trim $line]'"}
+        if {![string match "CURRENT*" $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4 || ![dict exists $gates [lindex $fields 1]]} {
+            error "$what: line $number cannot be read: '$line'"
+        }
+        lassign $fields - device index value
+        set expected [expr {[dict exists $currents $device] ? [llength [dict get $currents $device]] : 0}]
+        if {$index ne $expected} {error "$what: line $number gives bias $index of $device, not bias $expected"}
+        dict lappend currents $device [mismatch::decimal $value "$what: line $number"]
+    }
+    dict for {device biases} $gates {
+        set count [expr {[dict exists $currents $device] ? [llength [dict get $currents $device]] : 0}]
+        if {$count != [llength $biases]} {
+            error "$what: $count currents of $device, not [llength $biases]"
+        }
+    }
+    return $currents
+}
+
+# Rows {device vs vd vg table simulated ratio}, and the worst row, whose ratio is furthest from 1 in log.
+proc ekv::width_compare {table gates currents} {
+    variable width_case
+    set rows {}
+    set worst ""
+    set w [dict get $width_case w]
+    foreach {device l} [dict get $width_case devices] {
+        set point [point $table $device $l [dict get $width_case process] [dict get $width_case temp]]
+        foreach bias [dict get $gates $device] simulated [dict get $currents $device] {
+            lassign $bias vs vd vg
+            if {$simulated <= 0} {error "$device at vs $vs V, vd $vd V, vg $vg V: the simulated current is $simulated A"}
+            set hand [current $point $w $l $vg $vs $vd]
+            set row [list $device $vs $vd $vg $hand $simulated [expr {$hand / $simulated}]]
+            lappend rows $row
+            if {$worst eq "" || abs(log([lindex $row end])) > abs(log([lindex $worst end]))} {set worst $row}
+        }
+    }
+    return [list $rows $worst]
+}
+
+proc ekv::width_check {table work sources} {
+    variable width_case
+    set gates [width_gates $table $sources]
+    set text [mismatch::run_ngspice [file join $work width $sources] width [width_deck $gates]]
+    lassign [width_compare $table $gates [width_currents width $text $gates]] rows worst
+    set tolerance [dict get $width_case tolerance_pct]
+    set lines {}
+    foreach row $rows {
+        lappend lines [format "%s vs %.2f V vd %.2f V vg %.4f V: table %.4g A, ngspice %.4g A, ratio %.3f" {*}$row]
+    }
+    set ratio [lindex $worst end]
+    set verdict [expr {abs($ratio - 1.0) * 100.0 <= $tolerance ? "within" : "OUTSIDE"}]
+    lappend lines [format "worst ratio %.3f (%s vs %.2f V vd %.2f V vg %.4f V), %s %.0f %%" $ratio {*}[lrange $worst 0 3] \
+        $verdict $tolerance]
+    return [list $lines [expr {$verdict eq "within"}]]
+}
+
 proc ekv::check_work {work} {
     variable root
     set work [file normalize $work]
@@ -690,6 +822,15 @@ proc ekv::check_work {work} {
 proc ekv::main {arguments} {
     variable table_path
     lassign $arguments command work
+    if {$command eq "width" && [llength $arguments] == 2} {
+        set failed 0
+        foreach sources {grounded raised} {
+            lassign [width_check [load] [check_work $work] $sources] lines passed
+            foreach line $lines {puts "ekv: $line"}
+            incr failed [expr {!$passed}]
+        }
+        return [expr {$failed > 0}]
+    }
     if {$command in {fit check} && [llength $arguments] == 2} {
         set work [check_work $work]
         set start [clock milliseconds]
@@ -720,7 +861,7 @@ proc ekv::main {arguments} {
         puts "ekv: the fit gives the committed table"
         return 0
     }
-    puts stderr "usage: tclsh design/ekv.tcl fit WORKDIR | check WORKDIR"
+    puts stderr "usage: tclsh design/ekv.tcl fit WORKDIR | check WORKDIR | width WORKDIR"
     return 2
 }
 
