@@ -633,6 +633,10 @@ proc ekv::fit_logs {logs} {
     return [list $rows $notes]
 }
 
+proc ekv::read_logs {paths} {
+    return [dict map {process path} $paths {mismatch::read_text $path "the ngspice log of $process"}]
+}
+
 proc ekv::run_sweeps {work} {
     variable processes
     set logs [dict create]
@@ -677,8 +681,8 @@ proc ekv::require_tolerance {rows} {
     variable tolerance_pct
     set over [over_tolerance $rows]
     if {[llength $over] > 0} {
-        error "[llength $over] points fit worse than their tolerance ([dict map {device pct} $tolerance_pct {
-            string cat $pct %}]):\n[join $over \n]"
+        set limits [join [dict values [dict map {device pct} $tolerance_pct {string cat "$pct % for $device"}]] ", "]
+        error "[llength $over] points fit worse than their tolerance ($limits):\n[join $over \n]"
     }
 }
 

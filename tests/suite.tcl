@@ -27,6 +27,11 @@ if {[regexp -line {^unit: (\d+) passed, (\d+) failed$} $output -> p f]} {
     incr failed
 }
 
+# the EKV table refitted from fresh sweeps, in scratch outside the repository
+set ekv_work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ekv-check-[pid]]
+step "EKV table against a fresh fit" [list tclsh design/ekv.tcl check $ekv_work]
+file delete -force $ekv_work
+
 # the layout check on every built cell
 set cells [lsort [glob -nocomplain build/mag/*.mag]]
 if {[llength $cells] == 0} {

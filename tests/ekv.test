@@ -1,0 +1,272 @@
+# Tests of the EKV fit, its table, its equations and the second simulation.
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases ekv]
+source [file join $root design ekv.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ekv-test-[pid]]
+file delete -force $scratch
+configure -tmpdir $scratch
+file mkdir [file join $scratch runs]
+
+# Known parameters for every synthetic sweep
+proc known {device l temp} {
+    dict create device $device l $l process tt temp $temp kappa 0.68 vt0 0.6 ith 1e-6 sigma 0.005 error_pct 0
+}
+
+# A log of sweeps computed from the known parameters, as ngspice prints them.
+proc synthetic_log {} {
+    set lines {}
+    foreach temp $ekv::temperatures {
+        foreach drain $ekv::drains {
+            lappend lines "SWEEP BEGIN $temp $drain"
+            for {set k 0} {$k < $ekv::gate_points} {incr k} {
+                set vg [expr {$k * $ekv::gate_step}]
+                set line "SWEEP [format %g $vg]"
+                foreach device {nfet_01v8 pfet_01v8} {
+                    foreach l $ekv::lengths {
+                        append line " " [format %.6g [ekv::current [known $device $l $temp] 4 $l $vg 0 $drain]]
+                    }
+                }
+                lappend lines $line
+            }
+            lappend lines "SWEEP END"
+        }
+    }
+    return [join $lines \n]
+}
+set log [synthetic_log]
+
+# The log with line NUMBER (from 1) replaced by TEXT, or dropped when TEXT is empty.
+proc edited {number text} {
+    set lines [split $::log \n]
+    if {$text eq ""} {
+        return [join [lreplace $lines $number-1 $number-1] \n]
+    }
+    return [join [lreplace $lines $number-1 $number-1 $text] \n]
+}
+
+proc sweeps_of {parsed device l temp} {
+    dict create 0.9 [dict get $parsed [list $temp 0.9 $device $l]] 0.1 [dict get $parsed [list $temp 0.1 $device $l]]
+}
+
+# Fit
+
+test ekv-fit-recovers {a fit of synthetic sweeps gives back the known parameters with no error} -body {
+    set parsed [ekv::parse synthetic $log]
+    set fitted [ekv::fit_sweeps [sweeps_of $parsed nfet_01v8 2 27] 2 27]
+    list [format %.4f [dict get $fitted kappa]] [format %.4f [dict get $fitted vt0]] \
+        [format %.4e [dict get $fitted ith]] [format %.4f [dict get $fitted sigma]] \
+        [expr {[dict get $fitted error_pct] < 0.01}] [dict get $fitted floor]
+} -result {0.6800 0.6000 1.0000e-06 0.0050 1 0.0}
+
+test ekv-fit-planted-error {a sweep point 30 % high in the subthreshold range sets the error and fails the fit} -body {
+    set parsed [ekv::parse synthetic $log]
+    set sweeps [sweeps_of $parsed nfet_01v8 2 27]
+    # at 0.4 V the known nfet l=2 runs at an inversion coefficient of 0.02
+    set pairs [dict get $sweeps 0.9]
+    lset pairs 80 1 [expr {1.3 * [lindex $pairs 80 1]}]
+    dict set sweeps 0.9 $pairs
+    set fitted [ekv::fit_sweeps $sweeps 2 27]
+    set row [ekv::format_row nfet_01v8 2 tt 27 $fitted]
+    list [expr {[dict get $fitted error_pct] > 20}] [catch {ekv::require_tolerance [list $row]}]
+} -result {1 1}
+
+test ekv-tolerance-at {errors exactly at each device's tolerance pass} -body {
+    ekv::require_tolerance {
+        "nfet_01v8 2 tt 27 0.68 0.6 1e-6 0.005 8.00" "pfet_01v8 1 tt 27 0.56 0.99 2e-7 0.002 16.00"
+    }
+} -result {}
+
+test ekv-tolerance-nfet-past {an nfet error just past its tolerance fails} -body {
+    ekv::require_tolerance {
+        "pfet_01v8 1 tt 27 0.56 0.99 2e-7 0.002 16.00" "nfet_01v8 2 ss 125 0.68 0.6 1e-6 0.005 8.01"
+    }
+} -returnCodes error -result "1 points fit worse than their tolerance (8.0 % for nfet_01v8, 16.0 % for pfet_01v8):\nnfet_01v8 2 ss 125 0.68 0.6\
+    1e-6 0.005 8.01"
+
+test ekv-tolerance-pfet-past {a pfet error just past its tolerance fails} -body {
+    ekv::require_tolerance {"pfet_01v8 1 ff -40 0.56 0.99 2e-7 0.002 16.01"}
+} -returnCodes error -match glob -result "1 points fit worse than their tolerance*pfet_01v8 1 ff -40*"
+
+test ekv-tolerance-unknown-device {a device without a tolerance fails} -body {
+    ekv::require_tolerance {"nokit_01v8 1 tt 27 0.56 0.99 2e-7 0.002 1.00"}
+} -returnCodes error -result "no fit tolerance for nokit_01v8"
+
+test ekv-worst-first {the worst error is picked when it comes first} -body {
+    ekv::describe_worst {"pfet_01v8 1 ss -40 0 0 0 0 9.50" "nfet_01v8 2 tt 27 0 0 0 0 3.20"
+        "nfet_01v8 4 ff 125 0 0 0 0 9.49"}
+} -result "worst fit error 9.50 % at pfet_01v8 l=1 um, ss, -40 C"
+
+test ekv-worst-last {the worst error is picked when it comes last} -body {
+    ekv::describe_worst {"nfet_01v8 4 ff 125 0 0 0 0 9.49" "nfet_01v8 2 tt 27 0 0 0 0 3.20"
+        "pfet_01v8 1 ss -40 0 0 0 0 9.50"}
+} -result "worst fit error 9.50 % at pfet_01v8 l=1 um, ss, -40 C"
+
+# Reading the log
+
+test ekv-parse-ok {a whole log gives every sweep at every gate step} -body {
+    set parsed [ekv::parse synthetic $log]
+    list [dict size $parsed] [llength [dict get $parsed {125 0.1 pfet_01v8 8}]] \
+        [lindex [dict get $parsed {-40 0.9 nfet_01v8 0.5}] 100 0]
+} -result {60 361 0.5}
+
+test ekv-log-missing {a missing log fails} -body {
+    ekv::read_logs [dict create tt [file join $scratch no_such.log]]
+} -returnCodes error -match glob -result "cannot read the ngspice log of tt '*no_such.log'"
+
+test ekv-parse-garbled-number {a garbled current in a sweep line fails} -body {
+    ekv::parse tt [edited 3 "SWEEP 0.005 1.2E-13 1.2.3E-13 1E-13 1E-13 1E-13 1E-13 1E-13 1E-13 1E-13 1E-13"]
+} -returnCodes error -result "tt: line 3: '1.2.3E-13' is not a number"
+
+test ekv-parse-run-together {two sweep lines run together fail} -body {
+    set lines [split $log \n]
+    ekv::parse tt [edited 3 "[lindex $lines 2][lindex $lines 3]"]
+} -returnCodes error -match glob -result "tt: line 3 cannot be read: 'SWEEP 0.005 *SWEEP 0.01 *'"
+
+test ekv-parse-stray-line {a line inside a sweep that is not a sweep line fails} -body {
+    ekv::parse tt [edited 3 "Warning: singular matrix"]
+} -returnCodes error -result "tt: line 3 inside a sweep cannot be read: 'Warning: singular matrix'"
+
+test ekv-parse-missing-point {a sweep with a gate step missing fails} -body {
+    ekv::parse tt [edited 3 ""]
+} -returnCodes error -result "tt: line 3 is at a gate of 0.01 V, where the sweep expects 0.005 V"
+
+test ekv-parse-missing-last-point {a sweep that ends a point early fails} -body {
+    ekv::parse tt [edited 362 ""]
+} -returnCodes error -result "tt: the sweep at -40 C and 0.9 V has 360 points, not 361"
+
+test ekv-parse-missing-sweep {a log without one of its sweeps fails} -body {
+    set lines [split $log \n]
+    ekv::parse tt [join [lrange $lines 0 end-363] \n]
+} -returnCodes error -result "tt: no sweep at 125 C and 0.1 V"
+
+test ekv-parse-error-line {an error line in the log fails} -body {
+    ekv::parse tt "$log\nError: no such vector vsn0#branch"
+} -returnCodes error -result "tt: ngspice reported 'Error: no such vector vsn0#branch'"
+
+# The table
+
+test ekv-load-committed {the committed table has every point} -body {
+    set table [ekv::load]
+    set count 0
+    foreach device $ekv::devices {
+        foreach l $ekv::lengths {
+            foreach process $ekv::processes {
+                foreach temp $ekv::temperatures {
+                    ekv::point $table $device $l $process $temp
+                    incr count
+                }
+            }
+        }
+    }
+    list $count [dict size $table]
+} -result {150 150}
+
+test ekv-point-keys {a point gives its fitted values under the names of the API} -body {
+    set point [ekv::point [ekv::load [file join $cases two_points.txt]] nfet_01v8 2.0 tt 27.0]
+    lmap key {kappa vt0 ith sigma error_pct temp} {dict get $point $key}
+} -result {0.6813 0.6055 1.0476e-6 0.0055 3.43 27}
+
+test ekv-point-unknown-device {a device that the kit lacks is not in the table} -body {
+    ekv::point [ekv::load [file join $cases two_points.txt]] nokit_01v8 2 tt 27
+} -returnCodes error -result "the EKV table has no point for nokit_01v8 at l=2 um, tt, 27 C"
+
+test ekv-point-unknown-length {a length that was not fitted is not in the table} -body {
+    ekv::point [ekv::load [file join $cases two_points.txt]] nfet_01v8 3 tt 27
+} -returnCodes error -result "the EKV table has no point for nfet_01v8 at l=3 um, tt, 27 C"
+
+test ekv-current-other-length {a point is not used at a length it was not fitted at} -body {
+    ekv::current [ekv::point [ekv::load [file join $cases two_points.txt]] nfet_01v8 2 tt 27] 4 1 0.5 0 0.9
+} -returnCodes error -result "the EKV point of nfet_01v8 is fitted at l=2.0 um, not at l=1 um"
+
+test ekv-load-first-line {a table without the generated first line fails} -body {
+    ekv::load [file join $cases wrong_first_line.txt]
+} -returnCodes error -match glob -result "*wrong_first_line.txt: the first line is not*"
+
+test ekv-load-garbled {a garbled number in the table fails} -body {
+    ekv::load [file join $cases garbled_table.txt]
+} -returnCodes error -match glob -result "*garbled_table.txt: line 2, vt0: '0.60.55' is not a number"
+
+test ekv-load-short-row {a row without its error fails} -body {
+    ekv::load [file join $cases short_row.txt]
+} -returnCodes error -match glob -result "*short_row.txt: line 2 has 8 fields, not 9: *"
+
+test ekv-load-missing {a missing table fails} -body {
+    ekv::load [file join $cases no_such_table.txt]
+} -returnCodes error -match glob -result "cannot read the EKV table *no_such_table.txt'"
+
+# The equations
+
+test ekv-gate-inverts-current {ekv::gate returns the gate at which ekv::current gives the current} -body {
+    set table [ekv::load [file join $cases two_points.txt]]
+    set worst 0.0
+    foreach {device l} {nfet_01v8 2 pfet_01v8 1} {
+        set point [ekv::point $table $device $l tt 27]
+        foreach {vg vs vd} {0.3 0 0.9 0.55 0 0.05 0.8 0.2 1.1 1.2 0 0.9 0.5 0.3 0.1} {
+            set id [ekv::current $point 7 $l $vg $vs $vd]
+            set worst [expr {max($worst, abs([ekv::gate $point 7 $l $id $vs $vd] - $vg))}]
+        }
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+test ekv-gate-wrong-direction {a current against the drain-source voltage has no gate} -body {
+    ekv::gate [ekv::point [ekv::load [file join $cases two_points.txt]] nfet_01v8 2 tt 27] 4 2 1e-8 0.5 0.1
+} -returnCodes error -result "a current of 1e-8 A cannot flow from a drain at 0.1 V to a source at 0.5 V"
+
+test ekv-gm-weak-inversion {deep in weak inversion gm is kappa Id / UT and gms is -Id / UT} -body {
+    set point [ekv::point [ekv::load [file join $cases two_points.txt]] nfet_01v8 2 tt 27]
+    set id 1e-14
+    list [format %.4f [expr {[ekv::gm $point 4 2 $id 0 0.9] * [ekv::ut 27] / $id}]] \
+        [format %.4f [expr {[ekv::gms $point 4 2 $id 0 0.9] * [ekv::ut 27] / $id}]] \
+        [format %.3f [ekv::ic $point 4 2 [expr {2 * 1.0476e-06}]]]
+} -result {0.6813 -1.0000 1.000}
+
+test ekv-ut {UT at 27 C} -body {
+    format %.6f [ekv::ut 27]
+} -result 0.025865
+
+# The second simulation
+
+test ekv-width-grounded {the table gives a 10 um two-finger device's current with the source at the bulk} -body {
+    lassign [ekv::width_check [ekv::load] [file join $scratch runs] grounded] lines passed
+    list $passed [lindex $lines end]
+} -match glob -result {1 {worst ratio * within 15 %}}
+
+test ekv-width-raised {the table gives a 10 um two-finger device's current with the source 0.2 V up} -body {
+    lassign [ekv::width_check [ekv::load] [file join $scratch runs] raised] lines passed
+    list $passed [lindex $lines end]
+} -match glob -result {1 {worst ratio * within 15 %}}
+
+test ekv-width-twice-ith {a table with Ith doubled fails the second simulation} -body {
+    set table [dict map {key point} [ekv::load] {dict set point ith [expr {2 * [dict get $point ith]}]}]
+    lassign [ekv::width_check $table [file join $scratch runs] grounded] lines passed
+    list $passed [lindex $lines end]
+} -match glob -result {0 {worst ratio 2.* OUTSIDE 15 %}}
+
+test ekv-width-reverse-sign {equation (1) with the reverse term's sign swapped fails the second simulation} -body {
+    set project [file join $scratch reverse_sign]
+    file mkdir $project
+    file copy [file join $root design] $project
+    exec patch -s -p1 -d $project -i [file join $root tests faults ekv_reverse_sign.patch]
+    set child [interp create]
+    $child eval [list source [file join $project design ekv.tcl]]
+    set result [$child eval [list ekv::width_check [$child eval ekv::load] [file join $scratch runs] grounded]]
+    interp delete $child
+    lassign $result lines passed
+    list $passed [lindex $lines end]
+} -match glob -result {0 {worst ratio 1.* vd 0.05 V *), OUTSIDE 15 %}}
+
+test ekv-width-garbled {a garbled current in the second simulation's log fails} -body {
+    ekv::width_currents width "CURRENT nfet_01v8 0 1.2.3e-8" {nfet_01v8 {{0 0.9 0.4}}}
+} -returnCodes error -result "width: line 1: '1.2.3e-8' is not a number"
+
+test ekv-width-missing {a missing current in the second simulation's log fails} -body {
+    ekv::width_currents width "CURRENT nfet_01v8 0 1.2e-8" {nfet_01v8 {{0 0.9 0.4} {0 0.9 0.45}}}
+} -returnCodes error -result "width: 1 currents of nfet_01v8, not 2"
+
+file delete -force $scratch
+cleanupTests
