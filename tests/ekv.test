@@ -65,7 +65,7 @@ test ekv-fit-recovers {a fit of synthetic sweeps gives back the known parameters
 test ekv-fit-planted-error {a sweep point 30 % high in the subthreshold range sets the error and fails the fit} -body {
     set parsed [ekv::parse synthetic $log]
     set sweeps [sweeps_of $parsed nfet_01v8 2 27]
-    # at 0.4 V the known nfet l=2 runs at an inversion coefficient of 0.02
+    # at 0.4 V the known nfet l=2 runs at an inversion coefficient of 0.006
     set pairs [dict get $sweeps 0.9]
     lset pairs 80 1 [expr {1.3 * [lindex $pairs 80 1]}]
     dict set sweeps 0.9 $pairs
