@@ -1,0 +1,203 @@
+# Hand sizing of the column from the EKV fit: sizes, predicted operating points, the check against ngspice,
+# the full-scale window and the current budget.
+
+set sizing_here [file dirname [file normalize [info script]]]
+source [file join $sizing_here sizing laws.tcl]
+source [file join $sizing_here sizing check.tcl]
+source [file join $sizing_here window.tcl]
+foreach block {comparator} {
+    if {[file exists [file join $sizing_here sizing $block.tcl]]} {
+        source [file join $sizing_here sizing $block.tcl]
+    }
+}
+
+namespace eval sizing {
+    variable blocks {reference ramp comparator}
+    variable budget_limit 20e-6
+    variable budget_aim 14e-6
+    variable code_width 6.0e-3
+    variable sized [file join [file dirname $sizing_here] design sized]
+}
+
+proc sizing::size_all {table} {
+    variable blocks
+    set all [dict create]
+    foreach block $blocks {
+        if {$block eq "ramp"} {
+            dict set all ramp [laws::sizes $table]
+        } elseif {$block eq "reference"} {
+            dict set all reference [dict get [laws::sizes $table] reference]
+        } else {
+            dict set all $block [sizing::${block}::size $table]
+        }
+    }
+    return $all
+}
+
+# Every device of every block as NAME -> device dict with its block, and the resistors likewise.
+proc sizing::inventory {all} {
+    set devices [dict create]
+    set resistors [dict create]
+    dict for {block sizes} $all {
+        dict for {name device} [dict get $sizes devices] {
+            dict set devices ${block}_$name $device
+        }
+        if {[dict exists $sizes resistors]} {
+            dict for {name resistor} [dict get $sizes resistors] {
+                dict set resistors ${block}_$name $resistor
+            }
+        }
+    }
+    return [list $devices $resistors]
+}
+
+proc sizing::budget {all} {
+    set rows {}
+    set total 0.0
+    dict for {block sizes} $all {
+        dict for {name current} [dict get $sizes currents] {
+            lappend rows [list $block $name $current]
+            set total [expr {$total + $current}]
+        }
+    }
+    return [list $rows $total]
+}
+
+# Half the largest trim step: one unit of the base when the trim is at its least.
+proc sizing::trim_error {} {
+    return [expr {0.5 / $sizing::ramp::base_units}]
+}
+
+# Slope drift and ramp start at every check point; the trim is set at 27 C and 1.8 V of the same corners.
+# The reset switch releases between none and all of its channel charge onto the ramp and its half-size dummy
+# takes back half of it, so the start moves by at most half the channel charge over the ramp capacitance.
+proc sizing::window_rows {table sizes} {
+    set rows {}
+    set unit [dict get $sizes devices reset_switch]
+    set cox [expr {3.9 * 8.854e-12 / 4.148e-9}]
+    foreach point [points] {
+        set trim [dict replace $point vdd 1.8 temp 27]
+        set current [dict get [ramp::currents $table $sizes $point] ramp_current]
+        set base [dict get [ramp::currents $table $sizes $trim] ramp_current]
+        set drift [expr {$current / $base - 1}]
+        set predicted [ramp::predict $table $sizes $point]
+        set vl [dict get $predicted vl_voltage]
+        set start [expr {$vl + $current * [at_point [dict get $sizes vl_ohms] $point]}]
+        set vt [dict get [fet $table $unit $point] vt0]
+        set charge [expr {[dict get $unit w] * [dict get $unit l] * 1e-12 * $cox * ([dict get $point vdd] - $vl - $vt)}]
+        set injection [expr {$charge / 2 / [ramp::capacitance [dict get $point cap]]}]
+        lappend rows [list [point_name $point] $sizing::code_width [trim_error] $drift \
+            [expr {$start - $injection}] [expr {$start + $injection}]]
+    }
+    return $rows
+}
+
+proc sizing::window_table {rows} {
+    set lines [list [format "%-30s %8s %9s %9s %8s %8s %8s" point drift_pct v0_low_mv v0_high_mv top_mv \
+        bottom_mv dnl_lsb]]
+    foreach row $rows {
+        lassign $row name W q d low high
+        set top [window::point $W $q $d $low]
+        set bottom [window::point $W $q $d $high]
+        lappend lines [format "%-30s %8.2f %9.2f %9.2f %8.2f %8.2f %8.3f" $name [expr {100 * $d}] [expr {1e3 * $low}] \
+            [expr {1e3 * $high}] [dict get $top top_mv] [dict get $bottom bottom_mv] [dict get $bottom dnl_high]]
+    }
+    set worst [window::worst $rows]
+    dict for {figure value} $worst {
+        lappend lines [format "worst %s: %.3f at %s" $figure {*}$value]
+    }
+    set verdict [window::verdict $worst]
+    if {[llength $verdict] == 0} {
+        lappend lines "The window closes at every check point."
+    } else {
+        lappend lines {*}$verdict
+    }
+    return $lines
+}
+
+# One line a device and resistor; a block's drain_currents give the current at tt, 27 C and 1.8 V, and a
+# device missing from them (a switch) is written with none.
+proc sizing::device_lines {all} {
+    set lines {}
+    dict for {block sizes} $all {
+        dict for {name device} [dict get $sizes devices] {
+            set current 0
+            if {[dict exists $sizes drain_currents $name]} {set current [dict get $sizes drain_currents $name]}
+            dict with device {}
+            lappend lines [format "%-28s model %-10s w %-7s l %-4s fingers %-3d current %.4g" ${block}_$name $model \
+                $w $l $fingers $current]
+        }
+    }
+    dict for {block sizes} $all {
+        if {![dict exists $sizes resistors]} continue
+        dict for {name resistor} [dict get $sizes resistors] {
+            dict with resistor {}
+            lappend lines [format "%-28s model %-18s w %-5s l %-8s units %d" ${block}_$name $model $w $l $units]
+        }
+    }
+    return $lines
+}
+
+proc sizing::write_file {path lines} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts $f [join $lines \n]
+    close $f
+}
+
+proc sizing::main {arguments} {
+    variable sized
+    variable budget_limit
+    variable budget_aim
+    variable tolerance
+    set command [lindex $arguments 0]
+    if {$command ni {size check} || ($command eq "check" && [llength $arguments] != 2) ||
+            ($command eq "size" && [llength $arguments] != 1)} {
+        error "usage: tclsh design/sizing.tcl size | check WORKDIR"
+    }
+    set table [ekv::load]
+    set all [size_all $table]
+    if {$command eq "check"} {
+        set work [file normalize [lindex $arguments 1]]
+        if {[string first $sizing::root/ $work/] == 0} {error "the work folder $work lies inside the repository"}
+        set worst {}
+        foreach block [dict keys $all] {
+            lassign [check_block $work $block $table [dict get $all $block]] rows block_worst
+            puts "== $block"
+            foreach row $rows {
+                lassign $row name quantity predicted simulated disagreement
+                puts [format "%-32s %-18s %12.5g %12.5g %7.2f %%" $name $quantity $predicted $simulated \
+                    [expr {100 * $disagreement}]]
+            }
+            if {$worst eq "" || [lindex $block_worst 4] > [lindex $worst 4]} {set worst $block_worst}
+        }
+        lassign $worst name quantity predicted simulated disagreement
+        puts [format "worst: %s at %s, predicted %.5g, simulated %.5g, %.2f %% against %.0f %%" $quantity $name \
+            $predicted $simulated [expr {100 * $disagreement}] [expr {100 * $tolerance}]]
+        return [expr {$disagreement > $tolerance}]
+    }
+    set generated "# Generated by design/sizing.tcl size from design/ekv_table.txt; do not edit."
+    write_file [file join $sized column.sizes] [list $generated "# NAME model MODEL w W l L fingers F current I" \
+        {*}[device_lines $all]]
+    set report [list $generated ""]
+    dict for {block sizes} $all {
+        lappend report "== $block" {*}[dict get $sizes notes] ""
+    }
+    lassign [budget $all] rows total
+    lappend report "== current budget at tt, 27 C, 1.8 V"
+    foreach row $rows {
+        lassign $row block name current
+        lappend report [format "%-12s %-16s %8.1f nA" $block $name [expr {$current * 1e9}]]
+    }
+    lappend report [format "total %.2f uA against %.0f uA, aiming at %.0f uA" [expr {$total * 1e6}] \
+        [expr {$budget_limit * 1e6}] [expr {$budget_aim * 1e6}]] ""
+    lappend report "== full-scale window, resistor temperature coefficient of the kit's ngspice library"
+    lappend report {*}[window_table [window_rows $table [dict get $all ramp]]] ""
+    write_file [file join $sized report.txt] $report
+    puts [join $report \n]
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    mismatch::run_as_script sizing sizing::main
+}
