@@ -15,6 +15,7 @@ proc tunrung::mirror::plan {parameters {what ""}} {
         {dummies count 1 1}
         {tap_pitch length 1.0}
         {rows count 1}
+        {gates text {}}
     }]
     dict with p {}
     if {$generator ne "mirror"} {
@@ -42,6 +43,7 @@ proc tunrung::mirror::plan {parameters {what ""}} {
     tunrung::params::check_row_fingers $what \
         [expr {[tcl::mathop::+ {*}[dict values $fingers]] / $rows + 2 * $dummies}]
     set input [lindex [dict keys $fingers] 0]
+    lassign [gates $what $gates $fingers $input $rail $l] gated gate_net
     if {$rows == 1} {
         set orders [list [tunrung::fingers::palindrome $what $pairs]]
     } else {
@@ -57,7 +59,7 @@ proc tunrung::mirror::plan {parameters {what ""}} {
     }
 
     namespace upvar ::tunrung::rules licon licon poly_enclosure poly_enclosure polycontact_to_diff pc_to_diff \
-        poly_endcap endcap bus_height bus_height bus_spacing bus_spacing
+        poly_endcap endcap poly_spacing poly_spacing bus_height bus_height bus_spacing bus_spacing
     set c [expr {$licon / 2}]
 
     # buses above the first row: the input first, the rail last, and for two rows the input again
@@ -70,6 +72,17 @@ proc tunrung::mirror::plan {parameters {what ""}} {
     if {$rows == 2} {lappend stack $input}
     set dummy_contact_y [expr {$w + $pc_to_diff + $c + $poly_enclosure}]
     set first_bus [expr {$dummy_contact_y + $c + $poly_enclosure + 300}]
+    set input_offset [expr {max($endcap, 200)}]
+    set port_order $nets
+    if {$gated ne ""} {
+        # The gated device's bar lies between the row and the buses, a poly spacing past the other gates' ends,
+        # and the input's bar moves as far below the row, since it passes under the gated fingers' ends.
+        set bar_offset [expr {$endcap + $poly_spacing}]
+        set bar_height [expr {$licon + 2 * ($poly_enclosure + 15)}]
+        set input_offset $bar_offset
+        set first_bus [expr {max($first_bus, $w + $bar_offset + $bar_height + 300)}]
+        set port_order [linsert $nets end-1 $gate_net]
+    }
     set buses {}
     set k 0
     foreach net $stack {
@@ -79,6 +92,14 @@ proc tunrung::mirror::plan {parameters {what ""}} {
     }
     # the second row is the first one's mirror image about the middle of the buses
     set twice [expr {$first_bus + [lindex $buses end 2]}]
+    if {$gated ne ""} {
+        # the gate net's bus lies beyond the input's bar, below the first row and above the second
+        set top [expr {-$input_offset - $bar_height - 300}]
+        lappend buses [list $gate_net [expr {$top - $bus_height}] $top]
+        if {$rows == 2} {
+            lappend buses [list $gate_net [expr {$twice - $top}] [expr {$twice - $top + $bus_height}]]
+        }
+    }
 
     set private [dict create]
     foreach net $nets {dict set private $net $net}
@@ -96,11 +117,16 @@ proc tunrung::mirror::plan {parameters {what ""}} {
             }
         }
         set layout [tunrung::rows::layout $order $dummies $rail $rail $private 0]
-        set gates [dict get $layout gates]
+        set row_gates [dict get $layout gates]
         set stripes [dict get $layout stripes]
-        set bar [dict create owners [dict keys $fingers] side below offset [expr {max($endcap, 200)}] \
-            stripe [lsearch $stripes $input] net $input]
-        set row [tunrung::rows::row $device $w $l $gates {} $stripes $local [list $bar]]
+        set owners [lsearch -all -inline -exact -not [dict keys $fingers] $gated]
+        set bars [list [dict create owners $owners side below offset $input_offset \
+            stripe [lsearch $stripes $input] net $input]]
+        if {$gated ne ""} {
+            lappend bars [dict create owners [list $gated] side above offset $bar_offset gate_contact 1 \
+                net $gate_net]
+        }
+        set row [tunrung::rows::row $device $w $l $row_gates {} $stripes $local $bars]
         set y [expr {$w / 2.0}]
         if {$row_number == 0} {
             lappend shapes {*}[dict get $row shapes]
@@ -108,13 +134,51 @@ proc tunrung::mirror::plan {parameters {what ""}} {
             lappend shapes {*}[tunrung::draw::flip [dict get $row shapes] $twice]
             set y [expr {$twice - $y}]
         }
-        lappend rows_placed [list $gates [dict get $row gate_x] $y]
+        lappend rows_placed [list $row_gates [dict get $row gate_x] $y]
         incr row_number
     }
 
     set joins [expr {$rows == 2 ? [dict create $input left] : {}}]
-    set finished [tunrung::rows::finish $device $tap_pitch $shapes $buses $joins $nets]
+    if {$rows == 2 && $gated ne ""} {dict set joins $gate_net right}
+    set finished [tunrung::rows::finish $device $tap_pitch $shapes $buses $joins $port_order]
     set pins [dict create dummy [list $rail $rail $rail]]
     foreach net [dict keys $fingers] {dict set pins $net [list $net $input $rail]}
-    return [tunrung::rows::plan mirror $cell $kind $w $l $tap_pitch $parameters $finished $rows_placed $pins $nets]
+    if {$gated ne ""} {dict set pins $gated [list $gated $gate_net $rail]}
+    return [tunrung::rows::plan mirror $cell $kind $w $l $tap_pitch $parameters $finished $rows_placed $pins \
+        $port_order]
+}
+
+# The key 'gates': one device, not the input, whose gates go to a net of their own. Returns the device and
+# the net, or two empty names when the key is not given.
+proc tunrung::mirror::gates {what gates fingers input rail l} {
+    if {$gates eq ""} {return {{} {}}}
+    if {[catch {llength $gates} length] || $length != 2} {
+        error "$what: the key 'gates' must name one device and its gate net, such as {OUT GATE}, not '$gates'"
+    }
+    lassign $gates device net
+    tunrung::params::name $what gates $device
+    tunrung::params::name $what gates $net
+    if {![dict exists $fingers $device]} {
+        error "$what: the key 'gates' names a device '$device', which the key 'fingers' does not give\
+               (it gives [join [dict keys $fingers] {, }])"
+    }
+    if {$device eq $input} {
+        error "$what: the key 'gates' names $input, the input device, whose gates are its drain"
+    }
+    tunrung::params::check_reserved $what gates $net [list $rail] "the rail $rail"
+    tunrung::params::check_reserved $what gates $net [list $input] "the input device"
+    tunrung::params::check_reserved $what gates $net [dict keys $fingers] "a device of the key 'fingers'"
+    if {[string equal -nocase $net dummy]} {
+        error "$what: the key 'gates' names a net '$net', which is kept for the dummies"
+    }
+    # the gate contact over a middle finger must clear the local interconnect of the stripes on both sides
+    namespace upvar ::tunrung::rules licon licon li_enclosure li_enclosure li_spacing li_spacing \
+        licon_to_gate to_gate
+    set least [expr {2 * ($li_spacing + $licon / 2 + $li_enclosure - $to_gate)}]
+    if {$l < $least} {
+        error "$what: the key 'gates' needs the key 'l' to be at least [tunrung::params::um $least] um, so that\
+               the gate contact of $net over a finger of $device clears the stripes beside it, not\
+               [tunrung::params::um $l] um"
+    }
+    return [list $device $net]
 }

@@ -42,6 +42,22 @@ proc tunrung::rows::contact_stripe {row gates stripes owner nets} {
     return $best
 }
 
+# The x of a gate contact over the middle of the owner's gate nearest to the centroid of its gates, the
+# leftmost on a tie, on the grid.
+proc tunrung::rows::gate_contact_x {row gates owner l} {
+    set grid $tunrung::rules::grid
+    set lefts {}
+    foreach left [dict get $row gate_left] gate $gates {
+        if {$gate eq $owner} {lappend lefts $left}
+    }
+    set centre [expr {[tcl::mathop::+ {*}$lefts] / double([llength $lefts]) + $l / 2.0}]
+    set best [lindex $lefts 0]
+    foreach left $lefts {
+        if {abs($left + $l / 2.0 - $centre) < abs($best + $l / 2.0 - $centre)} {set best $left}
+    }
+    return [expr {$best + $grid * ($l / (2 * $grid))}]
+}
+
 # 1 for the first or last stripe of a piece of diffusion, which lacks a gate on one side.
 proc tunrung::rows::end_stripe {row index} {
     set left_stripes [dict get $row gate_stripe]
@@ -53,8 +69,8 @@ proc tunrung::rows::end_stripe {row index} {
 # One row in its own frame, with its diffusion from y = 0 to w. Stripes gives each stripe's net, and bus_y each
 # net's bus as {bottom top} in this frame. Each bar is a dictionary of the owners whose gates it joins, its
 # side (below or above the row), offset (from the diffusion to the bar), stripe (the stripe whose x takes the
-# gate contact) or contact_nets (the nets whose stripes may take it) and net (the bus that a metal1 strap
-# takes the contact to). Dummy gates get their own contacts above the row, tied to the rail stripes beside
+# gate contact), contact_nets (the nets whose stripes may take it) or gate_contact (the contact sits over one
+# of the owner's gates), and net (the bus that a metal1 strap takes the contact to). Dummy gates get their own contacts above the row, tied to the rail stripes beside
 # them.
 proc tunrung::rows::row {device w l gates breaks stripes bus_y bars} {
     namespace upvar ::tunrung::rules licon licon li_enclosure li_enclosure poly_enclosure poly_enclosure \
@@ -120,6 +136,8 @@ proc tunrung::rows::row {device w l gates breaks stripes bus_y bars} {
         }
         if {[dict exists $bar stripe]} {
             set gx [lindex $stripe_x [dict get $bar stripe]]
+        } elseif {[dict exists $bar gate_contact]} {
+            set gx [gate_contact_x $row $gates [lindex $owners 0] $l]
         } else {
             set gx [lindex $stripe_x [contact_stripe $row $gates $stripes [lindex $owners 0] \
                 [dict get $bar contact_nets]]]
