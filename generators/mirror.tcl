@@ -165,11 +165,13 @@ proc tunrung::mirror::gates {what gates fingers input rail l} {
     if {$device eq $input} {
         error "$what: the key 'gates' names $input, the input device, whose gates are its drain"
     }
-    tunrung::params::check_reserved $what gates $net [list $rail] "the rail $rail"
-    tunrung::params::check_reserved $what gates $net [list $input] "the input device"
-    tunrung::params::check_reserved $what gates $net [dict keys $fingers] "a device of the key 'fingers'"
-    if {[string equal -nocase $net dummy]} {
-        error "$what: the key 'gates' names a net '$net', which is kept for the dummies"
+    foreach {names why} [list [list $rail] "the rail $rail" [list $input] "the input device" \
+            [dict keys $fingers] "a device of the key 'fingers'" {DUMMY} "kept for the dummies"] {
+        foreach name $names {
+            if {[string equal -nocase $net $name]} {
+                error "$what: the key 'gates' gives $device the gate net $net, which is $why"
+            }
+        }
     }
     # the gate contact over a middle finger must clear the local interconnect of the stripes on both sides
     namespace upvar ::tunrung::rules licon licon li_enclosure li_enclosure li_spacing li_spacing \

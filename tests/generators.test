@@ -235,6 +235,11 @@ proc expected_subckt {p} {
             dict set counts $net $count
             dict set pins $net [list $net $input $rail $rail]
         }
+        if {[dict exists $p gates]} {
+            lassign [dict get $p gates] gated gate_net
+            set ports [linsert $ports end-1 $gate_net]
+            dict set pins $gated [list $gated $gate_net $rail $rail]
+        }
     } elseif {[dict get $p shared] eq "source"} {
         set ports [list DA DB GA GB S $rail]
         dict set pins A [list DA GA S $rail]
@@ -286,6 +291,55 @@ foreach path [lsort [glob [file join $root primitives *.params]]] {
         set problems
     } -result {}
 }
+# a device with its gates on a net of its own
+test generators-gates-ports {the gate net is a port between the devices and the rail} -body {
+    dict get [tunrung::plan [with gates {OUT GATE}]] subckt ports
+} -result {IN OUT GATE VSS}
+test generators-gates-pins {the gated fingers take the gate net, the input's fingers stay diodes} -body {
+    set pins [dict create]
+    foreach device [dict get [tunrung::plan [with gates {OUT GATE}]] subckt devices] {
+        regexp {^(.+)_[0-9]+$} [lindex $device 0] -> owner
+        dict set pins $owner [lindex $device 1]
+    }
+    lsort -stride 2 $pins
+} -result {DUMMY {VSS VSS VSS VSS} IN {IN IN VSS VSS} OUT {OUT GATE VSS VSS}}
+test generators-gates-third-device {a third device keeps its gates on the input} -body {
+    set pins [dict create]
+    foreach device [dict get [tunrung::plan [with fingers {IN 4 OUTA 4 OUTB 4} gates {OUTB G}]] subckt devices] {
+        regexp {^(.+)_[0-9]+$} [lindex $device 0] -> owner
+        dict set pins $owner [lrange [lindex $device 1] 0 1]
+    }
+    list [dict get $pins OUTA] [dict get $pins OUTB]
+} -result {{OUTA IN} {OUTB G}}
+test generators-gates-least-length {the least gate length for a gated device plans} -body {
+    dict get [tunrung::plan [with l 0.55 gates {OUT GATE}]] cell
+} -result m1
+test generators-gates-short-length {a gate length one grid step shorter is refused} -body {
+    plan_error [with l 0.545 gates {OUT GATE}]
+} -match glob -result "m1: the key 'gates' needs the key 'l' to be at least 0.55 um*not 0.545 um"
+test generators-gates-bus-below {the gate net's port lies below the row, the others above it} -body {
+    set ports [dict get [tunrung::plan [with gates {OUT GATE}]] ports]
+    lmap port $ports {list [lindex $port 0] [expr {[lindex $port 5] < 0 ? "below" : "above"}]}
+} -result {{IN above} {OUT above} {GATE below} {VSS above}}
+test generators-gates-two-rows-joined {in two rows the gate net has a bus beyond each row, joined on the right} -body {
+    set plan [tunrung::plan [with fingers {IN 4 OUT 4} rows 2 gates {OUT GATE}]]
+    set tops [lmap port [dict get $plan ports] {lindex $port 5}]
+    lassign [lsearch -inline -index 0 [dict get $plan ports] GATE] name layer left bottom right top
+    set bars {}
+    foreach shape [dict get $plan shapes] {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer eq "m1" && $x2 == $right && $x2 - $x1 == $tunrung::rules::bus_height} {
+            lappend bars [list [expr {$y1 == $bottom}] [expr {$y2 > [tcl::mathfunc::max {*}$tops]}]]
+        }
+    }
+    set bars
+} -result {{1 1}}
+test generators-gates-unchanged {a mirror without the key plans as before} -body {
+    set plain [tunrung::plan $good]
+    set empty [tunrung::plan [with gates {}]]
+    lmap key {shapes ports subckt record} {expr {[dict get $plain $key] eq [dict get $empty $key]}}
+} -result {1 1 1 1}
+
 test generators-spice-garbled {a garbled device line fails} -body {
     catch {tunrung::read_subckt ".subckt c A B\nXA1 A B sky130_fd_pr__nfet_01v8 w=1\n.ends"} message
     set message

@@ -57,6 +57,21 @@ foreach {name device w l fingers dummies pitch} {
     } -result {}
 }
 
+foreach {name device w l fingers rows dummies gates} {
+    nfet-one-row        nfet_01v8 4.0  4.0   {IN 4 OUT 4}         1 1 {OUT GATE}
+    nfet-two-rows       nfet_01v8 4.0  4.0   {IN 4 OUT 4}         2 1 {OUT GATE}
+    nfet-least-length   nfet_01v8 0.42 0.55  {IN 4 OUT 4}         2 1 {OUT GATE}
+    nfet-odd-grid       nfet_01v8 0.42 0.555 {IN 8 OUT 8}         2 1 {OUT G}
+    pfet-ratio-1to2     pfet_01v8 0.42 0.55  {IN 2 OUT 4}         1 2 {OUT G}
+    nfet-three-outputs  nfet_01v8 1.0  0.55  {IN 4 OUTA 4 OUTB 2} 1 1 {OUTA G}
+    pfet-three-two-rows pfet_01v8 1.0  0.6   {IN 8 OUTA 8 OUTB 4} 2 2 {OUTB G}
+} {
+    test layout-drc-mirror-gates-$name "Magic finds no DRC error in a $name mirror with a gate net of its own" -body {
+        drc_of [dict create generator mirror cell drc_gates_[string map {- _} $name] device $device w $w l $l \
+            fingers $fingers rows $rows dummies $dummies gates $gates]
+    } -result {}
+}
+
 # probe cases of the row geometry
 set probes [file join $root tests cases mirror_probe]
 foreach name {dummy_pads_short_gate odd_grid_length_short odd_grid_length_long device_name_with_digit} {

@@ -131,6 +131,23 @@ test layout-check-signed-off-mirror {the signed-off 2 uA mirror, painted from it
     run_check [save_plan [tunrung::plan $parameters]]
 } -match glob -result "status 0\n*pass, 12 fingers, centroid spread 0.00 nm in x and 0.00 nm in y*"
 
+test layout-check-gated-mirror {a mirror whose OUT gates are on a net of their own passes} -body {
+    run_check [save_plan [tunrung::plan {generator mirror cell lc_gated device nfet_01v8 w 1.0 l 1.0
+        fingers {IN 4 OUT 4} gates {OUT GATE}}]]
+} -match glob -result "status 0\nlc_gated (cell lc_gated): pass, 10 fingers, centroid spread 0.00 nm in x*"
+
+test layout-check-signed-off-gated-mirror {the mirror law cell, painted from its parameters, passes} -body {
+    set parameters [tunrung::params::read_file [file join $root primitives mirror_1to1_25n_gate.params]]
+    dict set parameters cell lc_mirror_1to1_25n_gate
+    run_check [save_plan [tunrung::plan $parameters]]
+} -match glob -result "status 0\n*pass, 12 fingers, centroid spread 0.00 nm in x and 0.00 nm in y*"
+
+test layout-check-gated-centroid-x-out-10 {the gated OUT fingers moved 10 nm to the right fail} -body {
+    set plan [tunrung::plan {generator mirror cell lc_gated_shift device nfet_01v8 w 1.0 l 1.0
+        fingers {IN 4 OUT 4} gates {OUT GATE}}]
+    run_check [save_plan [shift_gates $plan OUT {10 10 10 10}]]
+} -match glob -result "status 1\n*FAIL: matched sky130_fd_pr__nfet_01v8 devices are off centroid by 10.00 nm in x*gate GATE on OUT/VSS*"
+
 # ring
 test layout-check-ring-side-missing {a ring with its right side missing fails} -body {
     run_check [save_plan [ring_side_removed [mirror_plan lc_ring_side nfet_01v8]]]

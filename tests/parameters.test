@@ -64,6 +64,15 @@ foreach {name expected} {
     unclosed_brace          "line 7: the brace or quote that opens here is never closed"
     stray_brace             "line 7: cannot read 'fingers *' as a key and a value (list element in braces *"
     key_without_value       "line 8: the key 'dummies' has no value"
+    gates_net_is_device     "the key 'gates' gives OUTA the gate net OUTB, which is a device of the key 'fingers'"
+    gates_net_is_rail       "the key 'gates' gives OUT the gate net vss, which is the rail VSS"
+    gates_net_is_input      "the key 'gates' gives OUT the gate net IN, which is the input device"
+    gates_net_is_dummy      "the key 'gates' gives OUT the gate net Dummy, which is kept for the dummies"
+    gates_unknown_device    "the key 'gates' names a device 'OUTB', which the key 'fingers' does not give (it gives IN, OUT)"
+    gates_on_input          "the key 'gates' names IN, the input device, whose gates are its drain"
+    gates_garbled           "the key 'gates' must name one device and its gate net, such as {OUT GATE}, not 'OUT'"
+    gates_short_gate        "the key 'gates' needs the key 'l' to be at least 0.55 um, so that the gate contact of GATE\
+                             over a finger of OUT clears the stripes beside it, not 0.545 um"
 } {
     test parameters-probe-$name "the probe case $name stops the build, names its file and leaves no view" -body {
         set path [file join $probe $name.params]
