@@ -54,6 +54,8 @@ step "mirror sigma against the hand estimate" \
     {tclsh design/mirror_sigma.tcl compare build/signoff/primitives/spec/values.csv}
 step "pair offset sigma against the hand estimate" \
     {tclsh design/pair_sigma.tcl compare build/signoff/primitives/spec/values.csv}
+step "mirror law against A0^(T0/T) and the hand value" \
+    {tclsh design/mirror_law.tcl compare build/signoff/primitives/spec/values.csv}
 step "divider against the hand values" \
     {tclsh design/divider.tcl compare build/signoff/adc/spec/values.csv build/signoff/adc/netlists/divider.spice}
 step "ramp capacitor against the hand values" {tclsh design/ramp_cap.tcl compare build/signoff/adc/spec/values.csv}
