@@ -8,9 +8,10 @@ Rows 11 and 12 are two cases from a second review, filed as an issue, which we w
 come from *Design review of the architecture*, section Review of the architecture, third version, and their fixes
 are in version 3 of *Tunrung architecture*. The figures in rows 13 to 15 are the reviewer's unless a sentence
 says that we worked them here. Rows 16 and 17 are ours, found while we built the ramp capacitor and the input
-divider, and their figures come from the runs they name. Apart from the tail headroom run of row 12 and the
-passive cells of rows 16 and 17, no bench or test of the column is built yet, so each row names the one that
-will cover it by its name in *Tunrung architecture*, section Verification, and marks it "not built yet".
+divider, and their figures come from the runs they name. Apart from the tail headroom run of row 12, the
+mirror law of row 7 and the passive cells of rows 16 and 17, no bench or test of the column is built yet, so
+each row names the one that will cover it by its name in *Tunrung architecture*, section Verification, and
+marks it "not built yet".
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +72,9 @@ will cover it by its name in *Tunrung architecture*, section Verification, and m
      - medium
      - The planted source is 20 mV, the inversion coefficient 0.1 or less and the drains equal. Copies with the
        scaling removed or inverted must fail.
-     - Not built yet: the mirror_law bench and its unit tests.
+     - The mirror_law bench on mirror_1to1_25n_gate, whose worst law error is 1.41 % at ss, the comparison
+       ``design/mirror_law.tcl`` after signoff run, and ``tests/mirror_law.test``. The fault entries
+       mirror_law_unscaled and mirror_law_inverted fail the row at 13.9 and 27.3 %.
    * - 8
      - The shortened-cascode fault cannot fail INL. INL over the range was 0.000, 0.010 and 0.075 LSB with the
        cascode, with it shortened to 0.15 um, and with none.

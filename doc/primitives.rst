@@ -71,6 +71,8 @@ dummies         1         dummy fingers at each row end, at least 1
                           (a row holds at most 256 fingers, dummies included)
 tap_pitch       1.0       the ring's largest tap contact pitch in um, at least 0.69
 rows            1         1 for one row, 2 for two cross-coupled rows
+gates           none      one device other than the input and the net its gates go to, such as
+                          ``{OUT GATE}``
 ==============  ========  =========================================================================
 
 Each finger count must be even. At most one device may have an odd number of finger pairs, because only that
@@ -92,6 +94,29 @@ fingers a side is IN OUT over OUT IN in pairs, and eight a side give ABBA over B
 the same palindrome. Each row's gate bar lies on its outer side and needs the input bus next to its own row,
 so the input has a bus at each end of the stack, joined by a vertical metal1 bar outside the ring on the left.
 The devices' centroids then coincide in x and in y.
+
+A gate net of its own
+~~~~~~~~~~~~~~~~~~~~~
+
+With ``gates {OUT GATE}`` the fingers of OUT take their gates from the port GATE, while the input and any
+other device keep theirs on the input. The mirror law bench needs this, because it plants a source between the
+two gates of the extracted cell. The subcircuit's ports are then the devices, the gate net and the rail, such
+as ``IN OUT GATE VSS``, and the OUT instances read ``XOUT_1 OUT GATE VSS VSS``.
+
+The gated fingers join a poly bar of their own between the row and the buses, a poly spacing past the ends of
+the other gates, and the input's bar moves as far below the row, since it now passes under the ends of the
+gated fingers. Every stripe's local interconnect runs up to the buses, so no stripe is free to take the gated
+bar's contact. The contact therefore sits over the middle of the gated finger nearest to its device's centroid,
+and a metal1 strap takes it down across the row to the GATE bus, which lies below the input's bar. That
+contact has to clear the stripes on both sides on local interconnect, which needs a gate length of at least
+0.55 um. In two rows each row has its GATE bus on its outer side, and a vertical metal1 bar outside the ring on
+the right joins the two. A mirror without the key is drawn as before, and the committed views of the other
+cells did not change when the key was added.
+
+A bad value stops the build with the file and the key, for example ``the key 'gates' gives OUT the gate net
+vss, which is the rail VSS``. The gate net may not be the rail, the input, another device or the dummies'
+name, in any case, and the device must be one of ``fingers`` other than the input, whose gates are its drain.
+The probe cases ``tests/cases/mirror_probe/gates_*.params`` show each kind.
 
 Example
 ~~~~~~~
@@ -620,7 +645,7 @@ another with a digit appended cannot repeat a name.
 Cells
 -----
 
-Two mirrors and two pairs are built and listed in ``signoff/primitives.toml``, where each passes signoff's
+Three mirrors and two pairs are built and listed in ``signoff/primitives.toml``, where each passes signoff's
 drc, lvs, pex and lef checks. The sizes are those of the LEF from the build.
 
 ====================  =========  ======================  ===========  ==============================================
@@ -630,6 +655,7 @@ mirror_1to1_2u        nfet_01v8  4 + 4 of 0.8 x 9.0      58.1 x 7.9   the specif
 pmirror_1to1_25n      pfet_01v8  4 + 4 of 2.5 x 9.0      95.2 x 7.1   a 1:1 pFET mirror near the ramp's 25 nA
 npair_w8_l2           nfet_01v8  4 + 4 of 2.0 x 2.0      25.9 x 8.1   the comparator's folded nMOS pair, shared source
 ppair_w100_l1         pfet_01v8  40 + 40 of 2.5 x 1.0    59.8 x 14.8  the two pFET source followers, shared drain, two rows
+mirror_1to1_25n_gate  nfet_01v8  4 + 4 of 4.0 x 4.0      28.5 x 16.0  the mirror law cell, OUT gates on GATE, two rows
 ====================  =========  ======================  ===========  ==============================================
 
 The 2 uA mirror's fingers are long and narrow so that it runs near strong inversion, where gm/I is low (8.3 /V at
@@ -702,6 +728,77 @@ at tt without mismatch, with a source planted in series with one gate, and requi
 2 %. A 3 mV source at GA reads 3.000 mV, the same at GB reads -3.000 mV, and -20 mV at GA reads -19.999 mV.
 The offset does not depend on the gate level. Moving the gates from 1.0 to 1.3 V in copies of the schematic
 runs of samples 1 to 3, which are not committed, changed their offsets by at most 3 uV, or 0.3 %.
+
+Mirror law
+~~~~~~~~~~
+
+*Models and Techniques for Temperature Robust Systems on a Reconfigurable Platform*, section 5.1, shows that
+a subthreshold mirror with a fixed voltage between its gates scales its current ratio as A(T) = A0^(T0/T),
+since A = exp(kappa dV / UT). The specification holds that law within 5 % at -40 and 125 C, with A0 and T0
+at 27 C. The cell mirror_1to1_25n_gate is a 1:1 nfet_01v8 mirror whose OUT gates are the port GATE, in two
+cross-coupled rows like mirror_1to1_2u.
+
+The bench ``benches/mirror_law.sp`` drives 25 nA into IN, plants 20 mV from IN to GATE and holds the OUT
+drain at the voltage of IN. It sets the temperature itself, as the divider's drift bench does, so that A0
+comes from the same run and process draw, and prints ``a_room``, ``a_cold`` and ``a_hot`` with ``error_pct``,
+the larger of the errors at -40 and 125 C. The three ratios are stretch rows with no limit, which puts them
+in signoff's values.csv for the comparison below.
+
+We chose the sizes for the law, not for matching. A length of 4 um is one of the EKV fit's lengths, and each
+4 um finger is the fit's width, so the table's specific current applies to the cell as drawn. With equal
+drains the output conductance does not enter, and at this length 100 mV more on the OUT drain raised A by
+1.3 % at tt (2.0 % at 2 um) in a schematic run we made while choosing. The current of 25 nA is the level of
+the ramp mirror, and it keeps both devices far into weak inversion. ``tclsh design/mirror_law.tcl estimate``
+works the inversion coefficient from the EKV table at every process and temperature of the table, with the
+output at its hand A, and finds 0.017 at most (the output at ss and -40 C). At 100 nA the law error at -40 C
+grew to 2.3 % and at 400 nA to 3.5 % in the same schematic runs, as the slope falls towards moderate
+inversion.
+
+========================================================  ==========  ==========  ==========
+Figure, ``signoff run signoff/primitives.toml``           tt          ss          ff
+========================================================  ==========  ==========  ==========
+error_pct, worst at -40 C                                 1.40 %      1.41 %      1.39 %
+a_room, A at 27 C                                         1.6491      1.6485      1.6496
+a_cold, A at -40 C                                        1.8773      1.8763      1.8782
+a_hot, A at 125 C                                         1.4613      1.4610      1.4616
+========================================================  ==========  ==========  ==========
+
+The hand value of A at 27 C is exp(kappa 20 mV / UT) with the fitted kappa of nfet_01v8 at 4 um, tt and
+27 C, 0.6859, which gives 1.6996. The simulated 1.6491 lies 0.970 times that. The hand form leaves out the
+fall of the slope towards moderate inversion, which at the cell's inversion coefficient near 0.01 lowers A by
+about 2 %, and the fit's own error at that point is 3.1 %. The comparison allows 10 %, while a doubled
+exponent or a swapped sign would move A by a factor of about 1.65.
+
+``make test`` runs ``tclsh design/mirror_law.tcl compare build/signoff/primitives/spec/values.csv`` after the
+sign-off run. It works the law error of every corner from the three ratios in values.csv against the row's
+limit, which it reads from ``signoff/primitives.limits.toml``, checks that the bench printed the same error
+within 0.01 %, compares A at tt and 27 C with the hand value, and fails when an inversion coefficient lies
+above 0.1. ``tests/mirror_law.test`` checks the comparison and the bench deck.
+
+======================================  ===========================================================  ========
+Case                                    Input                                                        Result
+======================================  ===========================================================  ========
+past-limit, past-limit-hot              a law error of 5.01 % at -40 C, or at 125 C                   fail
+under-limit                             a law error of 4.99 % at -40 C                               pass
+worst-first, worst-last                 errors of 4 and 3 % at -40 and 125 C, in both orders          as named
+constant, inverted                      ratios equal to A0, or following A0^(T/T0)                    fail
+bench-disagrees                         a printed error that is not the law error of its ratios       fail
+values-*                                a missing file, a garbled number, a missing row or line,      fail
+                                        a unit, a line given twice, no lines
+hand-just-*                             A 0.01 % inside or past 10 % of the hand value, either side   as named
+hand-doubled-exponent, -swapped-sign    the hand value squared or inverted                           fail
+inversion-past, inversion-at            an inversion coefficient of 0.1001 or 0.1                    as named
+deck                                    the bench on the schematic at tt                             1.40 %
+deck-mirror_law_unscaled                the bench with A0 in place of the law                        fail
+deck-mirror_law_inverted                the bench with A0^(T/T0) in place of the law                 fail
+deck-error-named, -no-figure, -garbled  an unknown cell, no error_pct, or error_pct = 1.4.2           fail
+======================================  ===========================================================  ========
+
+The two planted copies are the patches ``tests/faults/mirror_law_unscaled.patch`` and
+``mirror_law_inverted.patch``. The test runs them on the cell's schematic at tt with the kit's combined models
+in its own ngspice run, and ``signoff/primitives.toml`` has a fault entry for each, which must fail the row
+spec:mirror_law on the extracted cell. The unscaled copy reads 13.84 % on the schematic at tt and 13.82 to
+13.86 % in signoff's fault run at the three corners, and the inverted one 27.29 % and 27.26 to 27.32 %.
 
 Column cells
 ------------

@@ -28,7 +28,7 @@ pending list, and `make test` counts it as a run that did its job, not as sign-o
 
 | Configuration | Cells | Limits |
 |---|---|---|
-| signoff/primitives.toml | mirror_1to1_2u, pmirror_1to1_25n, npair_w8_l2, ppair_w100_l1 | the specification's primitive rows and our pair offset row |
+| signoff/primitives.toml | mirror_1to1_2u, pmirror_1to1_25n, npair_w8_l2, ppair_w100_l1, mirror_1to1_25n_gate | the specification's primitive rows, our pair offset row and the mirror law's ratios |
 | signoff/adc.toml | ramp_cap, divider, adc_core (no layout yet) | the specification's column rows and our divider rows |
 
 ## Layout of the repository
