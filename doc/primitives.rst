@@ -778,20 +778,20 @@ above 0.1. ``tests/mirror_law.test`` checks the comparison and the bench deck.
 ======================================  ===========================================================  ========
 Case                                    Input                                                        Result
 ======================================  ===========================================================  ========
-past-limit, past-limit-hot              a law error of 5.01 % at -40 C, or at 125 C                   fail
+past-limit, past-limit-hot              a law error of 5.01 % at -40 C, or at 125 C                  fail
 under-limit                             a law error of 4.99 % at -40 C                               pass
-worst-first, worst-last                 errors of 4 and 3 % at -40 and 125 C, in both orders          as named
-constant, inverted                      ratios equal to A0, or following A0^(T/T0)                    fail
-bench-disagrees                         a printed error that is not the law error of its ratios       fail
-values-*                                a missing file, a garbled number, a missing row or line,      fail
-                                        a unit, a line given twice, no lines
-hand-just-*                             A 0.01 % inside or past 10 % of the hand value, either side   as named
+worst-first, worst-last                 errors of 4 and 3 % at -40 and 125 C, in both orders         as named
+constant, inverted                      ratios equal to A0, or following A0^(T/T0)                   fail
+bench-disagrees                         a printed error that is not the law error of its ratios      fail
+values-*                                a missing file, a garbled number, a missing row or line,     fail
+                                        a wrong unit, a line given twice, no lines
+hand-just-*                             A 0.01 % inside or past 10 % of the hand value, either side  as named
 hand-doubled-exponent, -swapped-sign    the hand value squared or inverted                           fail
 inversion-past, inversion-at            an inversion coefficient of 0.1001 or 0.1                    as named
 deck                                    the bench on the schematic at tt                             1.40 %
 deck-mirror_law_unscaled                the bench with A0 in place of the law                        fail
 deck-mirror_law_inverted                the bench with A0^(T/T0) in place of the law                 fail
-deck-error-named, -no-figure, -garbled  an unknown cell, no error_pct, or error_pct = 1.4.2           fail
+deck-error-named, -no-figure, -garbled  an unknown cell, no error_pct, or error_pct = 1.4.2          fail
 ======================================  ===========================================================  ========
 
 The two planted copies are the patches ``tests/faults/mirror_law_unscaled.patch`` and
