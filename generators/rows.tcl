@@ -70,8 +70,8 @@ proc tunrung::rows::end_stripe {row index} {
 # net's bus as {bottom top} in this frame. Each bar is a dictionary of the owners whose gates it joins, its
 # side (below or above the row), offset (from the diffusion to the bar), stripe (the stripe whose x takes the
 # gate contact), contact_nets (the nets whose stripes may take it) or gate_contact (the contact sits over one
-# of the owner's gates), and net (the bus that a metal1 strap takes the contact to). Dummy gates get their own contacts above the row, tied to the rail stripes beside
-# them.
+# of the owner's gates), and net (the bus that a metal1 strap takes the contact to). Dummy gates get their own
+# contacts above the row, tied to the rail stripes beside them.
 proc tunrung::rows::row {device w l gates breaks stripes bus_y bars} {
     namespace upvar ::tunrung::rules licon licon li_enclosure li_enclosure poly_enclosure poly_enclosure \
         poly_endcap endcap polycontact_to_diff pc_to_diff m1_enclosure m1_enclosure \
