@@ -11,6 +11,8 @@ namespace eval ekv {
     variable width 4
     variable supply 1.8
     variable drains {0.9 0.1}
+    # Source voltages from the bulk of the body sweeps. Above the bulk only the saturated drain is swept.
+    variable sources {0 0.2 0.4 0.6 0.8}
     variable gate_step 0.005
     variable gate_points 361
     # The fit runs over inversion coefficients 1e-4 to 3, so that moderate inversion separates Ith from VT0.
@@ -18,7 +20,9 @@ namespace eval ekv {
     # The error is judged over the subthreshold range.
     variable error_range {1e-3 0.1}
     # Worst fit error allowed, in %, from what the fits reach (the table's header gives the worst of each).
-    variable tolerance_pct {nfet_01v8 8.0 pfet_01v8 16.0}
+    # The pFET's hump costs it 14.7 % at 27 C with the source at the bulk, and 17.2 % at a raised source,
+    # where Ith and sigma are held.
+    variable tolerance_pct {nfet_01v8 8.0 pfet_01v8 18.0}
     # Below the weak-inversion slope's maximum, a local slope under half of it marks a leakage floor. The fit
     # then starts at 50 times the current there, where the floor is under 1 % of the current.
     variable floor_slope 0.5
@@ -34,7 +38,7 @@ namespace eval ekv {
     # cases reach 10.4 %, and 15 % still catches a factor of 2 and a reversed drain term at 50 mV (33 %).
     variable width_case {
         devices {nfet_01v8 2 pfet_01v8 1} process tt temp 27 w 10 fingers 2
-        grounded {0 0.9 0 0.05} raised {0.2 1.1} coefficients {0.003 0.01 0.05} tolerance_pct 15
+        grounded {0 0.9 0 0.05} raised {0.2 1.1 0.5 1.4} coefficients {0.003 0.01 0.05} tolerance_pct 15
     }
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
@@ -88,11 +92,35 @@ proc ekv::specific {point w l} {
     return [expr {[dict get $point ith] * $w / $l}]
 }
 
+# Kappa and VT0 at a source voltage from the bulk, linear between the fitted source voltages and held at the
+# end values outside them, with their slopes in vs. A point without body data has one kappa and one VT0.
+proc ekv::at_source {point vs} {
+    set body [expr {[dict exists $point body] ? [dict get $point body] : {}}]
+    if {[llength $body] < 2} {
+        return [list [dict get $point kappa] [dict get $point vt0] 0.0 0.0]
+    }
+    lassign [lindex $body 0] first kappa vt0
+    if {$vs <= $first} {
+        return [list $kappa $vt0 0.0 0.0]
+    }
+    foreach lower [lrange $body 0 end-1] upper [lrange $body 1 end] {
+        lassign $lower v0 k0 t0
+        lassign $upper v1 k1 t1
+        if {$vs < $v1} {
+            set fraction [expr {($vs - $v0) / ($v1 - $v0)}]
+            return [list [expr {$k0 + $fraction * ($k1 - $k0)}] [expr {$t0 + $fraction * ($t1 - $t0)}] \
+                [expr {($k1 - $k0) / ($v1 - $v0)}] [expr {($t1 - $t0) / ($v1 - $v0)}]]
+        }
+    }
+    lassign [lindex $body end] - kappa vt0
+    return [list $kappa $vt0 0.0 0.0]
+}
+
 proc ekv::terms {point vg vs vd} {
     set ut [ut [dict get $point temp]]
-    set kappa [dict get $point kappa]
+    lassign [at_source $point $vs] kappa vt0
     set sigma [dict get $point sigma]
-    set gate [expr {$kappa * ($vg - [dict get $point vt0])}]
+    set gate [expr {$kappa * ($vg - $vt0)}]
     lassign [term [expr {$gate - $vs + $sigma * $vd}] $ut] forward forward_slope
     lassign [term [expr {$gate - $vd + $sigma * $vs}] $ut] reverse reverse_slope
     return [list $forward $forward_slope $reverse $reverse_slope]
@@ -118,8 +146,9 @@ proc ekv::gate {point w l id vs vd} {
         error "a current of $id A cannot flow from a drain at $vd V to a source at $vs V"
     }
     set target [expr {log(abs($id) / $specific)}]
-    set low [expr {[dict get $point vt0] - 1.0}]
-    set high [expr {[dict get $point vt0] + 1.0}]
+    set vt0 [lindex [at_source $point $vs] 1]
+    set low [expr {$vt0 - 1.0}]
+    set high [expr {$vt0 + 1.0}]
     for {set tries 0} {[gate_level $point $low $vs $vd] > $target} {incr tries} {
         if {$tries > 40} {error "no gate voltage gives $id A"}
         set low [expr {$low - 2.0 * ($high - $low)}]
@@ -148,13 +177,19 @@ proc ekv::gate_level {point vg vs vd} {
 proc ekv::gm {point w l id vs vd} {
     set vg [gate $point $w $l $id $vs $vd]
     lassign [terms $point $vg $vs $vd] - forward_slope - reverse_slope
-    return [expr {[specific $point $w $l] * [dict get $point kappa] * ($forward_slope - $reverse_slope)}]
+    set kappa [lindex [at_source $point $vs] 0]
+    return [expr {[specific $point $w $l] * $kappa * ($forward_slope - $reverse_slope)}]
 }
 
+# With body data the gate term kappa (Vg - VT0) moves with the source too, by the slopes of the interpolation.
 proc ekv::gms {point w l id vs vd} {
     set vg [gate $point $w $l $id $vs $vd]
     lassign [terms $point $vg $vs $vd] - forward_slope - reverse_slope
-    return [expr {[specific $point $w $l] * (-$forward_slope - [dict get $point sigma] * $reverse_slope)}]
+    lassign [at_source $point $vs] kappa vt0 kappa_slope vt0_slope
+    set gate_slope [expr {$kappa_slope * ($vg - $vt0) - $kappa * $vt0_slope}]
+    set sigma [dict get $point sigma]
+    return [expr {[specific $point $w $l] * (($gate_slope - 1.0) * $forward_slope
+        - ($gate_slope + $sigma) * $reverse_slope)}]
 }
 
 # The table
@@ -174,6 +209,7 @@ proc ekv::temperature_key {temp} {
 proc ekv::load {{path ""}} {
     variable table_path
     variable first_line
+    variable sources
     if {$path eq ""} {set path $table_path}
     set text [mismatch::read_text $path "the EKV table"]
     set lines [split [string trimright $text \n] \n]
@@ -186,15 +222,25 @@ proc ekv::load {{path ""}} {
         incr number
         if {[string index $line 0] eq "#" || [string trim $line] eq ""} continue
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 9} {
-            error "$path: line $number has [llength $fields] fields, not 9: '$line'"
+        set raised [lrange $sources 1 end]
+        set full [expr {9 + 2 * [llength $raised]}]
+        if {[llength $fields] != 9 && [llength $fields] != $full} {
+            error "$path: line $number has [llength $fields] fields, not 9 or $full: '$line'"
         }
         lassign $fields device l process temp
         set point [dict create device $device l [mismatch::decimal $l "$path: line $number, l"] \
             process $process temp [temperature_key $temp]]
-        foreach key {kappa vt0 ith sigma error_pct} value [lrange $fields 4 end] {
+        foreach key {kappa vt0 ith sigma error_pct} value [lrange $fields 4 8] {
             dict set point $key [mismatch::decimal $value "$path: line $number, $key"]
         }
+        set body [list [list [lindex $sources 0] [dict get $point kappa] [dict get $point vt0]]]
+        if {[llength $fields] == $full} {
+            foreach vs $raised {kappa vt0} [lrange $fields 9 end] {
+                lappend body [list $vs [mismatch::decimal $kappa "$path: line $number, kappa_$vs"] \
+                    [mismatch::decimal $vt0 "$path: line $number, vt0_$vs"]]
+            }
+        }
+        dict set point body $body
         set key [list $device [length_key $l] $process [dict get $point temp]]
         if {[dict exists $table $key]} {
             error "$path: line $number repeats the point $key"
@@ -231,49 +277,77 @@ proc ekv::kit_includes {process} {
     return $lines
 }
 
-# Every device's current is taken at its source, which sits at the bulk. A drain-side sense would add the
-# drain junction's leakage and ngspice's gmin, a floor of 0.9 pA at 0.9 V that is 10 % of the l=8 pFET's
-# current at an inversion coefficient of 1e-4.
+# The swept cases {source drain}, both from the source and the second from it: the source at the bulk with
+# the saturated and the low drain, then every raised source with the saturated drain.
+proc ekv::cases {} {
+    variable sources
+    variable drains
+    set cases [lmap drain $drains {list [lindex $sources 0] $drain}]
+    foreach vs [lrange $sources 1 end] {
+        lappend cases [list $vs [lindex $drains 0]]
+    }
+    return $cases
+}
+
+# Every device's current is taken at its source. A drain-side sense would add the drain junction's leakage
+# and ngspice's gmin, a floor of 0.9 pA at 0.9 V that is 10 % of the l=8 pFET's current at an inversion
+# coefficient of 1e-4. With the source raised its own junction and gmin draw about 1 pA per volt from the
+# source sense, so a twin of each device with its drain at its source measures that current alone, and the
+# twin's source current is subtracted. The gate is swept from the source, and printed from the bulk.
 proc ekv::sweep_deck {process} {
     variable lengths
     variable width
     variable supply
-    variable drains
     variable temperatures
     variable gate_step
     set lines [list "* EKV sweeps at $process" {*}[kit_includes $process]]
-    lappend lines "vwell well 0 $supply" "vgate gn 0 0" "egate well gp gn 0 1" \
-        "vdrainn dn 0 [lindex $drains 0]" "vdrainp well dp [lindex $drains 0]"
+    lappend lines "vwell well 0 $supply" "vgate gx 0 0" "vshift gn gx 0" "egate well gp gn 0 1" \
+        "vdrainn dn 0 0" "vdrainp well dp 0"
     set index 0
     foreach l $lengths {
         lappend lines "vsn$index sn$index 0 0" \
             "xn$index dn gn sn$index 0 sky130_fd_pr__nfet_01v8 w=$width l=$l nf=1" \
             "vsp$index well sp$index 0" \
-            "xp$index dp gp sp$index well sky130_fd_pr__pfet_01v8 w=$width l=$l nf=1"
+            "xp$index dp gp sp$index well sky130_fd_pr__pfet_01v8 w=$width l=$l nf=1" \
+            "vtsn$index tsn$index 0 0" "vtdn$index tdn$index 0 0" \
+            "xtn$index tdn$index gn tsn$index 0 sky130_fd_pr__nfet_01v8 w=$width l=$l nf=1" \
+            "vtsp$index well tsp$index 0" "vtdp$index well tdp$index 0" \
+            "xtp$index tdp$index gp tsp$index well sky130_fd_pr__pfet_01v8 w=$width l=$l nf=1"
         incr index
     }
-    lappend lines ".control" "foreach celsius $temperatures" " foreach drain $drains" \
-        "  option temp=\$celsius" "  alter vdrainn \$drain" "  alter vdrainp \$drain" \
-        "  dc vgate 0 $supply $gate_step" "  echo SWEEP BEGIN \$celsius \$drain" "  let k = 0" \
-        "  while k < length(v(gn))" "   let at = v(gn)\[k\]"
     set printed {$&at}
+    set currents {}
     for {set index 0} {$index < [llength $lengths]} {incr index} {
-        lappend lines "   let n$index = i(vsn$index)\[k\]" "   let p$index = i(vsp$index)\[k\]"
+        lappend currents "   let n$index = i(vsn$index)\[k\] - i(vtsn$index)\[k\]" \
+            "   let p$index = i(vsp$index)\[k\] - i(vtsp$index)\[k\]"
+        append printed " \$&n$index"
     }
-    for {set index 0} {$index < [llength $lengths]} {incr index} {append printed " \$&n$index"}
     for {set index 0} {$index < [llength $lengths]} {incr index} {append printed " \$&p$index"}
-    lappend lines "   echo SWEEP $printed" "   let k = k + 1" "  end" "  echo SWEEP END" " end" "end" ".endc" ".end"
+    lappend lines ".control" "foreach celsius $temperatures" " option temp=\$celsius"
+    foreach case [cases] {
+        lassign $case vs drain
+        set vd [format %g [expr {$vs + $drain}]]
+        lappend lines " alter vshift $vs" " alter vdrainn $vd" " alter vdrainp $vd"
+        for {set index 0} {$index < [llength $lengths]} {incr index} {
+            foreach name {vsn vsp vtsn vtdn vtsp vtdp} {lappend lines " alter $name$index $vs"}
+        }
+        lappend lines " dc vgate 0 $supply $gate_step" " echo SWEEP BEGIN \$celsius $vs $drain" " let k = 0" \
+            " while k < length(v(gn))" "   let at = v(gn)\[k\]" {*}$currents "   echo SWEEP $printed" \
+            "   let k = k + 1" " end" " echo SWEEP END"
+    }
+    lappend lines "end" ".endc" ".end"
     return [join $lines \n]
 }
 
-# The sweeps of one process's log as a dict {temp drain device l} -> list of {gate current}, gate
-# bulk-referenced. Every line from SWEEP BEGIN to SWEEP END must read, and every sweep must be complete.
+# The sweeps of one process's log as a dict {temp source drain device l} -> list of {gate current}, source
+# and gate from the bulk, drain from the source. Every line from SWEEP BEGIN to SWEEP END must read, and
+# every sweep must be complete.
 proc ekv::parse {what text} {
     variable lengths
-    variable drains
     variable temperatures
     variable gate_step
     variable gate_points
+    set cases [cases]
     set sweeps [dict create]
     set block ""
     set number 0
@@ -292,22 +366,24 @@ proc ekv::parse {what text} {
         }
         if {[lindex $fields 1] eq "BEGIN"} {
             if {$block ne ""} {error "$what: line $number begins a sweep inside another"}
-            if {[llength $fields] != 4} {error "$what: line $number cannot be read: '$line'"}
+            if {[llength $fields] != 5} {error "$what: line $number cannot be read: '$line'"}
             set temp [temperature_key [lindex $fields 2]]
-            set drain [format %g [mismatch::decimal [lindex $fields 3] "$what: line $number, the drain"]]
-            if {$temp ni $temperatures || $drain ni $drains} {
-                error "$what: line $number begins a sweep at $temp C and $drain V, which was not asked for"
+            set vs [format %g [mismatch::decimal [lindex $fields 3] "$what: line $number, the source"]]
+            set drain [format %g [mismatch::decimal [lindex $fields 4] "$what: line $number, the drain"]]
+            if {$temp ni $temperatures || [list $vs $drain] ni $cases} {
+                error "$what: line $number begins a sweep at $temp C, source $vs V and drain $drain V,\
+                    which was not asked for"
             }
-            set block [list $temp $drain]
-            if {[dict exists $sweeps {*}$block]} {error "$what: the sweep at $temp C and $drain V appears twice"}
+            set block [list $temp $vs $drain]
+            set name "$temp C, source $vs V and drain $drain V"
+            if {[dict exists $sweeps {*}$block]} {error "$what: the sweep at $name appears twice"}
             set rows {}
             continue
         }
         if {[lindex $fields 1] eq "END"} {
             if {$block eq "" || [llength $fields] != 2} {error "$what: line $number cannot be read: '$line'"}
             if {[llength $rows] != $gate_points} {
-                error "$what: the sweep at [lindex $block 0] C and [lindex $block 1] V has [llength $rows]\
-                    points, not $gate_points"
+                error "$what: the sweep at $name has [llength $rows] points, not $gate_points"
             }
             dict set sweeps {*}$block $rows
             set block ""
@@ -317,22 +393,25 @@ proc ekv::parse {what text} {
             error "$what: line $number cannot be read: '$line'"
         }
         set values [lmap field [lrange $fields 1 end] {mismatch::decimal $field "$what: line $number"}]
-        set expected [expr {[llength $rows] * $gate_step}]
+        set expected [expr {[lindex $block 1] + [llength $rows] * $gate_step}]
         if {abs([lindex $values 0] - $expected) > 1e-6} {
             error "$what: line $number is at a gate of [lindex $values 0] V, where the sweep expects $expected V"
         }
         lappend rows $values
     }
-    if {$block ne ""} {error "$what: the sweep at [lindex $block 0] C and [lindex $block 1] V does not end"}
+    if {$block ne ""} {error "$what: the sweep at $name does not end"}
     set result [dict create]
     foreach temp $temperatures {
-        foreach drain $drains {
-            if {![dict exists $sweeps $temp $drain]} {error "$what: no sweep at $temp C and $drain V"}
+        foreach case $cases {
+            lassign $case vs drain
+            if {![dict exists $sweeps $temp $vs $drain]} {
+                error "$what: no sweep at $temp C, source $vs V and drain $drain V"
+            }
             set index 1
             foreach device {nfet_01v8 pfet_01v8} {
                 foreach l $lengths {
-                    set pairs [lmap row [dict get $sweeps $temp $drain] {list [lindex $row 0] [lindex $row $index]}]
-                    dict set result [list $temp $drain $device $l] $pairs
+                    set pairs [lmap row [dict get $sweeps $temp $vs $drain] {list [lindex $row 0] [lindex $row $index]}]
+                    dict set result [list $temp $vs $drain $device $l] $pairs
                     incr index
                 }
             }
@@ -417,6 +496,7 @@ proc ekv::first_guess {pairs ut} {
 # Residuals of ln Id and their derivatives in kappa, VT0, ln Ith and sigma, for samples {vg vd id}.
 proc ekv::residuals {parameters samples ut} {
     lassign $parameters kappa vt0 log_ith sigma
+    if {$kappa <= 0 || $sigma <= -0.5} {return ""}
     set rows {}
     foreach sample $samples {
         lassign $sample vg vd id
@@ -429,6 +509,26 @@ proc ekv::residuals {parameters samples ut} {
         set slope [expr {($forward_slope - $reverse_slope) / $difference}]
         lappend rows [list $residual [expr {$slope * ($vg - $vt0)}] [expr {-$kappa * $slope}] 1.0 \
             [expr {$forward_slope * $vd / $difference}]]
+    }
+    return $rows
+}
+
+# Residuals of ln Id and their derivatives in kappa and VT0 at a raised source VS, for samples {vg vd id},
+# with ln Ith and sigma held.
+proc ekv::body_residuals {log_ith sigma vs parameters samples ut} {
+    lassign $parameters kappa vt0
+    if {$kappa <= 0} {return ""}
+    set rows {}
+    foreach sample $samples {
+        lassign $sample vg vd id
+        set gate [expr {$kappa * ($vg - $vt0)}]
+        lassign [term [expr {$gate - $vs + $sigma * $vd}] $ut] forward forward_slope
+        lassign [term [expr {$gate - $vd + $sigma * $vs}] $ut] reverse reverse_slope
+        set difference [expr {$forward - $reverse}]
+        if {$difference <= 0} {return ""}
+        set residual [expr {$log_ith + log($difference) - log($id)}]
+        set slope [expr {($forward_slope - $reverse_slope) / $difference}]
+        lappend rows [list $residual [expr {$slope * ($vg - $vt0)}] [expr {-$kappa * $slope}]]
     }
     return $rows
 }
@@ -472,34 +572,35 @@ proc ekv::solve {matrix vector} {
     return $solution
 }
 
-# Levenberg-Marquardt in ln Id. Returns {kappa vt0 ln_ith sigma}.
-proc ekv::least_squares {parameters samples ut} {
-    set rows [residuals $parameters $samples $ut]
+# Levenberg-Marquardt in ln Id on the residuals of MODEL, a command that takes the parameters, the samples and
+# UT. Returns the fitted parameters.
+proc ekv::least_squares {model parameters samples ut} {
+    set n [llength $parameters]
+    set rows [{*}$model $parameters $samples $ut]
     if {$rows eq ""} {error "the first guess gives no current"}
     set cost [cost $rows]
     set damping 1e-3
     for {set iteration 0} {$iteration < 200} {incr iteration} {
-        set normal [lrepeat 4 [lrepeat 4 0.0]]
-        set gradient [lrepeat 4 0.0]
+        set normal [lrepeat $n [lrepeat $n 0.0]]
+        set gradient [lrepeat $n 0.0]
         foreach row $rows {
             set residual [lindex $row 0]
             set jacobian [lrange $row 1 end]
-            for {set i 0} {$i < 4} {incr i} {
+            for {set i 0} {$i < $n} {incr i} {
                 lset gradient $i [expr {[lindex $gradient $i] - [lindex $jacobian $i] * $residual}]
-                for {set j 0} {$j < 4} {incr j} {
+                for {set j 0} {$j < $n} {incr j} {
                     lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $jacobian $i] * [lindex $jacobian $j]}]
                 }
             }
         }
         while 1 {
             set damped $normal
-            for {set i 0} {$i < 4} {incr i} {
+            for {set i 0} {$i < $n} {incr i} {
                 lset damped $i $i [expr {[lindex $normal $i $i] * (1.0 + $damping)}]
             }
             set step [solve $damped $gradient]
             set trial [lmap p $parameters d $step {expr {$p + $d}}]
-            set trial_rows [expr {[lindex $trial 3] > -0.5 && [lindex $trial 0] > 0
-                ? [residuals $trial $samples $ut] : ""}]
+            set trial_rows [{*}$model $trial $samples $ut]
             if {$trial_rows ne "" && [cost $trial_rows] <= $cost} break
             set damping [expr {$damping * 10.0}]
             if {$damping > 1e12} {return $parameters}
@@ -554,7 +655,7 @@ proc ekv::fit_sweeps {sweeps l temp} {
         if {$samples eq $selected} break
         if {[llength $samples] < 8} {error "only [llength $samples] points lie in the fit range"}
         set selected $samples
-        set parameters [least_squares $parameters $samples $ut]
+        set parameters [least_squares residuals $parameters $samples $ut]
     }
     if {$samples ne $selected} {error "the fit range does not settle"}
     lassign $parameters kappa vt0 log_ith sigma
@@ -574,12 +675,53 @@ proc ekv::fit_sweeps {sweeps l temp} {
         cut [expr {$low > [lindex $error_range 0] * $specific}]]]
 }
 
+# Fits kappa and VT0 of a source=bulk POINT to the saturated sweep PAIRS at a raised source VS (from the
+# bulk, drain DRAIN above it), over the point's inversion range. Returns the point with the source's entry
+# added to its body and its error_pct the worse of the two.
+proc ekv::fit_body {point pairs vs drain} {
+    variable width
+    variable fit_range
+    variable error_range
+    variable floor_factor
+    set l [dict get $point l]
+    set ut [ut [dict get $point temp]]
+    set vd [expr {$vs + $drain}]
+    set specific [expr {[dict get $point ith] * $width / $l}]
+    set sigma [dict get $point sigma]
+    set floor [floor_current $pairs]
+    set low [expr {max([lindex $fit_range 0] * $specific, $floor_factor * $floor)}]
+    set samples [samples_between [dict create $vd $pairs] $low [expr {[lindex $fit_range 1] * $specific}]]
+    if {[llength $samples] < 8} {error "only [llength $samples] points lie in the fit range at vs $vs V"}
+    # VT0 first guessed from the middle sample at the grounded kappa, the reverse term left out.
+    set kappa [dict get $point kappa]
+    lassign [lindex $samples [expr {[llength $samples] / 2}]] vg - id
+    set x [expr {2.0 * $ut * log(exp(sqrt($id / $specific)) - 1.0)}]
+    set vt0 [expr {$vg - ($x + $vs - $sigma * $vd) / $kappa}]
+    set model [list body_residuals [expr {log($specific)}] $sigma $vs]
+    lassign [least_squares $model [list $kappa $vt0] $samples $ut] kappa vt0
+    dict lappend point body [list $vs $kappa $vt0]
+    set low [expr {max([lindex $error_range 0] * $specific, $floor_factor * $floor)}]
+    set compared [samples_between [dict create $vd $pairs] $low [expr {[lindex $error_range 1] * $specific}]]
+    if {[llength $compared] == 0} {error "no point lies in the subthreshold range at vs $vs V"}
+    set worst 0.0
+    foreach sample $compared {
+        lassign $sample vg vd id
+        set fitted [current $point $width $l $vg $vs $vd]
+        set worst [expr {max($worst, abs($fitted / $id - 1.0))}]
+    }
+    dict set point error_pct [expr {max([dict get $point error_pct], 100.0 * $worst)}]
+    if {$floor > 0} {
+        dict lappend point floors [list $vs $floor [expr {$low > [lindex $error_range 0] * $specific}]]
+    }
+    return $point
+}
+
 # The worst error of a list of rows {device l process temp ... error_pct}: the row itself.
 proc ekv::worst {rows} {
     if {[llength $rows] == 0} {error "no fitted points"}
     set worst [lindex $rows 0]
     foreach row $rows {
-        if {[lindex $row end] > [lindex $worst end]} {set worst $row}
+        if {[lindex $row 8] > [lindex $worst 8]} {set worst $row}
     }
     return $worst
 }
@@ -590,14 +732,18 @@ proc ekv::over_tolerance {rows} {
     foreach row $rows {
         set device [lindex $row 0]
         if {![dict exists $tolerance_pct $device]} {error "no fit tolerance for $device"}
-        if {[lindex $row end] > [dict get $tolerance_pct $device]} {lappend over $row}
+        if {[lindex $row 8] > [dict get $tolerance_pct $device]} {lappend over $row}
     }
     return $over
 }
 
 proc ekv::format_row {device l process temp point} {
-    return [format "%-10s %-4s %-3s %4d %7.4f %8.4f %11.4e %8.5f %6.2f" $device $l $process $temp \
+    set row [format "%-10s %-4s %-3s %4d %7.4f %8.4f %11.4e %8.5f %6.2f" $device $l $process $temp \
         {*}[lmap key {kappa vt0 ith sigma error_pct} {dict get $point $key}]]
+    foreach entry [lrange [dict get $point body] 1 end] {
+        append row [format " %7.4f %8.4f" {*}[lrange $entry 1 2]]
+    }
+    return $row
 }
 
 # Fits every point of the logs in LOGS (process -> log text). Returns {rows notes}, rows as printed.
@@ -606,6 +752,7 @@ proc ekv::fit_logs {logs} {
     variable lengths
     variable temperatures
     variable drains
+    variable sources
     set rows {}
     set notes {}
     dict for {process text} $logs {
@@ -615,16 +762,28 @@ proc ekv::fit_logs {logs} {
                 foreach temp $temperatures {
                     set pair [dict create]
                     foreach drain $drains {
-                        dict set pair $drain [dict get $sweeps [list $temp $drain $device $l]]
+                        dict set pair $drain [dict get $sweeps [list $temp 0 $drain $device $l]]
                     }
-                    if {[catch {fit_sweeps $pair $l $temp} point]} {
-                        error "$device l=$l $process $temp C: $point"
+                    set drain [lindex $drains 0]
+                    if {[catch {
+                        set point [fit_sweeps $pair $l $temp]
+                        dict set point body [list [list 0 [dict get $point kappa] [dict get $point vt0]]]
+                        foreach vs [lrange $sources 1 end] {
+                            set point [fit_body $point [dict get $sweeps [list $temp $vs $drain $device $l]] \
+                                $vs $drain]
+                        }
+                    } message]} {
+                        error "$device l=$l $process $temp C: $message"
                     }
                     lappend rows [format_row $device $l $process $temp $point]
+                    set floors [expr {[dict exists $point floors] ? [dict get $point floors] : {}}]
                     if {[dict get $point floor] > 0} {
-                        lappend notes [format "%s l=%s %s %d C: a floor at %.3g A, subthreshold range cut %s" \
-                            $device $l $process $temp [dict get $point floor] \
-                            [expr {[dict get $point cut] ? "" : "not"}]]
+                        set floors [linsert $floors 0 [list 0 [dict get $point floor] [dict get $point cut]]]
+                    }
+                    foreach entry $floors {
+                        lassign $entry vs floor cut
+                        lappend notes [format "%s l=%s %s %d C, vs %s V: a floor at %.3g A, subthreshold range\
+                            cut %s" $device $l $process $temp $vs $floor [expr {$cut ? "" : "not"}]]
                     }
                 }
             }
@@ -653,21 +812,26 @@ proc ekv::table_text {rows notes} {
     variable fit_range
     variable error_range
     variable width
+    variable sources
+    set raised [lrange $sources 1 end]
+    set columns [join [lmap vs $raised {string cat "kappa_$vs vt0_$vs"}]]
     set lines [list $first_line \
         "# EKV equation (1) of \"Models and Techniques for Temperature Robust Systems on a Reconfigurable" \
-        "# Platform\", section 3, fitted in ln Id to ngspice DC sweeps of one W = $width um finger of each device," \
-        "# source and bulk together, drain at 0.9 and 0.1 V, in the kit's combined models with res and cap nom." \
-        "# The fit spans inversion coefficients [lindex $fit_range 0] to [lindex $fit_range 1]. error_pct is the worst\
-            |I_fit / I_sim - 1| over" \
-        "# [lindex $error_range 0] to [lindex $error_range 1] at both drains, and the fit fails above\
+        "# Platform\", section 3, fitted in ln Id to ngspice DC sweeps of one W = $width um finger of each device" \
+        "# in the kit's combined models with res and cap nom. With source and bulk together the drain is at 0.9 and" \
+        "# 0.1 V, and kappa, vt0, ith and sigma are fitted. At each raised source of [join $raised ", "] V from the" \
+        "# bulk the drain is 0.9 V above the source, and kappa_VS and vt0_VS are fitted with ith and sigma held." \
+        "# The fits span inversion coefficients [lindex $fit_range 0] to [lindex $fit_range 1]. error_pct is the\
+            worst |I_fit / I_sim - 1| over" \
+        "# [lindex $error_range 0] to [lindex $error_range 1] in every sweep of the point, and the fit fails above\
             [join [dict values [dict map {device pct} $tolerance_pct {string cat "$pct % for $device"}]] " and "]." \
-        "# Units: l in um, vt0 in V from the bulk, ith in A per square."]
+        "# Units: l in um, vt0 and vt0_VS in V from the bulk, ith in A per square."]
     if {[llength $notes] == 0} {
         lappend lines "# No sweep met a leakage floor."
     } else {
         foreach note $notes {lappend lines "# $note"}
     }
-    lappend lines "# device    l    process temp kappa vt0 ith sigma error_pct"
+    lappend lines "# device    l    process temp kappa vt0 ith sigma error_pct $columns"
     return [join [list {*}$lines {*}$rows] \n]\n
 }
 
