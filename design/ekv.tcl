@@ -740,7 +740,7 @@ proc ekv::over_tolerance {rows} {
 proc ekv::format_row {device l process temp point} {
     set row [format "%-10s %-4s %-3s %4d %7.4f %8.4f %11.4e %8.5f %6.2f" $device $l $process $temp \
         {*}[lmap key {kappa vt0 ith sigma error_pct} {dict get $point $key}]]
-    foreach entry [lrange [dict get $point body] 1 end] {
+    foreach entry [expr {[dict exists $point body] ? [lrange [dict get $point body] 1 end] : {}}] {
         append row [format " %7.4f %8.4f" {*}[lrange $entry 1 2]]
     }
     return $row
