@@ -277,8 +277,8 @@ proc ekv::kit_includes {process} {
     return $lines
 }
 
-# The swept cases {source drain}, both from the source and the second from it: the source at the bulk with
-# the saturated and the low drain, then every raised source with the saturated drain.
+# The swept cases {source drain}, the source from the bulk and the drain from the source. The source at the
+# bulk has the saturated and the low drain, every raised source the saturated drain only.
 proc ekv::cases {} {
     variable sources
     variable drains
