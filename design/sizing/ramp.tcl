@@ -19,6 +19,7 @@ namespace eval sizing::ramp {
         unit          {model pfet_01v8 w 4 l 4 fingers 1}
         diode         {model pfet_01v8 w 76 l 4 fingers 19}
         sum_diode     {model nfet_01v8 w 128 l 4 fingers 32}
+        sum_cascode   {model nfet_01v8 w 128 l 4 fingers 32}
         sink          {model nfet_01v8 w 4 l 4 fingers 1}
         sink_cascode  {model nfet_01v8 w 4 l 4 fingers 1}
         cascode       {model pfet_01v8 w 4 l 4 fingers 1}
@@ -175,17 +176,21 @@ proc sizing::ramp::currents {table sizes point {code ""}} {
     set reference [dict get $sizes reference]
     set vdd [dict get $point vdd]
     lassign [dict get $sizes sum] ptat comp
+    # sum diode under a cascode of the sink's cascode density, so that the sink's drain matches the diode's
+    set cascode_gate [dict get [sizing::reference::solve $table $reference $point] gate]
     set sum_gate 0.55
-    for {set k 0} {$k < 40} {incr k} {
+    set sum_drain 0.1
+    for {set k 0} {$k < 60} {incr k} {
         set sum 0.0
         if {$ptat > 0} {set sum [sizing::reference::copy $table $reference $point ptat $ptat $sum_gate]}
         if {$comp > 0} {set sum [expr {$sum + [sizing::reference::copy $table $reference $point comp $comp $sum_gate]}]}
-        set next [sizing::diode $table [dict get $d sum_diode] $point $sum]
-        if {abs($next - $sum_gate) < 1e-7} break
-        set sum_gate $next
+        set next_gate [sizing::gate $table [dict get $d sum_diode] $point $sum 0 $sum_drain]
+        set next_drain [sizing::source $table [dict get $d sum_cascode] $point $sum $cascode_gate $next_gate]
+        if {abs($next_gate - $sum_gate) < 1e-7 && abs($next_drain - $sum_drain) < 1e-7} break
+        set sum_gate $next_gate
+        set sum_drain $next_drain
     }
     # sink under its cascode, whose gate is the reference's nMOS gate, so that its drain keeps still with VDD
-    set cascode_gate [dict get [sizing::reference::solve $table $reference $point] gate]
     set sink_drain 0.1
     set vsg 0.5
     for {set k 0} {$k < 40} {incr k} {
@@ -210,7 +215,8 @@ proc sizing::ramp::currents {table sizes point {code ""}} {
             [expr {$vdd - $ramp_level}]]
         if {$through > $ramp} {set high $drain} else {set low $drain}
     }
-    return [dict create sum_current $sum sum_gate $sum_gate sink_current $sink sink_drain $sink_drain \
+    return [dict create sum_current $sum sum_gate $sum_gate sum_drain $sum_drain sink_current $sink \
+        sink_drain $sink_drain \
         diode_gate [expr {$vdd - $vsg}] \
         leg_drain $drain ramp_current $ramp unit_current [expr {$ramp / $units}]]
 }
@@ -252,9 +258,10 @@ proc sizing::ramp::deck {sizes} {
             lappend lines [sizing::deck_fet ${name}_comp $drain pc vdd vdd [sizing::reference::copy_device $reference comp $comp]]
         }
     }
-    lappend lines "vsum ns nsd 0"
-    lappend lines [sizing::deck_fet sum_diode nsd nsd 0 0 [dict get $d sum_diode]]
-    lappend lines [sizing::deck_fet sink sd nsd 0 0 [dict get $d sink]]
+    lappend lines "vsum ns nt 0"
+    lappend lines [sizing::deck_fet sum_cascode nt nb nsd 0 [dict get $d sum_cascode]]
+    lappend lines [sizing::deck_fet sum_diode nsd nt 0 0 [dict get $d sum_diode]]
+    lappend lines [sizing::deck_fet sink sd nt 0 0 [dict get $d sink]]
     lappend lines [sizing::deck_fet sink_cascode prs nb sd 0 [dict get $d sink_cascode]]
     lappend lines "vsink pr prs 0"
     lappend lines [sizing::deck_fet diode pr pr vdd vdd [dict get $d diode]]
@@ -273,6 +280,8 @@ proc sizing::ramp::deck {sizes} {
         echo CHECK sum_current $&sum_current
         let sum_gate = v(ns)
         echo CHECK sum_gate $&sum_gate
+        let sum_drain = v(nsd)
+        echo CHECK sum_drain $&sum_drain
         let sink_current = i(vsink)
         echo CHECK sink_current $&sink_current
         let sink_drain = v(sd)
