@@ -1,0 +1,515 @@
+# Hand sizing of the comparator: two pFET source followers, the folded first stage, the gain stage and the inverter.
+
+namespace eval sizing::comparator {
+    # the divided input and the ramp at the comparator, in V
+    variable input_low 0.028
+    variable input_high 0.292
+    variable input_middle 0.150
+    variable lsb 0.9375e-3
+    variable gain_step 0.001
+    variable gain_limit 0.5
+    variable delay_budget 40e-9
+    variable delay_row 80e-9
+
+    # Every bias is a reference leg of 0.25 uA at tt, 27 C into a diode of one finger, copied by whole fingers.
+    variable leg 0.25e-6
+    variable law ptat
+
+    variable check_points {
+        {process tt vdd 1.8 res nom cap nom}
+        {process ss vdd 1.62 res high cap high}
+        {process ff vdd 1.98 res low cap low}
+        {process sf vdd 1.62 res nom cap nom}
+        {process sf vdd 1.98 res nom cap nom}
+        {process fs vdd 1.62 res nom cap nom}
+        {process fs vdd 1.98 res nom cap nom}
+    }
+    variable temperatures {-40 27 125}
+    # where the architecture and design review row 12 place the followers' compliance limit
+    variable follower_points {
+        {process ss vdd 1.62 temp -40 res high cap high}
+        {process sf vdd 1.62 temp -40 res nom cap nom}
+        {process sf vdd 1.98 temp -40 res nom cap nom}
+        {process sf vdd 1.62 temp 125 res nom cap nom}
+        {process sf vdd 1.98 temp 125 res nom cap nom}
+        {process fs vdd 1.62 temp -40 res nom cap nom}
+        {process fs vdd 1.98 temp -40 res nom cap nom}
+        {process fs vdd 1.62 temp 125 res nom cap nom}
+        {process fs vdd 1.98 temp 125 res nom cap nom}
+    }
+
+    # Capacitance per um2 of gate oxide, from the kit's model cards (toxe 4.148 nm for nfet_01v8 and
+    # 4.23 nm for pfet_01v8, epsrox 3.9), and per um of gate edge: overlap (cgso) and junction sidewall
+    # (cjswgs) at tt. The schematic carries no diffusion area (ad = as = 0), so no area junction is counted.
+    variable oxide {nfet_01v8 8.33e-15 pfet_01v8 8.16e-15}
+    variable overlap {nfet_01v8 0.245e-15 pfet_01v8 0.052e-15}
+    variable sidewall {nfet_01v8 0.24e-15 pfet_01v8 0.24e-15}
+    # the flop that CMP drives, about two minimum gates
+    variable output_load 2e-15
+    # res_xhigh_po sheet resistance in the kit's nominal parameters, Ohm per square
+    variable sheet 2000.0
+    variable resistor_corners {nom 1.0 high 1.15 low 0.85}
+
+    variable surface 0.86
+    variable gamma 0.5
+    variable boltzmann 1.380649e-23
+    variable charge 1.602176634e-19
+}
+
+# Devices and their currents
+
+proc sizing::comparator::model_point {table sizes name point} {
+    set device [dict get $sizes devices $name]
+    return [ekv::point $table [dict get $device model] [dict get $device l] [dict get $point process] \
+        [dict get $point temp]]
+}
+
+# Drain current of one named device from node voltages, positive in its normal direction of conduction.
+# Each instance of a matched pair (a and b) is one such device.
+proc sizing::comparator::current {table sizes name point vg vs vd} {
+    set device [dict get $sizes devices $name]
+    set ekv [model_point $table $sizes $name $point]
+    set w [dict get $device w]
+    set l [dict get $device l]
+    if {[dict get $device model] eq "nfet_01v8"} {
+        return [body_current $ekv $w $l $vg $vs $vd]
+    }
+    set vdd [dict get $point vdd]
+    return [body_current $ekv $w $l [expr {$vdd - $vg}] [expr {$vdd - $vs}] [expr {$vdd - $vd}]]
+}
+
+# The table was fitted with the source at the bulk. A device whose source sits above its bulk is taken at
+# its gate-source and drain-source voltages, with the threshold raised by the body effect. The table's own
+# bulk-referenced form moves the threshold by (1/kappa - 1) Vsb, 0.56 V for a follower 0.7 V above its
+# well, where ngspice shows 0.16 V. gamma of 0.5 V^1/2 gives that 0.16 V for the pfet_01v8, and lies within
+# the kit's k1 for its 4 um wide bins (0.37 to 0.61). Psi0 is twice the Fermi potential of the kit's channel
+# doping (ndep 1.7e17 per cm3).
+proc sizing::comparator::body_current {point w l vg vs vd} {
+    variable gamma
+    variable surface
+    if {$vd < $vs} {
+        return [expr {-[body_current $point $w $l $vg $vd $vs]}]
+    }
+    set raised [expr {max($vs, 0.0)}]
+    set shift [expr {$gamma * (sqrt($surface + $raised) - sqrt($surface))}]
+    return [ekv::current $point $w $l [expr {$vg - $vs - $shift}] 0.0 [expr {$vd - $vs}]]
+}
+
+# Root of FUNCTION (a command prefix taking one voltage) between LOW and HIGH by bisection to 1 uV.
+proc sizing::comparator::solve {function low high what} {
+    set at_low [{*}$function $low]
+    set at_high [{*}$function $high]
+    if {($at_low > 0) == ($at_high > 0)} {
+        error "$what: no solution between $low and $high V"
+    }
+    while {$high - $low > 1e-6} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {([{*}$function $middle] > 0) == ($at_low > 0)} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+proc sizing::comparator::diode_error {table sizes name point id v} {
+    set vdd [dict get $point vdd]
+    set source [expr {[dict get $sizes devices $name model] eq "nfet_01v8" ? 0.0 : $vdd}]
+    return [expr {[current $table $sizes $name $point $v $source $v] - $id}]
+}
+
+# Gate and drain voltage of a diode-connected device carrying ID.
+proc sizing::comparator::diode {table sizes name point id} {
+    return [solve [list [namespace current]::diode_error $table $sizes $name $point $id] 0.0 \
+        [dict get $point vdd] "the diode $name at $id A"]
+}
+
+proc sizing::comparator::bias_current {nominal point} {
+    variable law
+    return [sizing::laws::current $law $nominal $point]
+}
+
+# Follower
+
+proc sizing::comparator::follower_error {table sizes point input bias out} {
+    set follower [current $table $sizes follower $point $input $out 0.0]
+    set load [current $table $sizes follower_bias $point $bias [dict get $point vdd] $out]
+    return [expr {$follower - $load}]
+}
+
+proc sizing::comparator::follower_output {table sizes point input bias} {
+    return [solve [list [namespace current]::follower_error $table $sizes $point $input $bias] $input \
+        [dict get $point vdd] "the follower at $input V"]
+}
+
+proc sizing::comparator::follower_bias {table sizes point} {
+    variable leg
+    return [diode $table $sizes follower_bias_diode $point [bias_current $leg $point]]
+}
+
+# Small-signal gain at INPUT, as the deck measures it, over one gain_step either side.
+proc sizing::comparator::follower_gain {table sizes point input bias} {
+    variable gain_step
+    set below [follower_output $table $sizes $point [expr {$input - $gain_step}] $bias]
+    set above [follower_output $table $sizes $point [expr {$input + $gain_step}] $bias]
+    return [expr {($above - $below) / (2 * $gain_step)}]
+}
+
+# First stage at balance
+
+proc sizing::comparator::tail_error {table sizes point gate fold bias tail} {
+    set pair [current $table $sizes pair $point $gate $tail $fold]
+    return [expr {2 * $pair - [current $table $sizes tail $point $bias 0.0 $tail]}]
+}
+
+proc sizing::comparator::fold_error {table sizes point pair first source cascode fold} {
+    set vdd [dict get $point vdd]
+    set down [current $table $sizes cascode $point $cascode $fold $first]
+    set up [current $table $sizes source $point $source $vdd $fold]
+    return [expr {$down - ($up - $pair)}]
+}
+
+# Node voltages and currents of the first stage with both followers at GATE. At balance the load resistor
+# carries no current and the output side of the mirror sits at the diode side's voltage.
+proc sizing::comparator::first_stage {table sizes point gate} {
+    variable leg
+    set vdd [dict get $point vdd]
+    set tail_bias [diode $table $sizes tail_diode $point [bias_current $leg $point]]
+    set source_bias [diode $table $sizes source_diode $point [bias_current $leg $point]]
+    set cascode_bias [diode $table $sizes cascode_diode $point [bias_current $leg $point]]
+    set fold [expr {$vdd - 0.2}]
+    set first 0.5
+    for {set pass 0} {$pass < 50} {incr pass} {
+        set tail [solve [list [namespace current]::tail_error $table $sizes $point $gate $fold $tail_bias] \
+            0.0 $gate "the tail at $gate V"]
+        set pair [current $table $sizes pair $point $gate $tail $fold]
+        set previous [list $fold $first]
+        set fold [solve [list [namespace current]::fold_error $table $sizes $point $pair $first $source_bias \
+            $cascode_bias] $first $vdd "the folding node"]
+        set branch [expr {[current $table $sizes source $point $source_bias $vdd $fold] - $pair}]
+        if {$branch <= 0} {
+            error "the pair takes all of the folding current at [dict get $point process], [dict get $point temp] C"
+        }
+        set first [diode $table $sizes mirror_diode $point $branch]
+        lassign $previous last_fold last_first
+        if {abs($fold - $last_fold) < 1e-6 && abs($first - $last_first) < 1e-6} break
+    }
+    return [dict create tail_bias $tail_bias source_bias $source_bias cascode_bias $cascode_bias tail $tail \
+        tail_current [current $table $sizes tail $point $tail_bias 0.0 $tail] pair $pair fold $fold \
+        source_current [current $table $sizes source $point $source_bias $vdd $fold] branch $branch first $first]
+}
+
+# Gain stage and inverter
+
+proc sizing::comparator::inverter_error {table sizes point x} {
+    set half [expr {[dict get $point vdd] / 2}]
+    set down [current $table $sizes inverter_pull_down $point $x 0.0 $half]
+    set up [current $table $sizes inverter_pull_up $point $x [dict get $point vdd] $half]
+    return [expr {$down - $up}]
+}
+
+proc sizing::comparator::gain_error {table sizes point source_bias output x} {
+    set down [current $table $sizes gain $point $x 0.0 $output]
+    set up [current $table $sizes gain_load $point $source_bias [dict get $point vdd] $output]
+    return [expr {$down - $up}]
+}
+
+# The inverter's input at CMP = VDD/2, and the first stage's output that puts the gain stage there.
+proc sizing::comparator::switching {table sizes point source_bias} {
+    set vdd [dict get $point vdd]
+    set inverter [solve [list [namespace current]::inverter_error $table $sizes $point] 0.0 $vdd \
+        "the inverter's switching point"]
+    set gain [solve [list [namespace current]::gain_error $table $sizes $point $source_bias $inverter] 0.0 $vdd \
+        "the gain stage's switching point"]
+    return [dict create inverter $inverter gain $gain \
+        gain_current [current $table $sizes gain_load $point $source_bias $vdd $inverter] \
+        inverter_current [current $table $sizes inverter_pull_down $point $inverter 0.0 [expr {$vdd / 2}]]]
+}
+
+# Sizing
+
+proc sizing::comparator::device {model w l fingers} {
+    return [dict create model $model w $w l $l fingers $fingers]
+}
+
+# The followers at L = 0.5 um, the shortest fitted length, which gives the least gate and channel
+# capacitance for a W/L deep enough in subthreshold.
+proc sizing::comparator::follower_candidate {fingers legs} {
+    return [dict create devices [dict create \
+        follower [device pfet_01v8 [expr {4.0 * $fingers}] 0.5 $fingers] \
+        follower_bias [device pfet_01v8 [expr {4.0 * $legs}] 4 $legs] \
+        follower_bias_diode [device pfet_01v8 4.0 4 1]]]
+}
+
+# Least follower gain over the follower points with the followers' and their bias's sizes in SIZES.
+proc sizing::comparator::least_follower_gain {table sizes} {
+    variable follower_points
+    variable input_high
+    set least {}
+    foreach point $follower_points {
+        set gain [follower_gain $table $sizes $point $input_high [follower_bias $table $sizes $point]]
+        if {$least eq "" || $gain < [lindex $least 0]} {set least [list $gain $point]}
+    }
+    return $least
+}
+
+# Every check point as a dict.
+proc sizing::comparator::points {} {
+    variable check_points
+    variable temperatures
+    set points {}
+    foreach corner $check_points {
+        foreach temp $temperatures {
+            lappend points [dict merge $corner [dict create temp $temp]]
+        }
+    }
+    return $points
+}
+
+# Least saturation margin past 4 UT of the folding source and of the cascode over the check points, with
+# both inputs at the bottom of the range, and where it falls.
+proc sizing::comparator::fold_margin {table sizes point} {
+    variable input_low
+    set vdd [dict get $point vdd]
+    set out [follower_output $table $sizes $point $input_low [follower_bias $table $sizes $point]]
+    set stage [first_stage $table $sizes $point $out]
+    set saturation [expr {4 * [ekv::ut [dict get $point temp]]}]
+    set fold [dict get $stage fold]
+    return [expr {min($vdd - $fold, $fold - [dict get $stage first]) - $saturation}]
+}
+
+proc sizing::comparator::least_fold_margin {table sizes} {
+    set least {}
+    foreach point [points] {
+        set margin [fold_margin $table $sizes $point]
+        if {$least eq "" || $margin < [lindex $least 0]} {set least [list $margin $point]}
+    }
+    return $least
+}
+
+proc sizing::comparator::size {table} {
+    variable leg
+    variable gain_limit
+    variable input_high
+    set notes {}
+
+    # Followers: the fewest fingers with gain above the limit and a tenth to spare for the fit
+    set legs 2
+    set chosen {}
+    foreach fingers {4 6 8 10 12 16 20 24} {
+        set candidate [follower_candidate $fingers $legs]
+        lassign [least_follower_gain $table $candidate] gain where
+        if {$gain >= 1.1 * $gain_limit} {
+            set chosen $candidate
+            break
+        }
+    }
+    if {$chosen eq ""} {
+        error "no follower up to 24 fingers reaches a gain of [expr {1.1 * $gain_limit}] at $input_high V"
+    }
+    set devices [dict get $chosen devices]
+    lappend notes [format "The followers are pfet_01v8 of %d fingers of 4 by 0.5 um at %.2f uA, the fewest\
+        that keep a gain of %.3f at 292 mV at their worst point (%s, %s V, %s C), where the limit is 0.5." \
+        $fingers [expr {$legs * $leg * 1e6}] $gain [dict get $where process] [dict get $where vdd] \
+        [dict get $where temp]]
+
+    # First stage, gain stage and inverter
+    dict set devices pair [device nfet_01v8 8.0 2 2]
+    dict set devices tail [device nfet_01v8 32.0 2 8]
+    dict set devices tail_diode [device nfet_01v8 4.0 2 1]
+    dict set devices source [device pfet_01v8 16.0 1 8]
+    dict set devices source_diode [device pfet_01v8 2.0 1 1]
+    dict set devices cascode [device pfet_01v8 4.0 0.5 1]
+    dict set devices cascode_diode [device pfet_01v8 1.0 8 1]
+    dict set devices mirror_diode [device nfet_01v8 2.0 0.5 2]
+    dict set devices mirror_output [device nfet_01v8 2.0 0.5 2]
+    dict set devices gain [device nfet_01v8 2.0 0.5 2]
+    dict set devices gain_load [device pfet_01v8 8.0 1 4]
+    dict set devices inverter_pull_down [device nfet_01v8 0.42 0.5 1]
+    dict set devices inverter_pull_up [device pfet_01v8 0.84 0.5 1]
+    set resistors [dict create load [dict create model res_xhigh_po_0p35 w 0.35 l 200 units 1]]
+
+    # Cascode bias: the diode that leaves the most saturation margin to the worse of the folding source and
+    # the cascode over the check points, each margin counted past 4 UT
+    set sizes [dict create devices $devices]
+    set best {}
+    foreach {w l} {1 8 1 4 2 8 2 4 4 8 4 4 4 2} {
+        dict set sizes devices cascode_diode [device pfet_01v8 $w $l 1]
+        if {[catch {least_fold_margin $table $sizes} least]} continue
+        if {$best eq "" || [lindex $least 0] > [lindex $best 0]} {set best [list {*}$least $w $l]}
+    }
+    if {$best eq ""} {error "no cascode bias diode gives a solution at every check point"}
+    lassign $best margin where w l
+    dict set devices cascode_diode [device pfet_01v8 $w $l 1]
+    lappend notes [format "The cascode bias comes from a pfet_01v8 diode of %g by %g um. It leaves the least\
+        saturation margin, %.0f mV past 4 UT, at %s, %s V, %s C." $w $l [expr {1000 * $margin}] \
+        [dict get $where process] [dict get $where vdd] [dict get $where temp]]
+
+    set currents [dict create \
+        followers [expr {2 * $legs * $leg}] \
+        bias_legs [expr {4 * $leg}] \
+        first_stage [expr {2 * 8 * $leg}] \
+        gain_stage [expr {4 * $leg}]]
+    set sizes [dict create devices $devices resistors $resistors currents $currents notes $notes]
+    return $sizes
+}
+
+# Prediction
+
+proc sizing::comparator::predict {table sizes point} {
+    variable input_low
+    variable input_high
+    set vdd [dict get $point vdd]
+    set bias [follower_bias $table $sizes $point]
+    set result [dict create follower_bias_voltage $bias]
+    foreach level {low high} input [list $input_low $input_high] {
+        set out [follower_output $table $sizes $point $input $bias]
+        dict set result follower_output_$level $out
+        dict set result follower_current_$level [current $table $sizes follower_bias $point $bias $vdd $out]
+        set stage [first_stage $table $sizes $point $out]
+        dict set result tail_voltage_$level [dict get $stage tail]
+        dict set result tail_current_$level [dict get $stage tail_current]
+        if {$level eq "low"} {
+            foreach {name key} {tail_bias_voltage tail_bias source_bias_voltage source_bias
+                    cascode_bias_voltage cascode_bias fold_voltage fold source_current source_current
+                    cascode_current branch first_stage_voltage first} {
+                dict set result $name [dict get $stage $key]
+            }
+            set source_bias [dict get $stage source_bias]
+        }
+    }
+    dict set result follower_gain [follower_gain $table $sizes $point $input_high $bias]
+    set switching [switching $table $sizes $point $source_bias]
+    foreach {name key} {gain_switching_point gain inverter_switching_point inverter gain_current gain_current
+            inverter_current inverter_current} {
+        dict set result $name [dict get $switching $key]
+    }
+    return $result
+}
+
+# Check deck
+
+# One instance per finger, as the generators draw them, named NAME_1 and on.
+proc sizing::comparator::instances {sizes name instance nodes} {
+    set device [dict get $sizes devices $name]
+    set fingers [dict get $device fingers]
+    set w [expr {[dict get $device w] / $fingers}]
+    set lines {}
+    for {set finger 1} {$finger <= $fingers} {incr finger} {
+        lappend lines [format "x%s_%d %s sky130_fd_pr__%s w=%g l=%g" $instance $finger $nodes \
+            [dict get $device model] $w [dict get $device l]]
+    }
+    return $lines
+}
+
+# Sum of the drain currents of one device's fingers, for the control lines.
+proc sizing::comparator::device_current {sizes name instance} {
+    set device [dict get $sizes devices $name]
+    set model [dict get $device model]
+    set terms {}
+    for {set finger 1} {$finger <= [dict get $device fingers]} {incr finger} {
+        lappend terms "abs(@m.x${instance}_$finger.msky130_fd_pr__$model\[id\])"
+    }
+    return [join $terms " + "]
+}
+
+# A reference leg as an ideal source that follows the ptat law of sizing::laws: UT over the resistance,
+# with the library's temperature coefficient and the resistor corner of the included models.
+proc sizing::comparator::leg_source {name from to} {
+    variable leg
+    set ratio "(1 - 1.47e-3 * (temper - 27) + 2.7e-6 * (temper - 27)^2)"
+    return "b$name $from $to i = $leg * (temper + 273.15) / 300.15 / ($ratio * {sw_sky130_fd_pr__res_xhigh_po_rs / 2000})"
+}
+
+proc sizing::comparator::deck {sizes} {
+    variable input_low
+    variable input_high
+    variable input_middle
+    variable gain_step
+    set lines [list "* comparator check: followers, folded first stage, gain stage and inverter" \
+        "vsupply vdd 0 1.8" "vin in 0 $input_low" "vramp ramp 0 $input_low"]
+
+    lappend lines {*}[instances $sizes follower follower_a "0 in out_a vdd"]
+    lappend lines {*}[instances $sizes follower follower_b "0 ramp out_b vdd"]
+    lappend lines {*}[instances $sizes follower_bias follower_bias_a "out_a follower_bias vdd vdd"]
+    lappend lines {*}[instances $sizes follower_bias follower_bias_b "out_b follower_bias vdd vdd"]
+    lappend lines {*}[instances $sizes follower_bias_diode follower_bias_diode "follower_bias follower_bias vdd vdd"]
+    lappend lines [leg_source follower_leg follower_bias 0]
+
+    lappend lines {*}[instances $sizes pair pair_a "fold_a out_a tail 0"]
+    lappend lines {*}[instances $sizes pair pair_b "fold_b out_b tail 0"]
+    lappend lines {*}[instances $sizes tail tail "tail tail_bias 0 0"]
+    lappend lines {*}[instances $sizes tail_diode tail_diode "tail_bias tail_bias 0 0"]
+    lappend lines [leg_source tail_leg vdd tail_bias]
+
+    lappend lines {*}[instances $sizes source source_a "fold_a source_bias vdd vdd"]
+    lappend lines {*}[instances $sizes source source_b "fold_b source_bias vdd vdd"]
+    lappend lines {*}[instances $sizes source_diode source_diode "source_bias source_bias vdd vdd"]
+    lappend lines [leg_source source_leg source_bias 0]
+    lappend lines {*}[instances $sizes cascode cascode_a "first cascode_bias fold_a vdd"]
+    lappend lines {*}[instances $sizes cascode cascode_b "mirror cascode_bias fold_b vdd"]
+    lappend lines {*}[instances $sizes cascode_diode cascode_diode "cascode_bias cascode_bias vdd vdd"]
+    lappend lines [leg_source cascode_leg cascode_bias 0]
+    lappend lines {*}[instances $sizes mirror_diode mirror_diode "mirror mirror 0 0"]
+    lappend lines {*}[instances $sizes mirror_output mirror_output "first mirror 0 0"]
+    set resistor [dict get $sizes resistors load]
+    lappend lines [format "xload first mirror 0 sky130_fd_pr__%s l=%g" [dict get $resistor model] \
+        [dict get $resistor l]]
+
+    lappend lines {*}[instances $sizes gain gain "second first 0 0"]
+    lappend lines {*}[instances $sizes gain_load gain_load "second source_bias vdd vdd"]
+    lappend lines {*}[instances $sizes inverter_pull_down inverter_pull_down "cmp second 0 0"]
+    lappend lines {*}[instances $sizes inverter_pull_up inverter_pull_up "cmp second vdd vdd"]
+
+    set measure {}
+    foreach level {low high} input [list $input_low $input_high] {
+        lappend measure "alter vin $input" "alter vramp $input" "op"
+        foreach {name expression} [list \
+                follower_output_$level "v(out_a)" \
+                follower_current_$level [device_current $sizes follower_bias follower_bias_a] \
+                tail_voltage_$level "v(tail)" \
+                tail_current_$level [device_current $sizes tail tail]] {
+            lappend measure "let $name = $expression" "echo CHECK $name \$&$name"
+        }
+        if {$level eq "low"} {
+            foreach {name expression} [list \
+                    follower_bias_voltage "v(follower_bias)" \
+                    tail_bias_voltage "v(tail_bias)" \
+                    source_bias_voltage "v(source_bias)" \
+                    cascode_bias_voltage "v(cascode_bias)" \
+                    fold_voltage "v(fold_a)" \
+                    source_current [device_current $sizes source source_a] \
+                    cascode_current [device_current $sizes cascode cascode_a] \
+                    first_stage_voltage "v(first)"] {
+                lappend measure "let $name = $expression" "echo CHECK $name \$&$name"
+            }
+        }
+    }
+
+    # follower gain at the top of the range
+    set below [expr {$input_high - $gain_step}]
+    set above [expr {$input_high + $gain_step}]
+    lappend measure "alter vramp $input_high" "dc vin $below $above $gain_step" \
+        "let follower_gain = (v(out_a)\[2\] - v(out_a)\[0\]) / [expr {2 * $gain_step}]" \
+        "echo CHECK follower_gain \$&follower_gain"
+
+    # switching points: the ramp swept through the threshold at the middle of the range
+    set gain_current [device_current $sizes gain_load gain_load]
+    set inverter_current [device_current $sizes inverter_pull_down inverter_pull_down]
+    set saved [regexp -all -inline {@m[^ )]*\]} "$gain_current $inverter_current"]
+    lappend measure "alter vin $input_middle" "save v(first) v(second) v(cmp) v(vdd) [join $saved]" \
+        "dc vramp [expr {$input_middle - 0.01}] [expr {$input_middle + 0.01}] 2e-5" \
+        "let gain_current_sweep = $gain_current" "let inverter_current_sweep = $inverter_current" \
+        "let above_half = v(cmp) - v(vdd) / 2" \
+        "meas dc gain_switching_point find v(first) when above_half=0" \
+        "meas dc inverter_switching_point find v(second) when above_half=0" \
+        "meas dc gain_current find gain_current_sweep when above_half=0" \
+        "meas dc inverter_current find inverter_current_sweep when above_half=0"
+    foreach name {gain_switching_point inverter_switching_point gain_current inverter_current} {
+        lappend measure "echo CHECK $name \$&$name"
+    }
+    # the next point's operating points save every node again
+    lappend measure "delete all"
+    return [dict create netlist [join $lines \n] measure $measure]
+}

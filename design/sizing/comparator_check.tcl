@@ -1,0 +1,184 @@
+# Runs the comparator's check deck at every check point and compares it with the hand prediction.
+
+namespace eval comparator_check {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $here]]
+    variable tolerance 0.10
+    variable kit_files {
+        continuous/parameters_fet_PROCESS.spice continuous/parameters_res_RES.spice
+        continuous/parameters_cap_CAP.spice continuous/models_global.spice continuous/models_fet.spice
+        continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice
+        continuous/models_capacitors.spice corners/PROCESS.spice corners/PROCESS/specialized_cells.spice
+        rescap/RESCAP.spice rescap/RESCAP__lin.spice
+    }
+    variable rescap {nom res_typical__cap_typical high res_high__cap_high low res_low__cap_low}
+}
+source [file join $comparator_check::root design ekv.tcl]
+source [file join $comparator_check::here laws.tcl]
+source [file join $comparator_check::here comparator.tcl]
+
+# The kit's combined models as signoff's run header includes them, for one process and one resistor and
+# capacitor corner (the same corner for both, as in the check points).
+proc comparator_check::models {process res cap} {
+    variable kit_files
+    variable rescap
+    if {$res ne $cap || ![dict exists $rescap $res]} {
+        error "the check points take res and cap at the same corner, nom, high or low, not $res and $cap"
+    }
+    set kit [mismatch::kit_folder]
+    set lines {}
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {lappend lines ".param $name=0"}
+    foreach name {corner_factor process_mc_factor mismatch_factor} {lappend lines ".param $name=1"}
+    foreach file $kit_files {
+        # RESCAP before RES and CAP, which it contains
+        set names [list RESCAP [dict get $rescap $res] PROCESS $process RES $res CAP $cap]
+        set path [file join $kit [string map $names $file]]
+        if {![file readable $path]} {error "cannot read the kit's model file $path"}
+        lappend lines ".include $path"
+    }
+    return $lines
+}
+
+
+proc comparator_check::group_key {point} {
+    return [list [dict get $point process] [dict get $point res] [dict get $point cap]]
+}
+
+# One deck for the points of one model group, each point opened by a POINT line.
+proc comparator_check::group_deck {deck group points} {
+    lassign $group process res cap
+    set lines [list "* comparator check at $process, res $res, cap $cap" {*}[models $process $res $cap] \
+        [dict get $deck netlist] ".control"]
+    foreach point $points {
+        if {[group_key $point] ne $group} continue
+        lappend lines "echo POINT [dict get $point temp] [dict get $point vdd]" \
+            "option temp=[dict get $point temp]" "alter vsupply [dict get $point vdd]" \
+            {*}[dict get $deck measure]
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The CHECK values of one run's log as a dict {temp vdd} -> {quantity value}. ngspice exits 0 after an error
+# in a control section, so every error line fails, and so does a CHECK line that does not read.
+proc comparator_check::parse {what text} {
+    set results [dict create]
+    set current {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp -nocase {\merror\M} $line]} {
+            error "$what: ngspice reported '[string trim $line]'"
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            POINT {
+                if {[llength $fields] != 3} {error "$what: line $number does not read: '$line'"}
+                set current [list [expr {round([mismatch::decimal [lindex $fields 1] "$what: line $number"])}] \
+                    [format %.2f [mismatch::decimal [lindex $fields 2] "$what: line $number"]]]
+                if {[dict exists $results $current]} {error "$what: the point $current appears twice"}
+                dict set results $current [dict create]
+            }
+            CHECK {
+                if {[llength $fields] != 3 || $current eq ""} {
+                    error "$what: line $number does not read: '$line'"
+                }
+                lassign $fields - name value
+                if {[dict exists $results $current $name]} {
+                    error "$what: $name appears twice at the point $current"
+                }
+                dict set results $current $name [mismatch::decimal $value "$what: line $number, $name"]
+            }
+        }
+    }
+    return $results
+}
+
+# Relative differences of the simulated values from the predicted ones, as a list of
+# {difference quantity predicted simulated}. A quantity on one side only fails.
+proc comparator_check::differences {what predicted simulated} {
+    set rows {}
+    foreach name [lsort [dict keys $predicted]] {
+        if {![dict exists $simulated $name]} {error "$what: the deck printed no $name"}
+        set expected [dict get $predicted $name]
+        set value [dict get $simulated $name]
+        if {$expected == 0} {error "$what: the prediction of $name is zero"}
+        lappend rows [list [expr {abs($value / $expected - 1)}] $name $expected $value]
+    }
+    foreach name [dict keys $simulated] {
+        if {![dict exists $predicted $name]} {error "$what: the deck printed $name, which is not predicted"}
+    }
+    return $rows
+}
+
+# The worst row of all, and every row past the tolerance, each with its point.
+proc comparator_check::judge {compared} {
+    variable tolerance
+    set worst {}
+    set misses {}
+    foreach {point rows} $compared {
+        foreach row $rows {
+            set entry [list {*}$row $point]
+            if {$worst eq "" || [lindex $row 0] > [lindex $worst 0]} {set worst $entry}
+            if {[lindex $row 0] > $tolerance} {lappend misses $entry}
+        }
+    }
+    if {$worst eq ""} {error "nothing was compared"}
+    return [list $worst $misses]
+}
+
+proc comparator_check::describe {entry} {
+    lassign $entry difference name expected value point
+    return [format "%-26s predicted %11.4e, simulated %11.4e, %+6.1f %% at %s %s V %s C" $name $expected $value \
+        [expr {100 * ($value / $expected - 1)}] [dict get $point process] [dict get $point vdd] [dict get $point temp]]
+}
+
+proc comparator_check::run {work table} {
+    set sizes [sizing::comparator::size $table]
+    set deck [sizing::comparator::deck $sizes]
+    set points [sizing::comparator::points]
+    set groups {}
+    foreach point $points {
+        if {[group_key $point] ni $groups} {lappend groups [group_key $point]}
+    }
+    set simulated [dict create]
+    foreach group $groups {
+        set name [join $group _]
+        set text [mismatch::run_ngspice [file join $work $name] check [group_deck $deck $group $points]]
+        dict set simulated $group [parse $name $text]
+    }
+    set compared {}
+    foreach point $points {
+        set key [list [dict get $point temp] [format %.2f [dict get $point vdd]]]
+        set group [group_key $point]
+        if {![dict exists $simulated $group $key]} {error "the run of $group printed no point $key"}
+        set what "[join $group] at $key"
+        lappend compared $point [differences $what [sizing::comparator::predict $table $sizes $point] \
+            [dict get $simulated $group $key]]
+    }
+    return [list $sizes $compared]
+}
+
+proc comparator_check::main {arguments} {
+    variable root
+    variable tolerance
+    if {[llength $arguments] != 1} {
+        error "usage: tclsh design/sizing/comparator_check.tcl WORKDIR, a scratch folder outside the repository"
+    }
+    set work [file normalize [lindex $arguments 0]]
+    if {$work eq $root || [string first $root/ $work/] == 0} {
+        error "the work folder $work lies inside the repository, and runs and logs belong in scratch"
+    }
+    lassign [run $work [ekv::load]] sizes compared
+    foreach {point rows} $compared {
+        foreach row $rows {puts [describe [list {*}$row $point]]}
+    }
+    lassign [judge $compared] worst misses
+    puts "worst: [describe $worst]"
+    puts "[llength $misses] quantities differ by more than [expr {round(100 * $tolerance)}] %"
+    return [expr {[llength $misses] > 0}]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    mismatch::run_as_script comparator_check comparator_check::main
+}
