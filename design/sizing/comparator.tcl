@@ -351,8 +351,48 @@ proc sizing::comparator::size {table} {
         bias_legs [expr {4 * $leg}] \
         first_stage [expr {2 * 8 * $leg}] \
         gain_stage [expr {4 * $leg}]]
-    set sizes [dict create devices $devices resistors $resistors currents $currents notes $notes]
+    set sizes [dict create devices $devices resistors $resistors currents $currents]
+    set total [expr {[tcl::mathop::+ {*}[dict values $currents]] * 1e6}]
+    lappend notes [format "Every bias is a ptat leg of the reference. A ptat current over UT keeps gm near\
+        kappa over R, so the followers' lag and the first stage's gain, a ratio of res_xhigh_po resistances,\
+        hold over temperature, and the followers run deepest in subthreshold at -40 C, where their compliance\
+        is least. The comparator draws %.2f uA at tt, 27 C, of which the followers take %.2f uA." \
+        $total [expr {[dict get $currents followers] * 1e6}]]
+    lappend notes {*}[checked_notes $table $sizes]
+    dict set sizes notes $notes
     return $sizes
+}
+
+# Sentences on the pair's offset, the tail's voltage and the delay at the check points.
+proc sizing::comparator::checked_notes {table sizes} {
+    variable input_low
+    variable delay_budget
+    variable delay_row
+    set pair [dict get $sizes devices pair]
+    set fingers [dict get $pair fingers]
+    set finger_sigma [mismatch::finger_sigma_vt [mismatch::kit_folder] [dict get $pair model] \
+        [expr {[dict get $pair w] / $fingers}] [dict get $pair l]]
+    set sigma [expr {1000 * $finger_sigma * sqrt(2.0 / $fingers)}]
+    set notes [list [format "The pair is nfet_01v8 of %d fingers of %g by %g um a side, with an offset sigma\
+        of %.2f mV from the kit's threshold mismatch against the 2 mV budget." $fingers \
+        [expr {[dict get $pair w] / $fingers}] [dict get $pair l] $sigma]]
+    set least {}
+    set slowest {}
+    foreach point [points] {
+        set out [follower_output $table $sizes $point $input_low [follower_bias $table $sizes $point]]
+        set tail [dict get [first_stage $table $sizes $point $out] tail]
+        if {$least eq "" || $tail < [lindex $least 0]} {set least [list $tail $point]}
+        set delay [dict get [delay $table $sizes $point] total]
+        if {$slowest eq "" || $delay > [lindex $slowest 0]} {set slowest [list $delay $point]}
+    }
+    lassign $least tail where
+    lappend notes [format "The least tail voltage, with both inputs at 28 mV, is %.0f mV at %s, %s V, %s C." \
+        [expr {1000 * $tail}] [dict get $where process] [dict get $where vdd] [dict get $where temp]]
+    lassign $slowest delay where
+    lappend notes [format "The hand delay at 1 LSB overdrive is longest at %s, %s V, %s C, with %.0f ns against\
+        the %.0f ns budget and the %.0f ns row." [dict get $where process] [dict get $where vdd] \
+        [dict get $where temp] [expr {1e9 * $delay}] [expr {1e9 * $delay_budget}] [expr {1e9 * $delay_row}]]
+    return $notes
 }
 
 # Prediction
@@ -512,4 +552,138 @@ proc sizing::comparator::deck {sizes} {
     # the next point's operating points save every node again
     lappend measure "delete all"
     return [dict create netlist [join $lines \n] measure $measure]
+}
+
+# Delay at 1 LSB overdrive
+
+proc sizing::comparator::gate_capacitance {sizes name} {
+    variable oxide
+    set device [dict get $sizes devices $name]
+    return [expr {[dict get $oxide [dict get $device model]] * [dict get $device w] * [dict get $device l]}]
+}
+
+# Overlap and junction sidewall of one drain or source edge of a device.
+proc sizing::comparator::edge_capacitance {sizes name} {
+    variable overlap
+    variable sidewall
+    set device [dict get $sizes devices $name]
+    set model [dict get $device model]
+    return [expr {([dict get $overlap $model] + [dict get $sidewall $model]) * [dict get $device w]}]
+}
+
+proc sizing::comparator::load_resistance {sizes point} {
+    variable sheet
+    variable resistor_corners
+    set resistor [dict get $sizes resistors load]
+    set squares [expr {[dict get $resistor units] * [dict get $resistor l] / [dict get $resistor w]}]
+    return [expr {$sheet * $squares * [dict get $resistor_corners [dict get $point res]] * \
+        [sizing::laws::resistance_ratio [dict get $point temp]]}]
+}
+
+# Slope of a command prefix's value in V, by a central difference of 0.1 mV.
+proc sizing::comparator::slope {function v} {
+    set step 1e-4
+    return [expr {([{*}$function [expr {$v + $step}]] - [{*}$function [expr {$v - $step}]]) / (2 * $step)}]
+}
+
+proc sizing::comparator::gain_stage_error {table sizes point source_bias first second} {
+    return [gain_error $table $sizes $point $source_bias $second $first]
+}
+
+proc sizing::comparator::inverter_output_error {table sizes point input output} {
+    set vdd [dict get $point vdd]
+    set down [current $table $sizes inverter_pull_down $point $input 0.0 $output]
+    set up [current $table $sizes inverter_pull_up $point $input $vdd $output]
+    return [expr {$up - $down}]
+}
+
+# Time constants of the follower's output and the first stage, and the capacitances of the gain stage's and
+# the inverter's outputs, at the middle of the range. The follower drives the pair's gate, whose channel
+# couples to the bulk through the depletion (1 - kappa of the gate's oxide) in weak inversion. The first
+# stage's output resistance is half the load resistor, because the mirror copies the resistor's current
+# back into the output. The gain stage's gate counts its overlap twice for the Miller effect of its drain.
+proc sizing::comparator::stages {table sizes point} {
+    variable input_middle
+    set vdd [dict get $point vdd]
+    set bias [follower_bias $table $sizes $point]
+    set out [follower_output $table $sizes $point $input_middle $bias]
+    set conductance [slope [list [namespace current]::follower_error $table $sizes $point $input_middle $bias] $out]
+    set pair_kappa [dict get [model_point $table $sizes pair $point] kappa]
+    set follower_node [expr {(1 - $pair_kappa) * [gate_capacitance $sizes pair] + \
+        2 * [edge_capacitance $sizes pair] + [edge_capacitance $sizes follower] + [edge_capacitance $sizes follower_bias]}]
+    set stage [first_stage $table $sizes $point $out]
+    set tail [dict get $stage tail]
+    set fold [dict get $stage fold]
+    set transconductance [slope [list [namespace current]::pair_gate $table $sizes $point $tail $fold] $out]
+    set gain_kappa [dict get [model_point $table $sizes gain $point] kappa]
+    set first_node [expr {[edge_capacitance $sizes cascode] + [edge_capacitance $sizes mirror_output] + \
+        (1 - $gain_kappa) * [gate_capacitance $sizes gain] + 3 * [edge_capacitance $sizes gain]}]
+    set resistance [expr {[load_resistance $sizes $point] / 2}]
+    set second_node [expr {[edge_capacitance $sizes gain] + [edge_capacitance $sizes gain_load] + \
+        [gate_capacitance $sizes inverter_pull_down] + [gate_capacitance $sizes inverter_pull_up] + \
+        [edge_capacitance $sizes inverter_pull_down] + [edge_capacitance $sizes inverter_pull_up]}]
+    variable output_load
+    set output_node [expr {[edge_capacitance $sizes inverter_pull_down] + [edge_capacitance $sizes inverter_pull_up] + \
+        $output_load}]
+    return [dict create follower_gain [follower_gain $table $sizes $point $input_middle $bias] \
+        follower_time [expr {$follower_node / $conductance}] follower_node $follower_node \
+        first_gain [expr {$transconductance * $resistance}] first_time [expr {$resistance * $first_node}] \
+        first_node $first_node second_node $second_node output_node $output_node \
+        source_bias [dict get $stage source_bias]]
+}
+
+proc sizing::comparator::pair_gate {table sizes point tail fold gate} {
+    return [current $table $sizes pair $point $gate $tail $fold]
+}
+
+# Step response of the follower and first stage together: two real poles, from 1 at t = 0 to 0.
+proc sizing::comparator::decay {time follower first} {
+    if {abs($follower - $first) < 1e-3 * $first} {
+        set follower [expr {1.001 * $first}]
+    }
+    return [expr {($follower * exp(-$time / $follower) - $first * exp(-$time / $first)) / ($follower - $first)}]
+}
+
+# Delay from a step of the divided input from 10 LSB on the idle side to 1 LSB past the threshold until CMP
+# crosses VDD/2. The followers and the first stage are linear with two poles, and the gain stage and the
+# inverter charge their outputs with the EKV currents, by forward Euler in steps of 0.1 ns.
+proc sizing::comparator::delay {table sizes point} {
+    variable lsb
+    set vdd [dict get $point vdd]
+    set half [expr {$vdd / 2}]
+    set stages [stages $table $sizes $point]
+    dict with stages {}
+    set switching [switching $table $sizes $point $source_bias]
+    set threshold [dict get $switching gain]
+    set inverter [dict get $switching inverter]
+    set overdrive [expr {$follower_gain * $first_gain * $lsb}]
+    set idle [expr {10 * $overdrive}]
+    set start [expr {$threshold - $idle}]
+    set second [solve [list [namespace current]::gain_stage_error $table $sizes $point $source_bias $start] \
+        0.0 $vdd "the gain stage's output at idle"]
+    set output [solve [list [namespace current]::inverter_output_error $table $sizes $point $second] \
+        0.0 $vdd "the inverter's output at idle"]
+    if {$output > $half} {error "CMP is high before the step at [dict get $point process]"}
+    set step 1e-10
+    set crossed_first {}
+    set crossed_second {}
+    for {set time 0.0} {$time < 1e-6} {set time [expr {$time + $step}]} {
+        set first [expr {$threshold + $overdrive - ($idle + $overdrive) * [decay $time $follower_time $first_time]}]
+        if {$crossed_first eq "" && $first >= $threshold} {set crossed_first $time}
+        set down [current $table $sizes gain $point $first 0.0 $second]
+        set up [current $table $sizes gain_load $point $source_bias $vdd $second]
+        set second [expr {min(max($second + $step * ($up - $down) / $second_node, 0.0), $vdd)}]
+        if {$crossed_second eq "" && $second <= $inverter} {set crossed_second $time}
+        set pull_up [current $table $sizes inverter_pull_up $point $second $vdd $output]
+        set pull_down [current $table $sizes inverter_pull_down $point $second 0.0 $output]
+        set output [expr {min(max($output + $step * ($pull_up - $pull_down) / $output_node, 0.0), $vdd)}]
+        if {$output >= $half} {
+            return [dict create total $time first $crossed_first second $crossed_second \
+                follower_time $follower_time first_time $first_time first_gain $first_gain \
+                follower_node $follower_node first_node $first_node second_node $second_node \
+                output_node $output_node]
+        }
+    }
+    error "CMP does not cross VDD/2 within 1 us at [dict get $point process], [dict get $point vdd] V,\
+        [dict get $point temp] C"
 }

@@ -159,6 +159,93 @@ proc comparator_check::run {work table} {
     return [list $sizes $compared]
 }
 
+# Threshold of the divided input with the ramp at the middle of the range, at every point of one group.
+proc comparator_check::threshold_deck {deck group points} {
+    lassign $group process res cap
+    set middle $sizing::comparator::input_middle
+    set lines [list "* comparator threshold at $process, res $res, cap $cap" {*}[models $process $res $cap] \
+        [dict get $deck netlist] ".control" "save v(cmp) v(vdd)"]
+    foreach point $points {
+        if {[group_key $point] ne $group} continue
+        lappend lines "option temp=[dict get $point temp]" "alter vsupply [dict get $point vdd]" \
+            "alter vramp $middle" "dc vin [expr {$middle - 0.01}] [expr {$middle + 0.01}] 2e-5" \
+            "let above_half = v(cmp) - v(vdd) / 2" "meas dc threshold when above_half=0" \
+            "echo THRESHOLD [dict get $point temp] [dict get $point vdd] \$&threshold"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+proc comparator_check::parse_thresholds {what text} {
+    set thresholds [dict create]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {\merror\M} $line]} {error "$what: ngspice reported '[string trim $line]'"}
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne "THRESHOLD"} continue
+        if {[llength $fields] != 4} {error "$what: cannot read '$line'"}
+        lassign $fields - temp vdd value
+        dict set thresholds [list [expr {round([mismatch::decimal $temp $what])}] \
+            [format %.2f [mismatch::decimal $vdd $what]]] [mismatch::decimal $value "$what: the threshold"]
+    }
+    return $thresholds
+}
+
+# The bench's step on the schematic: the divided input from 10 LSB above its threshold, where CMP is low,
+# to 1 LSB below it, with the ramp at the middle of the range and CMP loaded by the flop's estimate.
+proc comparator_check::delay_deck {deck point threshold} {
+    set lsb $sizing::comparator::lsb
+    set high [expr {$threshold + 10 * $lsb}]
+    set low [expr {$threshold - $lsb}]
+    set netlist [dict get $deck netlist]
+    set source "vin in 0 $sizing::comparator::input_low"
+    if {[string first $source $netlist] < 0} {error "the check deck has no line '$source'"}
+    set netlist [string map [list $source "vin in 0 pwl(0 $high 100n $high 100.1n $low)"] $netlist]
+    set lines [list "* comparator delay" {*}[models [dict get $point process] [dict get $point res] \
+        [dict get $point cap]] $netlist "cflop cmp 0 $sizing::comparator::output_load" ".control" \
+        "option temp=[dict get $point temp]" "alter vsupply [dict get $point vdd]" \
+        "alter vramp $sizing::comparator::input_middle" "save v(cmp) v(vdd)" "tran 0.1n 600n" \
+        "let above_half = v(cmp) - v(vdd) / 2" "meas tran crossing when above_half=0 rise=1 from=100n" \
+        "let delay = crossing - 100.05n" "echo DELAY \$&delay" ".endc" ".end"]
+    return [join $lines \n]
+}
+
+proc comparator_check::parse_delay {what text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {\merror\M} $line]} {error "$what: ngspice reported '[string trim $line]'"}
+        if {[regexp {^DELAY (\S+)$} $line -> value]} {lappend found [mismatch::decimal $value "$what: the delay"]}
+    }
+    if {[llength $found] != 1} {error "$what: [llength $found] DELAY lines, not one"}
+    return [lindex $found 0]
+}
+
+# Hand and simulated delay at every check point, as a list of {point hand simulated}.
+proc comparator_check::delays {work table sizes} {
+    set deck [sizing::comparator::deck $sizes]
+    set points [sizing::comparator::points]
+    set groups {}
+    foreach point $points {
+        if {[group_key $point] ni $groups} {lappend groups [group_key $point]}
+    }
+    set rows {}
+    foreach group $groups {
+        set name [join $group _]
+        set text [mismatch::run_ngspice [file join $work threshold_$name] threshold \
+            [threshold_deck $deck $group $points]]
+        set thresholds [parse_thresholds $name $text]
+        foreach point $points {
+            if {[group_key $point] ne $group} continue
+            set key [list [dict get $point temp] [format %.2f [dict get $point vdd]]]
+            if {![dict exists $thresholds $key]} {error "$name: no threshold at $key"}
+            set folder [file join $work delay_${name}_[join $key _]]
+            set text [mismatch::run_ngspice $folder delay [delay_deck $deck $point [dict get $thresholds $key]]]
+            set hand [dict get [sizing::comparator::delay $table $sizes $point] total]
+            lappend rows [list $point $hand [parse_delay $name $text]]
+        }
+    }
+    return $rows
+}
+
 proc comparator_check::main {arguments} {
     variable root
     variable tolerance
@@ -176,6 +263,11 @@ proc comparator_check::main {arguments} {
     lassign [judge $compared] worst misses
     puts "worst: [describe $worst]"
     puts "[llength $misses] quantities differ by more than [expr {round(100 * $tolerance)}] %"
+    foreach row [delays $work [ekv::load] $sizes] {
+        lassign $row point hand simulated
+        puts [format "delay at %s %s V %s C: hand %.1f ns, schematic %.1f ns" [dict get $point process] \
+            [dict get $point vdd] [dict get $point temp] [expr {1e9 * $hand}] [expr {1e9 * $simulated}]]
+    }
     return [expr {[llength $misses] > 0}]
 }
 
