@@ -31,6 +31,11 @@ proc sizing::size_all {table} {
             dict set all $block [sizing::${block}::size $table]
         }
     }
+    # each follower and its bias source carry half the followers' current
+    if {[dict exists $all comparator]} {
+        set half [expr {[dict get $all comparator currents followers] / 2}]
+        dict set all comparator drain_currents [dict create follower $half follower_bias $half]
+    }
     return $all
 }
 
@@ -193,6 +198,13 @@ proc sizing::main {arguments} {
         [expr {$budget_limit * 1e6}] [expr {$budget_aim * 1e6}]] ""
     lappend report "== full-scale window, resistor temperature coefficient of the kit's ngspice library"
     lappend report {*}[window_table [window_rows $table [dict get $all ramp]]] ""
+    # the same sizes as signoff's combined models would run them, with no resistor coefficient
+    set sizing::resistor_law combined
+    set sizing::reference::solved [dict create]
+    lappend report "== full-scale window, no resistor temperature coefficient (the combined models that signoff runs)"
+    lappend report {*}[window_table [window_rows $table [dict get $all ramp]]] ""
+    set sizing::resistor_law library
+    set sizing::reference::solved [dict create]
     write_file [file join $sized report.txt] $report
     puts [join $report \n]
     return 0

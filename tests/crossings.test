@@ -239,26 +239,26 @@ test crossings-sizes-provisional {the provisional sizes give the follower's para
 test crossings-sizes-no-follower {a sizes file without the follower line fails} -body {
     set path [file join $cases sizes_no_follower.sizes]
     crossings::follower_sizes [crossings::read_sizes $path] $path
-} -returnCodes error -result "[file join $cases sizes_no_follower.sizes]: no device follower"
+} -returnCodes error -result "[file join $cases sizes_no_follower.sizes]: no device comparator_follower"
 
 test crossings-sizes-garbled {a garbled follower width fails} -body {
     crossings::read_sizes [file join $cases sizes_garbled.sizes]
-} -returnCodes error -result "[file join $cases sizes_garbled.sizes]: line 2, the w of follower: '5O' is not a number"
+} -returnCodes error -result "[file join $cases sizes_garbled.sizes]: line 2, the w of comparator_follower: '5O' is not a number"
 
 test crossings-sizes-field-missing {a bias line without its current fails} -body {
     crossings::read_sizes [file join $cases sizes_field_missing.sizes]
 } -returnCodes error -result "[file join $cases sizes_field_missing.sizes]: line 3 is not 'NAME model MODEL w W l L\
-    fingers F current I': 'follower_bias model pfet_01v8 w 4 l 4 fingers 1'"
+    fingers F current I': 'comparator_follower_bias model pfet_01v8 w 4 l 4 fingers 1'"
 
 test crossings-sizes-narrow-finger {follower fingers of 0.41 um fail} -body {
     set path [file join $cases sizes_narrow_finger.sizes]
     crossings::follower_sizes [crossings::read_sizes $path] $path
-} -returnCodes error -result "[file join $cases sizes_narrow_finger.sizes]: follower has fingers of 4.1/10.0 by 0.5 um"
+} -returnCodes error -result "[file join $cases sizes_narrow_finger.sizes]: comparator_follower has fingers of 4.1/10.0 by 0.5 um"
 
 test crossings-sizes-nfet {an nFET bias fails} -body {
     set path [file join $cases sizes_nfet.sizes]
     crossings::follower_sizes [crossings::read_sizes $path] $path
-} -returnCodes error -result "[file join $cases sizes_nfet.sizes]: follower_bias is nfet_01v8, and the follower\
+} -returnCodes error -result "[file join $cases sizes_nfet.sizes]: comparator_follower_bias is nfet_01v8, and the follower\
     study runs pfet_01v8"
 
 # Arguments

@@ -47,4 +47,22 @@ test res-temperature-combined {the combined models that signoff runs give the sa
     changes [unit_resistances combined $models]
 } -result {11.0 -11.8}
 
+# The cause: ngspice drops a .model card's tc1 on a resistor whose value is an expression of node voltages, as
+# the combined model's body is, and keeps an instance's tc1 on the same resistor.
+test res-temperature-expression-model {ngspice keeps tc1 for a plain resistor and drops it for a voltage expression} -body {
+    set deck [list "* model tc1 on plain and expression resistors" ".model body r tc1=-2e-3" \
+        "Vplain plain 0 1" "Rplain plain 0 body r=1000" \
+        "Vexpression expression 0 1" "Rexpression expression 0 body r={1000*(1+0*v(expression))}" \
+        "Vinstance instance 0 1" "Rinstance instance 0 r={1000*(1+0*v(instance))} tc1=-2e-3" ".control"]
+    foreach temperature {-40 125} {
+        lappend deck "option temp=$temperature" "op" "print -1 / i(Vplain)" "print -1 / i(Vexpression)" \
+            "print -1 / i(Vinstance)"
+    }
+    lappend deck ".endc" ".end"
+    set output [mismatch::run_ngspice [file join $::root build tests res_temperature expression] unit [join $deck \n]]
+    set values [regexp -all -inline -line {^-1 / i\(v\w+\) = (\S+)$} $output]
+    if {[llength $values] != 12} {error "[expr {[llength $values] / 2}] resistances in the log, not 6"}
+    lmap {line value} $values {format %.0f [mismatch::decimal $value "the resistance"]}
+} -result {1134 1000 1134 804 1000 804}
+
 cleanupTests

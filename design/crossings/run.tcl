@@ -184,7 +184,7 @@ proc crossings::read_sizes {path} {
 # The follower and its bias source from the sizes, as the .param line of sizes.spice.
 proc crossings::follower_sizes {devices path} {
     set values {}
-    foreach {name prefix} {follower follower follower_bias bias} {
+    foreach {name prefix} {comparator_follower follower comparator_follower_bias bias} {
         if {![dict exists $devices $name]} {error "$path: no device $name"}
         dict with devices $name {}
         if {$model ne "pfet_01v8"} {error "$path: $name is $model, and the follower study runs pfet_01v8"}
@@ -193,7 +193,7 @@ proc crossings::follower_sizes {devices path} {
         if {$current <= 0} {error "$path: $name carries $current A"}
         lappend values ${prefix}_w=$w ${prefix}_l=$l ${prefix}_fingers=[expr {round($fingers)}]
     }
-    lappend values bias_current=[dict get $devices follower_bias current]
+    lappend values bias_current=[dict get $devices comparator_follower_bias current]
     return ".param [join $values]"
 }
 

@@ -8,6 +8,8 @@ namespace eval sizing {
         wide {model res_xhigh_po_1p41 w 1.41}
         narrow {model res_xhigh_po_0p35 w 0.35}
     }
+    # library: the kit's ngspice-library coefficients, which the design takes; combined: none, as signoff runs
+    variable resistor_law library
 }
 source [file join $sizing::root design ekv.tcl]
 source [file join $sizing::root design divider.tcl]
@@ -61,6 +63,8 @@ proc sizing::scaled {device ratio} {
 # The kit's res_xhigh_po temperature coefficients from its ngspice library model, which the combined models
 # lose (design review row 16).
 proc sizing::resistor_tc {} {
+    variable coefficients_read
+    if {[info exists coefficients_read]} {return $coefficients_read}
     set path [file join [mismatch::kit_folder] .. .. libs.ref sky130_fd_pr spice \
         sky130_fd_pr__res_xhigh_po__base.model.spice]
     set text [mismatch::read_text [file normalize $path] "the kit's ngspice-library res_xhigh_po model"]
@@ -70,6 +74,7 @@ proc sizing::resistor_tc {} {
         }
         dict set coefficients $name [mismatch::decimal $value "$path: $name"]
     }
+    set coefficients_read $coefficients
     return $coefficients
 }
 
@@ -94,11 +99,12 @@ proc sizing::unit_length {kind target units} {
 # Resistance at a point: the sheet corner of the combined models and the library's temperature law.
 proc sizing::at_point {ohms point} {
     variable sheet_scales
+    variable resistor_law
     set res [dict get $point res]
     if {![info exists sheet_scales] || ![dict exists $sheet_scales $res]} {
         dict set sheet_scales $res [sheet_scale [mismatch::kit_folder] $res]
     }
-    set tc [resistor_tc]
+    set tc [expr {$resistor_law eq "library" ? [resistor_tc] : {tc1 0 tc2 0}}]
     set dt [expr {[dict get $point temp] - 27.0}]
     return [expr {$ohms * [dict get $sheet_scales $res] * (1 + [dict get $tc tc1] * $dt + [dict get $tc tc2] * $dt * $dt)}]
 }
