@@ -294,8 +294,10 @@ proc sizing::comparator::size {table} {
     variable input_high
     set notes {}
 
-    # Followers: the fewest fingers with gain above the limit and a tenth to spare for the fit
-    set legs 2
+    # Followers: the fewest fingers with gain above the limit and a tenth to spare for the fit. They take
+    # three legs, not the architecture's two, because at two the schematic's delay at ss, 1.62 V, -40 C
+    # was 86 ns against the 80 ns row with a load of 120 um, and 77 ns at three.
+    set legs 3
     set chosen {}
     foreach fingers {4 6 8 10 12 16 20 24} {
         set candidate [follower_candidate $fingers $legs]
@@ -346,6 +348,14 @@ proc sizing::comparator::size {table} {
         saturation margin, %.0f mV past 4 UT, at %s, %s V, %s C." $w $l [expr {1000 * $margin}] \
         [dict get $where process] [dict get $where vdd] [dict get $where temp]]
 
+    # First stage load. The hand delay falls as the load grows to 300 um, but the schematic's delay at
+    # ss, 1.62 V, -40 C rises from 77 ns at 120 um to 78 ns at 150 um and 91 ns at 200 um, so the hand
+    # model misses a slow part of the first stage's settling and the length comes from those runs.
+    set length 120
+    dict set resistors load l $length
+    lappend notes [format "The first stage's load is a res_xhigh_po_0p35 of %g um between its output and the\
+        mirror's diode, which sets its gain to gm R/2 and keeps its output linear at the idle 10 LSB." $length]
+
     set currents [dict create \
         followers [expr {2 * $legs * $leg}] \
         bias_legs [expr {4 * $leg}] \
@@ -363,6 +373,16 @@ proc sizing::comparator::size {table} {
     return $sizes
 }
 
+# The longest hand delay over the check points, and where.
+proc sizing::comparator::slowest {table sizes} {
+    set slowest {}
+    foreach point [points] {
+        set delay [dict get [delay $table $sizes $point] total]
+        if {$slowest eq "" || $delay > [lindex $slowest 0]} {set slowest [list $delay $point]}
+    }
+    return $slowest
+}
+
 # Sentences on the pair's offset, the tail's voltage and the delay at the check points.
 proc sizing::comparator::checked_notes {table sizes} {
     variable input_low
@@ -377,18 +397,15 @@ proc sizing::comparator::checked_notes {table sizes} {
         of %.2f mV from the kit's threshold mismatch against the 2 mV budget." $fingers \
         [expr {[dict get $pair w] / $fingers}] [dict get $pair l] $sigma]]
     set least {}
-    set slowest {}
     foreach point [points] {
         set out [follower_output $table $sizes $point $input_low [follower_bias $table $sizes $point]]
         set tail [dict get [first_stage $table $sizes $point $out] tail]
         if {$least eq "" || $tail < [lindex $least 0]} {set least [list $tail $point]}
-        set delay [dict get [delay $table $sizes $point] total]
-        if {$slowest eq "" || $delay > [lindex $slowest 0]} {set slowest [list $delay $point]}
     }
     lassign $least tail where
     lappend notes [format "The least tail voltage, with both inputs at 28 mV, is %.0f mV at %s, %s V, %s C." \
         [expr {1000 * $tail}] [dict get $where process] [dict get $where vdd] [dict get $where temp]]
-    lassign $slowest delay where
+    lassign [slowest $table $sizes] delay where
     lappend notes [format "The hand delay at 1 LSB overdrive is longest at %s, %s V, %s C, with %.0f ns against\
         the %.0f ns budget and the %.0f ns row." [dict get $where process] [dict get $where vdd] \
         [dict get $where temp] [expr {1e9 * $delay}] [expr {1e9 * $delay_budget}] [expr {1e9 * $delay_row}]]
