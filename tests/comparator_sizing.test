@@ -59,6 +59,21 @@ test comparator-parse-empty {an empty log gives no point, and its comparison fai
     comparator_check::differences empty {tail_voltage_low 0.3} [dict create]
 } -returnCodes error -result "empty: the deck printed no tail_voltage_low"
 
+test comparator-point-missing {a point that the log lacks fails} -body {
+    set simulated [dict create {tt nom nom} [comparator_check::parse ok [read_case ok.out]]]
+    comparator_check::point_values $simulated [dict replace $room temp 125]
+} -returnCodes error -result "the run of tt nom nom printed no point 125 1.80"
+
+test comparator-point-empty-log {an empty log gives no point} -body {
+    set simulated [dict create {tt nom nom} [comparator_check::parse empty ""]]
+    comparator_check::point_values $simulated $room
+} -returnCodes error -result "the run of tt nom nom printed no point 27 1.80"
+
+test comparator-point-found {a point that the log holds is read} -body {
+    set simulated [dict create {tt nom nom} [comparator_check::parse ok [read_case ok.out]]]
+    comparator_check::point_values $simulated $room
+} -result {follower_output_low 1.043 tail_voltage_low 0.395}
+
 # Comparing the prediction with the log
 
 test comparator-differences-extra {a quantity the prediction lacks fails} -body {
@@ -102,6 +117,28 @@ test comparator-judge-worst-last {the worst is picked when it comes last} -body 
 test comparator-judge-empty {nothing to judge fails} -body {
     comparator_check::judge {}
 } -returnCodes error -result "nothing was compared"
+
+# Picking the least and the greatest over the points
+
+test comparator-least-first {the least is picked when it comes first} -body {
+    sizing::comparator::extreme least {{0.51 ss} {0.62 sf} {0.70 fs}}
+} -result {0.51 ss}
+
+test comparator-least-last {the least is picked when it comes last} -body {
+    sizing::comparator::extreme least {{0.70 fs} {0.62 sf} {0.51 ss}}
+} -result {0.51 ss}
+
+test comparator-greatest-first {the greatest is picked when it comes first} -body {
+    sizing::comparator::extreme greatest {{7.7e-8 ss} {5.3e-8 tt} {6.7e-8 sf}}
+} -result {7.7e-8 ss}
+
+test comparator-greatest-last {the greatest is picked when it comes last} -body {
+    sizing::comparator::extreme greatest {{6.7e-8 sf} {5.3e-8 tt} {7.7e-8 ss}}
+} -result {7.7e-8 ss}
+
+test comparator-extreme-empty {picking from no rows fails} -body {
+    sizing::comparator::extreme least {}
+} -returnCodes error -result "no rows to pick the least from"
 
 # The delay run's log
 
@@ -169,19 +206,33 @@ test comparator-deck-fingers {the deck has one instance per finger and no m or n
         [dict get $sizes devices follower fingers] [regexp -nocase {\m(m|nf)=} $netlist]
 } -result [list [dict get $sizes devices follower fingers] [dict get $sizes devices follower fingers] 0]
 
-# One check point in ngspice against the prediction
+# Check points in ngspice against the prediction
 
-test comparator-check-room {at tt, 1.8 V and 27 C every quantity is within 10 % of the prediction} -body {
-    set deck [sizing::comparator::deck $sizes]
-    set text [mismatch::run_ngspice [file join [temporaryDirectory] room] check \
-        [comparator_check::group_deck $deck {tt nom nom} [list $room]]]
-    set rows [comparator_check::differences room [sizing::comparator::predict $table $sizes $room] \
-        [dict get [comparator_check::parse room $text] {27 1.80}]]
+proc misses_at {point name} {
+    set deck [sizing::comparator::deck $::sizes]
+    set group [comparator_check::group_key $point]
+    set text [mismatch::run_ngspice [file join [temporaryDirectory] $name] check \
+        [comparator_check::group_deck $deck $group [list $point]]]
+    set simulated [dict create $group [comparator_check::parse $name $text]]
+    set rows [comparator_check::differences $name [sizing::comparator::predict $::table $::sizes $point] \
+        [comparator_check::point_values $simulated $point]]
     set misses {}
     foreach row $rows {
         if {[lindex $row 0] > $comparator_check::tolerance} {lappend misses [lindex $row 1]}
     }
-    set misses
+    return $misses
+}
+
+test comparator-check-room {at tt, 1.8 V and 27 C every quantity is within 10 % of the prediction} -body {
+    misses_at $room room
+} -result {}
+
+test comparator-check-hot {at tt, 1.8 V and 125 C every quantity is within 10 % of the prediction} -body {
+    misses_at [dict replace $room temp 125] hot
+} -result {}
+
+test comparator-check-cold {at ss, 1.62 V and -40 C every quantity is within 10 % of the prediction} -body {
+    misses_at {process ss vdd 1.62 temp -40 res high cap high} cold
 } -result {}
 
 file delete -force $scratch

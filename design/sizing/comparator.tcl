@@ -1,4 +1,4 @@
-# Hand sizing of the comparator: two pFET source followers, the folded first stage, the gain stage and the inverter.
+# Hand sizing of the comparator's source followers, folded first stage, gain stage and inverter.
 
 namespace eval sizing::comparator {
     # the divided input and the ramp at the comparator, in V
@@ -52,8 +52,6 @@ namespace eval sizing::comparator {
 
     variable surface 0.86
     variable gamma 0.5
-    variable boltzmann 1.380649e-23
-    variable charge 1.602176634e-19
 }
 
 # Devices and their currents
@@ -246,12 +244,26 @@ proc sizing::comparator::follower_candidate {fingers legs} {
 proc sizing::comparator::least_follower_gain {table sizes} {
     variable follower_points
     variable input_high
-    set least {}
+    set rows {}
     foreach point $follower_points {
-        set gain [follower_gain $table $sizes $point $input_high [follower_bias $table $sizes $point]]
-        if {$least eq "" || $gain < [lindex $least 0]} {set least [list $gain $point]}
+        lappend rows [list [follower_gain $table $sizes $point $input_high [follower_bias $table $sizes $point]] $point]
     }
-    return $least
+    return [extreme least $rows]
+}
+
+# The row {value ...} of ROWS with the least or the greatest value.
+proc sizing::comparator::extreme {which rows} {
+    if {[llength $rows] == 0} {error "no rows to pick the $which from"}
+    set picked [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        set value [lindex $row 0]
+        switch -- $which {
+            least {if {$value < [lindex $picked 0]} {set picked $row}}
+            greatest {if {$value > [lindex $picked 0]} {set picked $row}}
+            default {error "the pick is least or greatest, not '$which'"}
+        }
+    }
+    return $picked
 }
 
 # Every check point as a dict.
@@ -280,12 +292,11 @@ proc sizing::comparator::fold_margin {table sizes point} {
 }
 
 proc sizing::comparator::least_fold_margin {table sizes} {
-    set least {}
+    set rows {}
     foreach point [points] {
-        set margin [fold_margin $table $sizes $point]
-        if {$least eq "" || $margin < [lindex $least 0]} {set least [list $margin $point]}
+        lappend rows [list [fold_margin $table $sizes $point] $point]
     }
-    return $least
+    return [extreme least $rows]
 }
 
 proc sizing::comparator::size {table} {
@@ -375,12 +386,11 @@ proc sizing::comparator::size {table} {
 
 # The longest hand delay over the check points, and where.
 proc sizing::comparator::slowest {table sizes} {
-    set slowest {}
+    set rows {}
     foreach point [points] {
-        set delay [dict get [delay $table $sizes $point] total]
-        if {$slowest eq "" || $delay > [lindex $slowest 0]} {set slowest [list $delay $point]}
+        lappend rows [list [dict get [delay $table $sizes $point] total] $point]
     }
-    return $slowest
+    return [extreme greatest $rows]
 }
 
 # Sentences on the pair's offset, the tail's voltage and the delay at the check points.
@@ -396,13 +406,12 @@ proc sizing::comparator::checked_notes {table sizes} {
     set notes [list [format "The pair is nfet_01v8 of %d fingers of %g by %g um a side, with an offset sigma\
         of %.2f mV from the kit's threshold mismatch against the 2 mV budget." $fingers \
         [expr {[dict get $pair w] / $fingers}] [dict get $pair l] $sigma]]
-    set least {}
+    set rows {}
     foreach point [points] {
         set out [follower_output $table $sizes $point $input_low [follower_bias $table $sizes $point]]
-        set tail [dict get [first_stage $table $sizes $point $out] tail]
-        if {$least eq "" || $tail < [lindex $least 0]} {set least [list $tail $point]}
+        lappend rows [list [dict get [first_stage $table $sizes $point $out] tail] $point]
     }
-    lassign $least tail where
+    lassign [extreme least $rows] tail where
     lappend notes [format "The least tail voltage, with both inputs at 28 mV, is %.0f mV at %s, %s V, %s C." \
         [expr {1000 * $tail}] [dict get $where process] [dict get $where vdd] [dict get $where temp]]
     lassign [slowest $table $sizes] delay where

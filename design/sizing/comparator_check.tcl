@@ -94,6 +94,15 @@ proc comparator_check::parse {what text} {
     return $results
 }
 
+# The simulated values at one check point, out of the parsed logs of every group.
+proc comparator_check::point_values {simulated point} {
+    set group [group_key $point]
+    set key [list [dict get $point temp] [format %.2f [dict get $point vdd]]]
+    if {![dict exists $simulated $group]} {error "no run of [join $group]"}
+    if {![dict exists $simulated $group $key]} {error "the run of [join $group] printed no point $key"}
+    return [dict get $simulated $group $key]
+}
+
 # Relative differences of the simulated values from the predicted ones, as a list of
 # {difference quantity predicted simulated}. A quantity on one side only fails.
 proc comparator_check::differences {what predicted simulated} {
@@ -149,12 +158,9 @@ proc comparator_check::run {work table} {
     }
     set compared {}
     foreach point $points {
-        set key [list [dict get $point temp] [format %.2f [dict get $point vdd]]]
-        set group [group_key $point]
-        if {![dict exists $simulated $group $key]} {error "the run of $group printed no point $key"}
-        set what "[join $group] at $key"
+        set what "[join [group_key $point]] at [dict get $point temp] C, [dict get $point vdd] V"
         lappend compared $point [differences $what [sizing::comparator::predict $table $sizes $point] \
-            [dict get $simulated $group $key]]
+            [point_values $simulated $point]]
     }
     return [list $sizes $compared]
 }
