@@ -306,8 +306,8 @@ proc sizing::comparator::size {table} {
     set notes {}
 
     # Followers: the fewest fingers with gain above the limit and a tenth to spare for the fit. They take
-    # three legs, not the architecture's two, because at two the schematic's delay at ss, 1.62 V, -40 C
-    # was 86 ns against the 80 ns row with a load of 120 um, and 77 ns at three.
+    # three legs, not the architecture's two. At two the schematic's delay at ss, 1.62 V, -40 C is 68 ns,
+    # at three 60 ns, and the extracted cell adds diffusion capacitance that the schematic lacks.
     set legs 3
     set chosen {}
     foreach fingers {4 6 8 10 12 16 20 24} {
@@ -335,10 +335,12 @@ proc sizing::comparator::size {table} {
     dict set devices source_diode [device pfet_01v8 2.0 1 1]
     dict set devices cascode [device pfet_01v8 4.0 0.5 1]
     dict set devices cascode_diode [device pfet_01v8 1.0 8 1]
-    dict set devices mirror_diode [device nfet_01v8 2.0 0.5 2]
-    dict set devices mirror_output [device nfet_01v8 2.0 0.5 2]
-    dict set devices gain [device nfet_01v8 2.0 0.5 2]
-    dict set devices gain_load [device pfet_01v8 8.0 1 4]
+    # The mirror's fingers are 0.5 um wide so that the gain stage, at the mirror's current density, loads
+    # the first stage's output lightly. The gain stage takes eight legs.
+    dict set devices mirror_diode [device nfet_01v8 1.0 0.5 2]
+    dict set devices mirror_output [device nfet_01v8 1.0 0.5 2]
+    dict set devices gain [device nfet_01v8 2.0 0.5 4]
+    dict set devices gain_load [device pfet_01v8 16.0 1 8]
     dict set devices inverter_pull_down [device nfet_01v8 0.42 0.5 1]
     dict set devices inverter_pull_up [device pfet_01v8 0.84 0.5 1]
     set resistors [dict create load [dict create model res_xhigh_po_0p35 w 0.35 l 200 units 1]]
@@ -359,9 +361,10 @@ proc sizing::comparator::size {table} {
         saturation margin, %.0f mV past 4 UT, at %s, %s V, %s C." $w $l [expr {1000 * $margin}] \
         [dict get $where process] [dict get $where vdd] [dict get $where temp]]
 
-    # First stage load. The hand delay falls as the load grows to 300 um, but the schematic's delay at
-    # ss, 1.62 V, -40 C rises from 77 ns at 120 um to 78 ns at 150 um and 91 ns at 200 um, so the hand
-    # model misses a slow part of the first stage's settling and the length comes from those runs.
+    # First stage load. With the mirror's fingers at 1 um and four gain legs the hand delay fell as the load
+    # grew to 300 um, while the schematic's delay at ss, 1.62 V, -40 C rose from 77 ns at 120 um to 91 ns
+    # at 200 um. The hand model misses a slow part of the first stage's settling, so the length comes from
+    # those runs.
     set length 120
     dict set resistors load l $length
     lappend notes [format "The first stage's load is a res_xhigh_po_0p35 of %g um between its output and the\
@@ -371,7 +374,7 @@ proc sizing::comparator::size {table} {
         followers [expr {2 * $legs * $leg}] \
         bias_legs [expr {4 * $leg}] \
         first_stage [expr {2 * 8 * $leg}] \
-        gain_stage [expr {4 * $leg}]]
+        gain_stage [expr {8 * $leg}]]
     set sizes [dict create devices $devices resistors $resistors currents $currents]
     set total [expr {[tcl::mathop::+ {*}[dict values $currents]] * 1e6}]
     lappend notes [format "Every bias is a ptat leg of the reference. A ptat current over UT keeps gm near\
