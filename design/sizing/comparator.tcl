@@ -334,7 +334,6 @@ proc sizing::comparator::size {table} {
     dict set devices source [device pfet_01v8 16.0 1 8]
     dict set devices source_diode [device pfet_01v8 2.0 1 1]
     dict set devices cascode [device pfet_01v8 4.0 0.5 1]
-    dict set devices cascode_diode [device pfet_01v8 1.0 8 1]
     # The mirror's fingers are 0.5 um wide so that the gain stage, at the mirror's current density, loads
     # the first stage's output lightly. The gain stage takes eight legs.
     dict set devices mirror_diode [device nfet_01v8 1.0 0.5 2]
@@ -343,11 +342,10 @@ proc sizing::comparator::size {table} {
     dict set devices gain_load [device pfet_01v8 16.0 1 8]
     dict set devices inverter_pull_down [device nfet_01v8 0.42 0.5 1]
     dict set devices inverter_pull_up [device pfet_01v8 0.84 0.5 1]
-    set resistors [dict create load [dict create model res_xhigh_po_0p35 w 0.35 l 200 units 1]]
 
     # Cascode bias: the diode that leaves the most saturation margin to the worse of the folding source and
     # the cascode over the check points, each margin counted past 4 UT
-    set sizes [dict create devices $devices]
+    set sizes [dict create devices $devices resistors {}]
     set best {}
     foreach {w l} {1 8 1 4 2 8 2 4 4 8 4 4 4 2} {
         dict set sizes devices cascode_diode [device pfet_01v8 $w $l 1]
@@ -366,7 +364,7 @@ proc sizing::comparator::size {table} {
     # at 200 um. The hand model misses a slow part of the first stage's settling, so the length comes from
     # those runs.
     set length 120
-    dict set resistors load l $length
+    set resistors [dict create load [dict create model res_xhigh_po_0p35 w 0.35 l $length units 1]]
     lappend notes [format "The first stage's load is a res_xhigh_po_0p35 of %g um between its output and the\
         mirror's diode, which sets its gain to gm R/2 and keeps its output linear at the idle 10 LSB." $length]
 
