@@ -1,4 +1,4 @@
-# Hand sizing of the comparator: two pFET source followers, the folded first stage, the gain stage and the inverter.
+# Hand sizing of the comparator's source followers, folded first stage, gain stage and inverter.
 
 namespace eval sizing::comparator {
     # the divided input and the ramp at the comparator, in V
@@ -52,8 +52,6 @@ namespace eval sizing::comparator {
 
     variable surface 0.86
     variable gamma 0.5
-    variable boltzmann 1.380649e-23
-    variable charge 1.602176634e-19
 }
 
 # Devices and their currents
@@ -246,12 +244,26 @@ proc sizing::comparator::follower_candidate {fingers legs} {
 proc sizing::comparator::least_follower_gain {table sizes} {
     variable follower_points
     variable input_high
-    set least {}
+    set rows {}
     foreach point $follower_points {
-        set gain [follower_gain $table $sizes $point $input_high [follower_bias $table $sizes $point]]
-        if {$least eq "" || $gain < [lindex $least 0]} {set least [list $gain $point]}
+        lappend rows [list [follower_gain $table $sizes $point $input_high [follower_bias $table $sizes $point]] $point]
     }
-    return $least
+    return [extreme least $rows]
+}
+
+# The row {value ...} of ROWS with the least or the greatest value.
+proc sizing::comparator::extreme {which rows} {
+    if {[llength $rows] == 0} {error "no rows to pick the $which from"}
+    set picked [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        set value [lindex $row 0]
+        switch -- $which {
+            least {if {$value < [lindex $picked 0]} {set picked $row}}
+            greatest {if {$value > [lindex $picked 0]} {set picked $row}}
+            default {error "the pick is least or greatest, not '$which'"}
+        }
+    }
+    return $picked
 }
 
 # Every check point as a dict.
@@ -280,12 +292,11 @@ proc sizing::comparator::fold_margin {table sizes point} {
 }
 
 proc sizing::comparator::least_fold_margin {table sizes} {
-    set least {}
+    set rows {}
     foreach point [points] {
-        set margin [fold_margin $table $sizes $point]
-        if {$least eq "" || $margin < [lindex $least 0]} {set least [list $margin $point]}
+        lappend rows [list [fold_margin $table $sizes $point] $point]
     }
-    return $least
+    return [extreme least $rows]
 }
 
 proc sizing::comparator::size {table} {
@@ -294,8 +305,10 @@ proc sizing::comparator::size {table} {
     variable input_high
     set notes {}
 
-    # Followers: the fewest fingers with gain above the limit and a tenth to spare for the fit
-    set legs 2
+    # Followers: the fewest fingers with gain above the limit and a tenth to spare for the fit. They take
+    # three legs, not the architecture's two. At two the schematic's delay at ss, 1.62 V, -40 C is 68 ns,
+    # at three 60 ns, and the extracted cell adds diffusion capacitance that the schematic lacks.
+    set legs 3
     set chosen {}
     foreach fingers {4 6 8 10 12 16 20 24} {
         set candidate [follower_candidate $fingers $legs]
@@ -321,18 +334,18 @@ proc sizing::comparator::size {table} {
     dict set devices source [device pfet_01v8 16.0 1 8]
     dict set devices source_diode [device pfet_01v8 2.0 1 1]
     dict set devices cascode [device pfet_01v8 4.0 0.5 1]
-    dict set devices cascode_diode [device pfet_01v8 1.0 8 1]
-    dict set devices mirror_diode [device nfet_01v8 2.0 0.5 2]
-    dict set devices mirror_output [device nfet_01v8 2.0 0.5 2]
-    dict set devices gain [device nfet_01v8 2.0 0.5 2]
-    dict set devices gain_load [device pfet_01v8 8.0 1 4]
+    # The mirror's fingers are 0.5 um wide so that the gain stage, at the mirror's current density, loads
+    # the first stage's output lightly. The gain stage takes eight legs.
+    dict set devices mirror_diode [device nfet_01v8 1.0 0.5 2]
+    dict set devices mirror_output [device nfet_01v8 1.0 0.5 2]
+    dict set devices gain [device nfet_01v8 2.0 0.5 4]
+    dict set devices gain_load [device pfet_01v8 16.0 1 8]
     dict set devices inverter_pull_down [device nfet_01v8 0.42 0.5 1]
     dict set devices inverter_pull_up [device pfet_01v8 0.84 0.5 1]
-    set resistors [dict create load [dict create model res_xhigh_po_0p35 w 0.35 l 200 units 1]]
 
     # Cascode bias: the diode that leaves the most saturation margin to the worse of the folding source and
     # the cascode over the check points, each margin counted past 4 UT
-    set sizes [dict create devices $devices]
+    set sizes [dict create devices $devices resistors {}]
     set best {}
     foreach {w l} {1 8 1 4 2 8 2 4 4 8 4 4 4 2} {
         dict set sizes devices cascode_diode [device pfet_01v8 $w $l 1]
@@ -346,11 +359,20 @@ proc sizing::comparator::size {table} {
         saturation margin, %.0f mV past 4 UT, at %s, %s V, %s C." $w $l [expr {1000 * $margin}] \
         [dict get $where process] [dict get $where vdd] [dict get $where temp]]
 
+    # First stage load. With the mirror's fingers at 1 um and four gain legs the hand delay fell as the load
+    # grew to 300 um, while the schematic's delay at ss, 1.62 V, -40 C rose from 77 ns at 120 um to 91 ns
+    # at 200 um. The hand model misses a slow part of the first stage's settling, so the length comes from
+    # those runs.
+    set length 120
+    set resistors [dict create load [dict create model res_xhigh_po_0p35 w 0.35 l $length units 1]]
+    lappend notes [format "The first stage's load is a res_xhigh_po_0p35 of %g um between its output and the\
+        mirror's diode, which sets its gain to gm R/2 and keeps its output linear at the idle 10 LSB." $length]
+
     set currents [dict create \
         followers [expr {2 * $legs * $leg}] \
         bias_legs [expr {4 * $leg}] \
         first_stage [expr {2 * 8 * $leg}] \
-        gain_stage [expr {4 * $leg}]]
+        gain_stage [expr {8 * $leg}]]
     set sizes [dict create devices $devices resistors $resistors currents $currents]
     set total [expr {[tcl::mathop::+ {*}[dict values $currents]] * 1e6}]
     lappend notes [format "Every bias is a ptat leg of the reference. A ptat current over UT keeps gm near\
@@ -361,6 +383,15 @@ proc sizing::comparator::size {table} {
     lappend notes {*}[checked_notes $table $sizes]
     dict set sizes notes $notes
     return $sizes
+}
+
+# The longest hand delay over the check points, and where.
+proc sizing::comparator::slowest {table sizes} {
+    set rows {}
+    foreach point [points] {
+        lappend rows [list [dict get [delay $table $sizes $point] total] $point]
+    }
+    return [extreme greatest $rows]
 }
 
 # Sentences on the pair's offset, the tail's voltage and the delay at the check points.
@@ -376,19 +407,15 @@ proc sizing::comparator::checked_notes {table sizes} {
     set notes [list [format "The pair is nfet_01v8 of %d fingers of %g by %g um a side, with an offset sigma\
         of %.2f mV from the kit's threshold mismatch against the 2 mV budget." $fingers \
         [expr {[dict get $pair w] / $fingers}] [dict get $pair l] $sigma]]
-    set least {}
-    set slowest {}
+    set rows {}
     foreach point [points] {
         set out [follower_output $table $sizes $point $input_low [follower_bias $table $sizes $point]]
-        set tail [dict get [first_stage $table $sizes $point $out] tail]
-        if {$least eq "" || $tail < [lindex $least 0]} {set least [list $tail $point]}
-        set delay [dict get [delay $table $sizes $point] total]
-        if {$slowest eq "" || $delay > [lindex $slowest 0]} {set slowest [list $delay $point]}
+        lappend rows [list [dict get [first_stage $table $sizes $point $out] tail] $point]
     }
-    lassign $least tail where
+    lassign [extreme least $rows] tail where
     lappend notes [format "The least tail voltage, with both inputs at 28 mV, is %.0f mV at %s, %s V, %s C." \
         [expr {1000 * $tail}] [dict get $where process] [dict get $where vdd] [dict get $where temp]]
-    lassign $slowest delay where
+    lassign [slowest $table $sizes] delay where
     lappend notes [format "The hand delay at 1 LSB overdrive is longest at %s, %s V, %s C, with %.0f ns against\
         the %.0f ns budget and the %.0f ns row." [dict get $where process] [dict get $where vdd] \
         [dict get $where temp] [expr {1e9 * $delay}] [expr {1e9 * $delay_budget}] [expr {1e9 * $delay_row}]]
