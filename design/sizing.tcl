@@ -156,12 +156,17 @@ proc sizing::main {arguments} {
     variable budget_aim
     variable tolerance
     set command [lindex $arguments 0]
-    if {$command ni {size check} || ($command eq "check" && [llength $arguments] != 2) ||
+    if {$command ni {size check} || ($command eq "check" && [llength $arguments] ni {2 3}) ||
             ($command eq "size" && [llength $arguments] != 1)} {
-        error "usage: tclsh design/sizing.tcl size | check WORKDIR"
+        error "usage: tclsh design/sizing.tcl size | check WORKDIR ?BLOCK?"
     }
     set table [ekv::load]
     set all [size_all $table]
+    if {[llength $arguments] == 3} {
+        set block [lindex $arguments 2]
+        if {![dict exists $all $block]} {error "no sizing block '$block'; the blocks are [dict keys $all]"}
+        set all [dict create $block [dict get $all $block]]
+    }
     if {$command eq "check"} {
         set work [file normalize [lindex $arguments 1]]
         if {[string first $sizing::root/ $work/] == 0} {error "the work folder $work lies inside the repository"}
