@@ -15,7 +15,6 @@ namespace eval sizing {
     variable blocks {reference ramp comparator}
     variable budget_limit 20e-6
     variable budget_aim 14e-6
-    variable code_width 6.0e-3
     variable sized [file join [file dirname $sizing_here] design sized]
 }
 
@@ -66,35 +65,6 @@ proc sizing::budget {all} {
         }
     }
     return [list $rows $total]
-}
-
-# Half the largest trim step: one unit of the base when the trim is at its least.
-proc sizing::trim_error {} {
-    return [expr {0.5 / $sizing::ramp::base_units}]
-}
-
-# Slope drift and ramp start at every check point; the trim is set at 27 C and 1.8 V of the same corners.
-# The reset switch releases between none and all of its channel charge onto the ramp and its half-size dummy
-# takes back half of it, so the start moves by at most half the channel charge over the ramp capacitance.
-proc sizing::window_rows {table sizes} {
-    set rows {}
-    set unit [dict get $sizes devices reset_switch]
-    set cox [expr {3.9 * 8.854e-12 / 4.148e-9}]
-    foreach point [points] {
-        set trim [dict replace $point vdd 1.8 temp 27]
-        set current [dict get [ramp::currents $table $sizes $point] ramp_current]
-        set base [dict get [ramp::currents $table $sizes $trim] ramp_current]
-        set drift [expr {$current / $base - 1}]
-        set predicted [ramp::predict $table $sizes $point]
-        set vl [dict get $predicted vl_voltage]
-        set start [expr {$vl + $current * [at_point [dict get $sizes vl_ohms] $point]}]
-        set vt [dict get [fet $table $unit $point] vt0]
-        set charge [expr {[dict get $unit w] * [dict get $unit l] * 1e-12 * $cox * ([dict get $point vdd] - $vl - $vt)}]
-        set injection [expr {$charge / 2 / [ramp::capacitance [dict get $point cap]]}]
-        lappend rows [list [point_name $point] $sizing::code_width [trim_error] $drift \
-            [expr {$start - $injection}] [expr {$start + $injection}]]
-    }
-    return $rows
 }
 
 proc sizing::window_table {rows} {
@@ -202,12 +172,12 @@ proc sizing::main {arguments} {
     lappend report [format "total %.2f uA against %.0f uA, aiming at %.0f uA" [expr {$total * 1e6}] \
         [expr {$budget_limit * 1e6}] [expr {$budget_aim * 1e6}]] ""
     lappend report "== full-scale window, resistor temperature coefficient of the kit's ngspice library"
-    lappend report {*}[window_table [window_rows $table [dict get $all ramp]]] ""
+    lappend report {*}[window_table [ramp::window_rows $table [dict get $all ramp]]] ""
     # the same sizes as signoff's combined models would run them, with no resistor coefficient
     set sizing::resistor_law combined
     set sizing::reference::solved [dict create]
     lappend report "== full-scale window, no resistor temperature coefficient (the combined models that signoff runs)"
-    lappend report {*}[window_table [window_rows $table [dict get $all ramp]]] ""
+    lappend report {*}[window_table [ramp::window_rows $table [dict get $all ramp]]] ""
     set sizing::resistor_law library
     set sizing::reference::solved [dict create]
     write_file [file join $sized report.txt] $report

@@ -2,6 +2,8 @@
 
 source [file join [file dirname [file normalize [info script]]] reference.tcl]
 source [file join $sizing::root design ramp_cap.tcl]
+source [file join [file dirname [file normalize [info script]]] check.tcl]
+source [file join $sizing::root design window.tcl]
 
 namespace eval sizing::ramp {
     # W = 6.0 mV at the input is 1.2 mV at the comparator in one 100 ns clock
@@ -12,14 +14,15 @@ namespace eval sizing::ramp {
     variable vl_target 0.0215
     variable vl_current 1e-6
     variable ramp_level 0.15
+    variable code_width 6.0e-3
     # follower gate and junctions on the ramp net (design review row 6) and the array's wiring share
     variable gate_farad 60e-15
     variable wiring 0.014
     variable devices {
         unit          {model pfet_01v8 w 4 l 4 fingers 1}
         diode         {model pfet_01v8 w 76 l 4 fingers 19}
-        sum_diode     {model nfet_01v8 w 128 l 4 fingers 32}
-        sum_cascode   {model nfet_01v8 w 128 l 4 fingers 32}
+        sum_diode     {model nfet_01v8 w 256 l 4 fingers 64}
+        sum_cascode   {model nfet_01v8 w 256 l 4 fingers 64}
         sink          {model nfet_01v8 w 4 l 4 fingers 1}
         sink_cascode  {model nfet_01v8 w 4 l 4 fingers 1}
         cascode       {model pfet_01v8 w 4 l 4 fingers 1}
@@ -98,7 +101,25 @@ proc sizing::ramp::size {table} {
     set per_finger [expr {[dict get [sizing::reference::solve $table $reference [sizing::tt]] ptat_current] /
         [dict get $reference devices mirror_diode fingers]}]
     set sizes [dict create reference $reference devices $devices]
-    dict set sizes sum [ramp_mix $table $sizes 8]
+    # V_L: a mix whose I R holds still over temperature, into one wide unit
+    set fingers [expr {int(round($vl_current / $per_finger))}]
+    dict set sizes vl [mix $table $reference $fingers $vl_target voltage]
+    lassign [dict get $sizes vl] vl_ptat vl_comp
+    set current [mixed $table $reference $vl_ptat $vl_comp $vl_target 27 current]
+    set l [sizing::unit_length wide [expr {$vl_target / $current}] 1]
+    dict set sizes resistors vl [dict create model res_xhigh_po_1p41 w 1.41 l $l units 1]
+    dict set sizes vl_ohms [sizing::resistance wide $l 1]
+    # the sum's mix: the flattest at tt, then the neighbour with the widest window
+    set total 16
+    lassign [ramp_mix $table $sizes $total] flattest
+    set best {}
+    for {set ptat [expr {max(0, $flattest - 1)}]} {$ptat <= min($total, $flattest + 1)} {incr ptat} {
+        set trial [dict replace $sizes sum [list $ptat [expr {$total - $ptat}]]]
+        set worst [window::worst [window_rows $table $trial]]
+        set least [expr {min([lindex [dict get $worst top_mv] 0], [lindex [dict get $worst bottom_mv] 0])}]
+        if {$best eq "" || $least > [lindex $best 1]} {set best [list $ptat $least]}
+    }
+    dict set sizes sum [list [lindex $best 0] [expr {$total - [lindex $best 0]}]]
     # ramp diode units that centre the corner spread in the trim's span
     set most [expr {$base_units + (1 << $trim_bits) - 1}]
     set centre [expr {sqrt($base_units * $most)}]
@@ -111,21 +132,13 @@ proc sizing::ramp::size {table} {
     set low [expr {$least * (1 - 3 * $ramp_sigma)}]
     set high [expr {$greatest * (1 + 3 * $ramp_sigma)}]
     dict set sizes code [expr {int(round([units_needed $table $sizes [sizing::tt]])) - $base_units}]
-    # V_L: a mix whose I R holds still over temperature, into one wide unit
-    set fingers [expr {int(round($vl_current / $per_finger))}]
-    dict set sizes vl [mix $table $reference $fingers $vl_target voltage]
-    lassign [dict get $sizes vl] vl_ptat vl_comp
-    set current [mixed $table $reference $vl_ptat $vl_comp $vl_target 27 current]
-    set l [sizing::unit_length wide [expr {$vl_target / $current}] 1]
-    dict set sizes resistors vl [dict create model res_xhigh_po_1p41 w 1.41 l $l units 1]
-    dict set sizes vl_ohms [sizing::resistance wide $l 1]
     set tt [predict $table $sizes [sizing::tt]]
     dict set sizes currents [dict create ramp_sum [dict get $tt sum_current] ramp [dict get $tt ramp_current] \
         vl [dict get $tt vl_current]]
     lassign [dict get $sizes sum] sum_ptat sum_comp
     dict set sizes notes [list \
         [format "The ramp's sum takes %d PTAT and %d compensating fingers of the reference's copies, %.1f nA at tt,\
-            and its sink passes one thirty-second of it to a ramp diode of %d units." $sum_ptat $sum_comp \
+            and its sink passes one sixty-fourth of it to a ramp diode of %d units." $sum_ptat $sum_comp \
             [expr {[dict get $tt sum_current] * 1e9}] $units] \
         [format "The ramp needs %.1f to %.1f units of the trim at 27 C and 1.8 V over the process, resistor and\
             capacitor corners (least at %s, greatest at %s). With %.0f %% sigma of mismatch at three sigma that is\
@@ -140,6 +153,37 @@ proc sizing::ramp::size {table} {
             [format %.2f [expr {1.62 - [dict get [predict $table $sizes [dict create process ss vdd 1.62 temp -40 res high cap high]] leg_drain]}]] V\
             at ss, 1.62 V and -40 C, with no bias branch."]
     return $sizes
+}
+
+# Half the largest trim step: one unit of the base when the trim is at its least.
+proc sizing::ramp::trim_error {} {
+    variable base_units
+    return [expr {0.5 / $base_units}]
+}
+
+# Slope drift and ramp start at every check point; the trim is set at 27 C and 1.8 V of the same corners.
+# The reset switch releases between none and all of its channel charge onto the ramp and its half-size dummy
+# takes back half of it, so the start moves by at most half the channel charge over the ramp capacitance.
+proc sizing::ramp::window_rows {table sizes} {
+    variable code_width
+    set rows {}
+    set unit [dict get $sizes devices reset_switch]
+    set cox [expr {3.9 * 8.854e-12 / 4.148e-9}]
+    foreach point [sizing::points] {
+        set trim [dict replace $point vdd 1.8 temp 27]
+        set current [dict get [currents $table $sizes $point] ramp_current]
+        set base [dict get [currents $table $sizes $trim] ramp_current]
+        set drift [expr {$current / $base - 1}]
+        set predicted [predict $table $sizes $point]
+        set vl [dict get $predicted vl_voltage]
+        set start [expr {$vl + $current * [sizing::at_point [dict get $sizes vl_ohms] $point]}]
+        set vt [dict get [sizing::fet $table $unit $point] vt0]
+        set charge [expr {[dict get $unit w] * [dict get $unit l] * 1e-12 * $cox * ([dict get $point vdd] - $vl - $vt)}]
+        set injection [expr {$charge / 2 / [capacitance [dict get $point cap]]}]
+        lappend rows [list [sizing::point_name $point] $code_width [trim_error] $drift \
+            [expr {$start - $injection}] [expr {$start + $injection}]]
+    }
+    return $rows
 }
 
 # Units of the trim needed for the target slope at POINT; the unit current moves with the corner.
