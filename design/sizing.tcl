@@ -171,8 +171,11 @@ proc sizing::main {arguments} {
     }
     lappend report [format "total %.2f uA against %.0f uA, aiming at %.0f uA" [expr {$total * 1e6}] \
         [expr {$budget_limit * 1e6}] [expr {$budget_aim * 1e6}]] ""
-    lappend report "== full-scale window, resistor temperature coefficient of the kit's ngspice library"
+    lappend report [format "== full-scale window at W = %.2f mV and q = %.2f %%, resistor temperature coefficient of\
+        the kit's ngspice library" [expr {$ramp::code_width * 1e3}] [expr {[ramp::trim_error] * 100}]]
     lappend report {*}[window_table [ramp::window_rows $table [dict get $all ramp]]] ""
+    lappend report "== the same with V0 at the band's ends, 19 mV for the top and 24 mV for the bottom"
+    lappend report {*}[window_table [ramp::window_rows $table [dict get $all ramp] 1]] ""
     # the same sizes as signoff's combined models would run them, with no resistor coefficient
     set sizing::resistor_law combined
     set sizing::reference::solved [dict create]

@@ -8,10 +8,13 @@ Rows 11 and 12 are two cases from a second review, filed as an issue, which we w
 come from *Design review of the architecture*, section Review of the architecture, third version, and their fixes
 are in version 3 of *Tunrung architecture*. The figures in rows 13 to 15 are the reviewer's unless a sentence
 says that we worked them here. Rows 16 and 17 are ours, found while we built the ramp capacitor and the input
-divider, and their figures come from the runs they name. Apart from the tail headroom run of row 12, the
-mirror law of row 7 and the passive cells of rows 16 and 17, no bench or test of the column is built yet, so
-each row names the one that will cover it by its name in *Tunrung architecture*, section Verification, and
-marks it "not built yet".
+divider, and rows 18 to 21 are ours from the hand sizing (*Hand sizing of the column* in doc/sizing.rst names its
+runs). Their figures come from the runs they name. Rows 22 to 28 come from a review of the change that row 20
+proposes. One reviewer who had no part in the plan read *Tunrung architecture* and the proposed change with its
+predicted drift and ramp start, and worked the window, the trim's reach and the search at the worst corner by hand
+and with short scripts of its own. The figures in rows 22 to 28 are the reviewer's unless a sentence says that we
+worked them here. Rows that name no run or test that exists mark the one that will cover them, by its name in
+*Tunrung architecture*, section Verification, as "not built yet".
 
 .. list-table::
    :header-rows: 1
@@ -29,15 +32,18 @@ marks it "not built yet".
      - high
      - The first stage is folded into pFET current sources. The delay and linearity rows run every corner at -40,
        27 and 125 C, so ss at -40 C and 1.62 V is in CI.
-     - Not built yet: the comparator_delay and linearity benches at ss, -40 C and 1.62 V, and the hand sizing
-       check.
+     - The hand sizing check (``tclsh design/sizing.tcl check WORK comparator``), which holds the tail and folded
+       node voltages of the sized first stage at every check point. Not built yet: the comparator_delay and
+       linearity benches at ss, -40 C and 1.62 V.
    * - 2
      - The follower compressed at cold and low supply. At -40 C and 1.62 V its gain was 0.76 at 0.2 V, 0.41 at
        0.35 V and 0.17 at 0.45 V, while the ramp top lay at 0.45 to 0.73 V.
      - high
      - The input is divided by five, the followers run in deep subthreshold, and their gain must be at least 0.5
        up to 292 mV, the top of the judged range.
-     - Not built yet: the hand sizing check and the linearity bench at ss, -40 C.
+     - The follower gain in the hand sizing (least 0.799 at 292 mV at sf, 1.62 V, -40 C) and its check against the
+       schematic at every check point, and the follower crossing (``tclsh design/crossings/run.tcl WORK``) at sf and
+       fs. Not built yet: the linearity bench at ss, -40 C.
    * - 3
      - Without trim the full scale spread over 0.7 to 1.5 of nominal. At ff only about 110 codes fell inside the
        range, and DNL in the average code width hid a code 1.35 LSB wide.
@@ -167,8 +173,10 @@ marks it "not built yet".
        -40 and 125 C, with the comparator_delay and linearity benches held to the same limits. fs at 1.62 V and 125 C is the tail's worst point. sf at 1.62 V and -40 C is the followers' worst point for
        compliance at the top of the ramp, since its follower VSG there is 25 mV above that at ss. The hand sizing
        check predicts the tail voltage at both.
-     - The tail headroom run in this row, for single devices. Not built yet: the crossing study with the
-       comparator_delay and linearity benches at sf and fs. The case stays open with the crossing study.
+     - The tail headroom run in this row, for single devices, and the hand sizing, which predicts the least tail
+       voltage of the sized comparator at fs, 1.62 V and 125 C and checks it against the schematic. Not built yet:
+       the crossing study with the comparator_delay and linearity benches at sf and fs. The case stays open with the
+       crossing study.
    * - 13
      - The full-scale window had no room for the ramp start to move or for the half step of the trim search.
        At 27 C with a ramp start of 23 mV the search settled on a code width of 5.725 mV, and at 125 C with the
@@ -183,8 +191,8 @@ marks it "not built yet".
      - The window is written with the ramp start V0 and the search error q. V0 is measured on a ramp in steady
        conversion and held to 19 to 24 mV at every corner and temperature, and the trim aims at a code width of
        6.0 mV, a full scale of 1.49 V over 248 clocks.
-     - Not built yet: the linearity bench's range_margin row at ss and ff at 125 C, and the window worked per
-       corner and temperature in the hand sizing.
+     - The window worked at every check point in design/sized/report.txt (``tclsh design/sizing.tcl size``), with
+       rows 20, 23 and 24. Not built yet: the linearity bench's range_margin row at ss and ff at 125 C.
    * - 14
      - The reset did not put the ramp back to V_L within its 8 clocks. With 0.5 uA flowing into a V_L source of
        about 46 kOhm and an nfet switch of 0.42 by 2 um, the ramp start rose by 10.4 mV at ss and 125 C. A 2 by
@@ -196,8 +204,9 @@ marks it "not built yet".
        V_L comes from a source of low impedance, and a half-size dummy switch takes the injected charge. Benches
        judge the last of at least two conversions, and the behavioural loop takes V0 from a transistor-level reset
        run of the extracted core.
-     - Not built yet: the reset bench (three conversions of the extracted ramp at every corner and temperature,
-       V0 of the last), and the transitions bench judged on its second conversion.
+     - The hand sizing's V_L source (about 1 uA into 20.0 kOhm, checked against the schematic) and its predicted
+       V0 band in design/sized/report.txt. Not built yet: the reset bench (three conversions of the extracted ramp at
+       every corner and temperature, V0 of the last), and the transitions bench judged on its second conversion.
    * - 15
      - A trim search on a single input near 1.4 V ties the code width to the ramp start, and then needs a span of
        2.65 where the trim had 2.62. A slow part at three sigma low with a ramp start of 18 mV ended at the top
@@ -211,15 +220,21 @@ marks it "not built yet".
        kit's combined models, whose continuous res_xhigh_po gives the body's tc1 only on its .model line, while
        the body's value depends on node voltages. One divider unit of 1.41 x 54.125 um there changes by less than 0.1 % from
        -40 to 125 C, while the kit's ngspice library gives +11.0 % and -11.8 % about 27 C, the figures of
-       *Tunrung architecture*, section Full scale and trim. We have not found why the coefficient is dropped.
-       The divider is a ratio and does not notice, but the reference current n UT ln(K)/R and the compensating
-       VGS/R branch are sized on the coefficient, so what signoff judges at -40 and 125 C would not be the
-       circuit we size.
+       *Tunrung architecture*, section Full scale and trim. The cause is ngspice's: it drops a .model card's tc1
+       and tc2 on a resistor whose value is an expression of node voltages, and keeps them as instance parameters,
+       which is how the kit's ngspice library gives them. The divider is a ratio and does not notice, but the
+       reference and the compensating VGS/R branch are sized on the coefficient. The sized ramp drifts -4.45 % at
+       -40 C and 125 C at tt with the coefficient, and +6.7 % and -17.5 % without it, where the window's top margin
+       falls to -17.3 mV at sf, 1.98 V and 125 C.
      - high
-     - None yet. The hand sizing and the reference must be worked with the models that signoff runs, or the
-       difference resolved before the reference is designed.
-     - tests/res_temperature.test, which runs one unit in both model sets. Its case for the combined models is
-       a listed miss in tests/misses.
+     - The sizing designs to the kit's ngspice-library coefficient, the physical one, and its check decks stand the
+       reference's resistors in with ideal resistors that carry it. The report also works the window without it,
+       as signoff's runs will see the circuit. The rows that judge drift at -40 and 125 C on the core (range margin,
+       reference drift) will need a 'tool:' row in signoff/pending until the kit's combined models carry the
+       coefficient, with our own run in the library's coefficient standing in.
+     - tests/res_temperature.test, which runs one unit in both model sets (its combined case is a listed miss in
+       tests/misses) and shows the ngspice behaviour on three plain resistors. The window without the coefficient in
+       design/sized/report.txt.
    * - 17
      - Magic's extraction counts metal4 over a MiM plate as capacitance to the bottom plate. Its sky130A tech
        orders the MiM layer after metal5, so the top plate does not shield metal4 from metal3, and metal4 over
@@ -230,9 +245,111 @@ marks it "not built yet".
        1.2 to 1.6 % above the units, nearly all from the lanes beside the bottom plate.
      - The ramp_cap bench's ramp_wiring row and the step after signoff run that checks the 16 units against
        the hand sum.
+   * - 18
+     - Equation (1) with one kappa and one VT0 from the bulk does not describe a device whose source is off its
+       bulk. With the source 0.2 V above the bulk at tt and 27 C, the first table gave 0.33 to 0.35 of a 10 um
+       nfet_01v8's simulated current and 0.13 to 0.19 of a pfet_01v8's, because the kit's kappa rises as the
+       source leaves the bulk. The first sizing of the beta multiplier, whose wide side sits on 64 mV, then
+       predicted its current 15 to 20 % low, and the ramp cascode's source 17 % off.
+     - medium
+     - The fit also takes kappa and VT0 at sources of 0.2 to 0.8 V from the bulk with Ith and sigma held, and the
+       equations interpolate them. With the source 0.2 V up the table gives 0.949 to 0.982 of the nFET's current
+       and 0.992 to 1.115 of the pFET's.
+     - ``tclsh design/ekv.tcl width WORK`` and its case in tests/ekv.test. At 0.5 V the pFET is 1.152, which is
+       the listed miss ekv-width-raised. ``tclsh design/sizing.tcl check WORK`` holds the reference within 7.3 %
+       and the ramp source within 9.2 % at every check point.
+   * - 19
+     - The ramp's sink mirror is not ratioed over temperature and supply. The first sizing left the sink's drain
+       at 4 to 5 UT while the sum diode's drain sat at its gate, so the drain term moved the ratio by 7 % from -40
+       to 125 C. The sink's drain followed VDD through the ramp's pFET diode, and the ramp current moved 6.4 %
+       from 1.62 to 1.98 V at sf and 27 C in the first check run.
+     - medium
+     - The sink and the sum diode each sit under an nMOS cascode of the same density with the reference's nMOS gate
+       as their gate, so both drains match and stay still with VDD. The next check run moved the ramp current
+       1.0 % from 1.62 to 1.98 V and held it within -3.2 and +2.5 % of 27 C at tt.
+     - ``tclsh design/sizing.tcl check WORK`` on the ramp block, whose deck holds both cascodes.
+   * - 20
+     - The ramp slope's drift is concave in temperature and has a supply term. The predicted drift after a 27 C,
+       1.8 V trim is -4.45 % at -40 C and -4.46 % at 125 C at tt, and -7.80 % at ss, 1.62 V and -40 C. At the
+       target code width of 6.0 mV the window's top range margin there is 10.48 mV, under the specification's
+       12 mV. No mix of the two reference currents removes the curvature, because both ends fall.
+     - high
+     - Proposed: aim the trim at W = 6.1 mV. Each 0.1 mV of W adds about 4.6 mV to the top margin and takes
+       0.02 mV from the bottom. The proposal went through a review, whose findings follow this table.
+     - The window in design/sized/report.txt, from ``tclsh design/sizing.tcl size``. Not built yet: the
+       linearity bench's range_margin row at ss, sf and fs at -40 C and 1.62 V.
+   * - 21
+     - The kit's pfet_01v8 has a hump in its subthreshold slope, about 0.79 below 1e-10 A and about 0.45 from
+       1e-9 to 1e-7 A at W = 4 um. The fit then gives a pFET kappa of 0.47, 0.56 and 0.75 and an Ith that falls
+       tenfold from -40 to 125 C, and the comparator's pFET diodes in moderate inversion at 125 C were predicted
+       up to 125 % off.
+     - medium
+     - FILL
+     - FILL
+   * - 22
+     - The proposed change predicted the ramp start V0 from 19.66 to 24.31 mV over the check points, while the
+       plan holds V0 to 19 to 24 mV. The spread of 4.65 mV fits in the band, but the reset bench would fail at
+       24.31 mV.
+     - medium
+     - V_L moves down from 21.5 to 21.0 mV, so that the predicted spread lies inside the band.
+     - The V0 columns of the window in design/sized/report.txt. Not built yet: the reset bench.
+   * - 23
+     - The window was worked with each point's predicted V0, while the plan's inequalities take V0 at the band's
+       ends. With V0 = 19 mV the top margin at W = 6.0 mV and ss, 1.62 V, -40 C is 8.68 mV, not 10.48 mV.
+     - medium
+     - The report works the window both ways, with the predicted V0 and with 19 and 24 mV.
+     - The second window table in design/sized/report.txt.
+   * - 24
+     - The two-point search lands further from its target than half a trim step. The difference of the two codes
+       is a whole number near 1000 / 6.1 = 164, so one code is 0.61 % of the width, and the worst landing error is
+       1.93 % rather than 1.316 %. The reviewer's search model gave -1.55 % to +1.79 % over its input pairs, which
+       leaves 12.53 mV at the top at W = 6.1 mV and 0.19 points of margin for leg mismatch and noise.
+     - medium
+     - The trim error q is half the largest step plus one code of the search, 1.93 % at W = 6.15 mV, and the trim
+       aims at W = 6.15 mV. The reviewer's arithmetic gives 13.72 mV at the top, 14.41 mV at the bottom and
+       +0.367 LSB of DNL from gain there.
+     - The window in design/sized/report.txt. Not built yet: the trim search's unit tests and the trim_mismatch
+       study with leg mismatch.
+   * - 25
+     - Raising the target narrows the trim's reach at the slow end unless the unit current rises with it. For a
+       part 5 % beyond reach the nearest-width search picked code 1 with a true width of 2.24 mV, because the 1.3 V
+       conversion read 255 and the measured width still looked right.
+     - medium
+     - The sizing centres the units needed for the new target in the span, which raises the unit current by the
+       same ratio. The trim search must treat a 255 during the search as too little current and flag a part that
+       ends at code 0 or 63.
+     - The trim span note in design/sized/report.txt. Not built yet: the trim search and its unit tests.
+   * - 26
+     - The plan does not say that the two trim conversions are steady ones. The first conversion after the
+       operating point starts 5 to 10 mV low (row 14), and 5 mV of difference between the two conversions is 4.1
+       codes of 164, a 2.5 % error that takes the top margin to 6.23 mV.
+     - medium
+     - Each search input is converted at least twice for each trial code, and the last conversion counts.
+     - Not built yet: the trim search and the trim_mismatch study.
+   * - 27
+     - The drift table of the change left out ff at 1.62 V and 125 C, one of the architecture's crossings, and the
+       trim_mismatch study runs at ss and ff only, not at 1.62 V and -40 C where the top margin is least. Its
+       samples also carry comparator offset, 4 mV of which takes 13.18 mV to 9.18 mV.
+     - medium
+     - The trim_mismatch study adds 1.62 V and -40 C and judges each sample against the range margin less its own
+       offset.
+     - Not built yet: the trim_mismatch study. The check points of the sizing do not hold ff at 1.62 V.
+   * - 28
+     - Nothing in the control forces codes 248 to 254 never to occur. With up to 80 ns of comparator delay in a
+       100 ns clock, a crossing late in ramp clock 247 can reach the flip-flops after RAMP_RST rises and latch
+       248. This touches only inputs above 1.46 V.
+     - low
+     - The control maps a decision after the last counted edge to 255, and its Icarus tests put CMP edges and short
+       pulses in the last two ramp clocks and the first reset clocks.
+     - Not built yet: the control RTL and its Icarus tests.
 
 The first review also found no fault in divider, kT/C and ramp noise, reset-switch leakage, area, or the mismatch
 budgets of 2 % for the mirror and 2 mV for the comparator. It did not show whether CI fits in 60 minutes, so only
 the transitions bench runs transistor-level conversions. The review of version 3 found no fault in the naming of
 the kit's skewed sections or in the follower gain at 292 mV, and did not run start-up, comparator delay or offset,
-or the reset at the skewed sections.
+or the reset at the skewed sections. The review of the change of row 20 found no fault in the DNL from gain at
+6.1 mV (+0.348 LSB, +0.354 LSB with its worst landing error), the bottom margin (14.43 mV at V0 = 24.31 mV), the
+widest code (6.349 mV, at least 189 codes over the range), missing codes, the follower's compression at cold and
+low supply (the ramp top 308.5 mV there), or the reference's temperature law (2.149 over the range, and VGS/R
+rising 4.5 %). It pointed at two labelling slips in the change's summary and at the plan's "+0.15 LSB", which is
+0.145 LSB.

@@ -76,8 +76,11 @@ signoff runs drop it, which design review row 16 explains.
 The ramp source and V_L
 -----------------------
 
-The ramp's current is a sum of PTAT and compensating fingers into an nMOS diode. A sink of one thirty-second of
-that diode feeds the ramp's pFET diode, and the trimmed legs of 4 by 4 um mirror it. The sum diode and the sink
+The ramp's current is a sum of 4 PTAT and 12 compensating fingers, 519 nA at tt, into an nMOS diode. A sink of one
+sixty-fourth of that diode feeds the ramp's pFET diode of 19 units, and the trimmed legs of 4 by 4 um mirror it.
+The sizing takes the mix that is flattest at tt over temperature, then the neighbour whose window is widest. Both
+ends fall, by 4.45 % at tt, so the drift is a curvature that no mix of the two currents removes (design review
+row 20). The sum diode and the sink
 each sit under an nMOS cascode at the same density, with the reference's nMOS gate as the cascodes' gate. The
 sink's drain then matches the diode's at every temperature and stays still with VDD. Without the cascodes the
 first check of these sizes showed the sink's ratio moving by 7 % over temperature and the ramp current by 6.4 %
@@ -88,15 +91,15 @@ at least 0.45 V at ss, 1.62 V and -40 C with no bias branch. Two nMOS switches s
 ramp or to V_L, which serves as the dump node, so that the source and its cascode stay biased during reset. The
 reset switch is 0.42 by 1 um with a dummy of 0.42 by 0.5 um.
 
-V_L is a mix of 17 PTAT and 15 compensating fingers into one 20.5 kOhm res_xhigh_po unit. The mix is the one
+V_L is a mix of 17 PTAT and 15 compensating fingers, 1.05 uA, into one 20.0 kOhm res_xhigh_po unit, 21.0 mV at tt. The mix is the one
 whose I R, not its I, holds over temperature, and the resistor ratio cancels the resistor's corner. The ramp start
 is predicted as V_L plus the dumped ramp current through that unit, give or take half the reset switch's channel
-charge over the ramp capacitance (at most 1.24 mV).
+charge over the ramp capacitance, which bounds what the switch and its half-size dummy leave at release.
 
-The trim spans 38 to 101 units. The ramp diode of 19 units centres the units needed for W = 6.0 mV over every
-process, resistor and capacitor corner at 27 C and 1.8 V, 43.2 to 87.2 units, in that span. Three sigma of a 3 %
-ramp-current mismatch (the architecture's estimate, not measured here) widens that to 39.3 to 95.1 units. The
-trim sits at code 24 at tt.
+The trim spans 38 to 101 units and aims at a code width of W = 6.15 mV at the input (design review rows 20 and
+24). The ramp diode of 19 units centres the units needed for it over every process, resistor and capacitor corner
+at 27 C and 1.8 V, 44.3 to 89.4 units, in that span. Three sigma of a 3 % ramp-current mismatch (the architecture's
+estimate, not measured here) widens that to 40.3 to 97.5 units. The trim sits at code 26 at tt.
 
 The comparator
 --------------
@@ -158,3 +161,59 @@ total                              9.33 uA
 
 The column's predicted analog current is 9.33 uA, under the 14 uA aim and the specification's 20 uA. The
 inverter and the control logic are not in it.
+
+Full-scale window
+-----------------
+
+The trim is set at 27 C and 1.8 V, and the drift d at each check point is the ramp current there against the
+current at 27 C and 1.8 V with the same process, resistor and capacitor corners. The capacitor has no
+temperature coefficient in the model, so the slope drifts with the current alone. The search's landing error q is
+half the largest trim step (1/76) plus one code of the difference between the codes at 0.3 and 1.3 V
+(6.15 mV / 1 V), 1.93 % in all. The window is worked with the predicted ramp start at each point and again with V0
+at the band's ends, as the architecture's inequalities take it. The limits are the specification's 12 mV range
+margin and 0.5 LSB of DNL.
+
+The figures come from ``tclsh design/sizing.tcl size``, whose report is design/sized/report.txt.
+
+==================================  =========  ===============  ========  ========  ========
+Point                               d (%)      V0 (mV)          Top (mV)  Bottom    DNL from
+                                                                          (mV)      gain (LSB)
+==================================  =========  ===============  ========  ========  ========
+tt, 1.8 V, -40 C                    -4.45      20.46 to 22.28   25.14     16.53     0.278
+tt, 1.8 V, 27 C                     0.00       20.62 to 22.47   38.57     16.28     0.337
+tt, 1.8 V, 125 C                    -4.45      20.22 to 22.13   24.92     16.67     0.278
+ss, 1.62 V, -40 C, res, cap high    -7.80      20.33 to 21.65   15.02     17.19     0.233
+ss, 1.62 V, 27 C, res, cap high     -2.27      20.68 to 22.03   31.88     16.74     0.307
+ss, 1.62 V, 125 C, res, cap high    -4.11      20.52 to 21.93   26.23     16.87     0.282
+ff, 1.98 V, -40 C, res, cap low     -1.50      20.52 to 22.96   34.00     15.81     0.317
+ff, 1.98 V, 27 C, res, cap low      2.19       20.62 to 23.09   45.10     15.63     0.367
+ff, 1.98 V, 125 C, res, cap low     -4.79      19.95 to 22.50   23.62     16.31     0.273
+sf, 1.62 V, -40 C                   -7.30      19.21 to 20.79   15.40     18.05     0.240
+sf, 1.62 V, 27 C                    -2.23      19.60 to 21.21   30.90     17.56     0.308
+sf, 1.62 V, 125 C                   -3.67      19.71 to 21.39   26.72     17.41     0.288
+sf, 1.98 V, -40 C                   -1.17      19.95 to 22.10   34.40     16.66     0.322
+sf, 1.98 V, 27 C                    2.25       20.07 to 22.24   44.71     16.48     0.367
+sf, 1.98 V, 125 C                   -5.19      19.36 to 21.61   21.84     17.20     0.268
+fs, 1.62 V, -40 C                   -7.69      20.90 to 22.38   15.93     16.46     0.235
+fs, 1.62 V, 27 C                    -2.22      21.19 to 22.71   32.53     16.06     0.308
+fs, 1.62 V, 125 C                   -3.80      21.08 to 22.66   27.71     16.14     0.287
+fs, 1.98 V, -40 C                   -1.48      21.73 to 23.78   35.25     14.98     0.317
+fs, 1.98 V, 27 C                    2.16       21.71 to 23.79   46.09     14.93     0.366
+fs, 1.98 V, 125 C                   -5.26      20.73 to 22.88   22.99     15.93     0.267
+==================================  =========  ===============  ========  ========  ========
+
+=========================================  ===========================  ===========================  ==========
+Window                                     Least top margin             Least bottom margin          Greatest DNL
+=========================================  ===========================  ===========================  ==========
+predicted V0                               15.02 mV, ss 1.62 V -40 C    14.93 mV, fs 1.98 V 27 C     0.367 LSB
+V0 at 19 and 24 mV                         13.69 mV, ss 1.62 V -40 C    14.72 mV, sf 1.98 V 27 C     0.367 LSB
+predicted V0, no resistor coefficient      -17.29 mV, sf 1.98 V 125 C   14.69 mV, fs 1.98 V -40 C    0.477 LSB
+=========================================  ===========================  ===========================  ==========
+
+The window closes at every check point with the kit's ngspice-library coefficient, both ways. The drift is
+larger than the architecture's 5 % target at 1.62 V and -40 C (7.3 to 7.8 %), where the supply's 2.2 % adds to
+the temperature curvature, and it is the target W of 6.15 mV in place of 6.0 mV that keeps the top margin. We
+propose to reduce the drift rather than rely on the target alone. A third branch with an upward curvature (a
+subthreshold current whose gate voltage is PTAT) would take out the curvature, and cascodes on the reference's
+pFET copies would take out most of the supply term. Without the coefficient, as signoff's combined models run
+the circuit, the ramp falls 17.5 % at 125 C and the top margin goes negative (design review row 16).

@@ -6,15 +6,17 @@ source [file join [file dirname [file normalize [info script]]] check.tcl]
 source [file join $sizing::root design window.tcl]
 
 namespace eval sizing::ramp {
-    # W = 6.0 mV at the input is 1.2 mV at the comparator in one 100 ns clock
-    variable slope [expr {1.2e-3 / 100e-9}]
+    # the trim's target code width at the input (design review row 20), a fifth of it at the comparator a clock
+    variable code_width 6.15e-3
+    variable slope [expr {$code_width / 5 / 100e-9}]
+    # the two-point search's inputs
+    variable search_inputs {0.3 1.3}
     variable base_units 38
     variable trim_bits 6
     variable ramp_sigma 0.03
-    variable vl_target 0.0215
+    variable vl_target 0.0210
     variable vl_current 1e-6
     variable ramp_level 0.15
-    variable code_width 6.0e-3
     # follower gate and junctions on the ramp net (design review row 6) and the array's wiring share
     variable gate_farad 60e-15
     variable wiring 0.014
@@ -155,16 +157,22 @@ proc sizing::ramp::size {table} {
     return $sizes
 }
 
-# Half the largest trim step: one unit of the base when the trim is at its least.
+# The search's landing error: half the largest trim step, one unit of the base when the trim is at its least, and
+# one code of the difference between the two search inputs' codes (design review row 24).
 proc sizing::ramp::trim_error {} {
     variable base_units
-    return [expr {0.5 / $base_units}]
+    variable code_width
+    variable search_inputs
+    lassign $search_inputs low high
+    return [expr {0.5 / $base_units + $code_width / ($high - $low)}]
 }
 
 # Slope drift and ramp start at every check point; the trim is set at 27 C and 1.8 V of the same corners.
 # The reset switch releases between none and all of its channel charge onto the ramp and its half-size dummy
 # takes back half of it, so the start moves by at most half the channel charge over the ramp capacitance.
-proc sizing::ramp::window_rows {table sizes} {
+# With EDGES the rows take V0 at the band's ends, 19 and 24 mV, as the architecture's inequalities do; without, the
+# predicted start at each point.
+proc sizing::ramp::window_rows {table sizes {edges 0}} {
     variable code_width
     set rows {}
     set unit [dict get $sizes devices reset_switch]
@@ -180,8 +188,12 @@ proc sizing::ramp::window_rows {table sizes} {
         set vt [dict get [sizing::fet $table $unit $point] vt0]
         set charge [expr {[dict get $unit w] * [dict get $unit l] * 1e-12 * $cox * ([dict get $point vdd] - $vl - $vt)}]
         set injection [expr {$charge / 2 / [capacitance [dict get $point cap]]}]
-        lappend rows [list [sizing::point_name $point] $code_width [trim_error] $drift \
-            [expr {$start - $injection}] [expr {$start + $injection}]]
+        if {$edges} {
+            lappend rows [list [sizing::point_name $point] $code_width [trim_error] $drift 0.019 0.024]
+        } else {
+            lappend rows [list [sizing::point_name $point] $code_width [trim_error] $drift \
+                [expr {$start - $injection}] [expr {$start + $injection}]]
+        }
     }
     return $rows
 }
