@@ -10,21 +10,13 @@ namespace eval sizing::comparator {
     variable gain_limit 0.5
     variable delay_budget 40e-9
     variable delay_row 80e-9
+    # the input's step in the delay run, after the first stage has settled at its idle level
+    variable step_time 100e-9
 
     # Every bias is a reference leg of 0.25 uA at tt, 27 C into a diode of one finger, copied by whole fingers.
     variable leg 0.25e-6
     variable law ptat
 
-    variable check_points {
-        {process tt vdd 1.8 res nom cap nom}
-        {process ss vdd 1.62 res high cap high}
-        {process ff vdd 1.98 res low cap low}
-        {process sf vdd 1.62 res nom cap nom}
-        {process sf vdd 1.98 res nom cap nom}
-        {process fs vdd 1.62 res nom cap nom}
-        {process fs vdd 1.98 res nom cap nom}
-    }
-    variable temperatures {-40 27 125}
     # where the architecture and design review row 12 place the followers' compliance limit
     variable follower_points {
         {process ss vdd 1.62 temp -40 res high cap high}
@@ -49,9 +41,6 @@ namespace eval sizing::comparator {
     # res_xhigh_po sheet resistance in the kit's nominal parameters, Ohm per square
     variable sheet 2000.0
     variable resistor_corners {nom 1.0 high 1.15 low 0.85}
-
-    variable surface 0.86
-    variable gamma 0.5
 }
 
 # Devices and their currents
@@ -63,34 +52,18 @@ proc sizing::comparator::model_point {table sizes name point} {
 }
 
 # Drain current of one named device from node voltages, positive in its normal direction of conduction.
-# Each instance of a matched pair (a and b) is one such device.
+# Each instance of a matched pair (a and b) is one such device. The table's body data carry the source's
+# rise above the bulk, so a pFET is taken from its well at VDD.
 proc sizing::comparator::current {table sizes name point vg vs vd} {
     set device [dict get $sizes devices $name]
     set ekv [model_point $table $sizes $name $point]
     set w [dict get $device w]
     set l [dict get $device l]
     if {[dict get $device model] eq "nfet_01v8"} {
-        return [body_current $ekv $w $l $vg $vs $vd]
+        return [ekv::current $ekv $w $l $vg $vs $vd]
     }
     set vdd [dict get $point vdd]
-    return [body_current $ekv $w $l [expr {$vdd - $vg}] [expr {$vdd - $vs}] [expr {$vdd - $vd}]]
-}
-
-# The table was fitted with the source at the bulk. A device whose source sits above its bulk is taken at
-# its gate-source and drain-source voltages, with the threshold raised by the body effect. The table's own
-# bulk-referenced form moves the threshold by (1/kappa - 1) Vsb, 0.56 V for a follower 0.7 V above its
-# well, where ngspice shows 0.16 V. gamma of 0.5 V^1/2 gives that 0.16 V for the pfet_01v8, and lies within
-# the kit's k1 for its 4 um wide bins (0.37 to 0.61). Psi0 is twice the Fermi potential of the kit's channel
-# doping (ndep 1.7e17 per cm3).
-proc sizing::comparator::body_current {point w l vg vs vd} {
-    variable gamma
-    variable surface
-    if {$vd < $vs} {
-        return [expr {-[body_current $point $w $l $vg $vd $vs]}]
-    }
-    set raised [expr {max($vs, 0.0)}]
-    set shift [expr {$gamma * (sqrt($surface + $raised) - sqrt($surface))}]
-    return [ekv::current $point $w $l [expr {$vg - $vs - $shift}] 0.0 [expr {$vd - $vs}]]
+    return [ekv::current $ekv $w $l [expr {$vdd - $vg}] [expr {$vdd - $vs}] [expr {$vdd - $vd}]]
 }
 
 # Root of FUNCTION (a command prefix taking one voltage) between LOW and HIGH by bisection to 1 uV.
@@ -266,19 +239,6 @@ proc sizing::comparator::extreme {which rows} {
     return $picked
 }
 
-# Every check point as a dict.
-proc sizing::comparator::points {} {
-    variable check_points
-    variable temperatures
-    set points {}
-    foreach corner $check_points {
-        foreach temp $temperatures {
-            lappend points [dict merge $corner [dict create temp $temp]]
-        }
-    }
-    return $points
-}
-
 # Least saturation margin past 4 UT of the folding source and of the cascode over the check points, with
 # both inputs at the bottom of the range, and where it falls.
 proc sizing::comparator::fold_margin {table sizes point} {
@@ -293,7 +253,7 @@ proc sizing::comparator::fold_margin {table sizes point} {
 
 proc sizing::comparator::least_fold_margin {table sizes} {
     set rows {}
-    foreach point [points] {
+    foreach point [sizing::points] {
         lappend rows [list [fold_margin $table $sizes $point] $point]
     }
     return [extreme least $rows]
@@ -388,7 +348,7 @@ proc sizing::comparator::size {table} {
 # The longest hand delay over the check points, and where.
 proc sizing::comparator::slowest {table sizes} {
     set rows {}
-    foreach point [points] {
+    foreach point [sizing::points] {
         lappend rows [list [dict get [delay $table $sizes $point] total] $point]
     }
     return [extreme greatest $rows]
@@ -408,7 +368,7 @@ proc sizing::comparator::checked_notes {table sizes} {
         of %.2f mV from the kit's threshold mismatch against the 2 mV budget." $fingers \
         [expr {[dict get $pair w] / $fingers}] [dict get $pair l] $sigma]]
     set rows {}
-    foreach point [points] {
+    foreach point [sizing::points] {
         set out [follower_output $table $sizes $point $input_low [follower_bias $table $sizes $point]]
         lappend rows [list [dict get [first_stage $table $sizes $point $out] tail] $point]
     }
@@ -447,6 +407,7 @@ proc sizing::comparator::predict {table sizes point} {
         }
     }
     dict set result follower_gain [follower_gain $table $sizes $point $input_high $bias]
+    dict set result delay [dict get [delay $table $sizes $point] total]
     set switching [switching $table $sizes $point $source_bias]
     foreach {name key} {gain_switching_point gain inverter_switching_point inverter gain_current gain_current
             inverter_current inverter_current} {
@@ -494,8 +455,16 @@ proc sizing::comparator::deck {sizes} {
     variable input_high
     variable input_middle
     variable gain_step
+    variable lsb
+    variable output_load
+    variable step_time
+    # vstep is zero but in the transient, where it steps the input from 10 LSB above its level to 1 LSB below
+    set idle [expr {10 * $lsb}]
+    set past [expr {-$lsb}]
+    set step_end [expr {$step_time + 0.1e-9}]
     set lines [list "* comparator check: followers, folded first stage, gain stage and inverter" \
-        "vsupply vdd 0 1.8" "vin in 0 $input_low" "vramp ramp 0 $input_low"]
+        "vsupply vdd 0 1.8" "vin in_level 0 $input_low" "vramp ramp 0 $input_low" \
+        "vstep in in_level dc 0 pwl(0 $idle $step_time $idle $step_end $past)" "cflop cmp 0 $output_load"]
 
     lappend lines {*}[instances $sizes follower follower_a "0 in out_a vdd"]
     lappend lines {*}[instances $sizes follower follower_b "0 ramp out_b vdd"]
@@ -561,14 +530,15 @@ proc sizing::comparator::deck {sizes} {
         "let follower_gain = (v(out_a)\[2\] - v(out_a)\[0\]) / [expr {2 * $gain_step}]" \
         "echo CHECK follower_gain \$&follower_gain"
 
-    # switching points: the ramp swept through the threshold at the middle of the range
+    # switching points: the input swept through the threshold with the ramp at the middle of the range
     set gain_current [device_current $sizes gain_load gain_load]
     set inverter_current [device_current $sizes inverter_pull_down inverter_pull_down]
     set saved [regexp -all -inline {@m[^ )]*\]} "$gain_current $inverter_current"]
-    lappend measure "alter vin $input_middle" "save v(first) v(second) v(cmp) v(vdd) [join $saved]" \
-        "dc vramp [expr {$input_middle - 0.01}] [expr {$input_middle + 0.01}] 2e-5" \
+    lappend measure "alter vramp $input_middle" "save v(in) v(first) v(second) v(cmp) v(vdd) [join $saved]" \
+        "dc vin [expr {$input_middle - 0.01}] [expr {$input_middle + 0.01}] 2e-5" \
         "let gain_current_sweep = $gain_current" "let inverter_current_sweep = $inverter_current" \
         "let above_half = v(cmp) - v(vdd) / 2" \
+        "meas dc threshold find v(in) when above_half=0" \
         "meas dc gain_switching_point find v(first) when above_half=0" \
         "meas dc inverter_switching_point find v(second) when above_half=0" \
         "meas dc gain_current find gain_current_sweep when above_half=0" \
@@ -576,6 +546,12 @@ proc sizing::comparator::deck {sizes} {
     foreach name {gain_switching_point inverter_switching_point gain_current inverter_current} {
         lappend measure "echo CHECK $name \$&$name"
     }
+
+    # delay at 1 LSB overdrive, from the middle of the step to CMP crossing VDD/2
+    set middle [expr {$step_time + 0.05e-9}]
+    lappend measure "alter vin \$&threshold" "tran 0.1n [expr {$step_time + 500e-9}]" \
+        "let above_half = v(cmp) - v(vdd) / 2" "meas tran crossing when above_half=0 rise=1 from=$step_time" \
+        "let delay = crossing - $middle" "echo CHECK delay \$&delay"
     # the next point's operating points save every node again
     lappend measure "delete all"
     return [dict create netlist [join $lines \n] measure $measure]
