@@ -101,12 +101,41 @@ trim sits at code 24 at tt.
 The comparator
 --------------
 
-The followers are pfet_01v8 of four fingers of 4 by 0.5 um at 0.5 uA, the fewest that keep a small-signal gain of
-0.800 at 292 mV at their worst point, sf at 1.62 V and -40 C. The nMOS pair is two fingers of 4 by 2 um a side,
-with a hand offset sigma of 1.25 mV against the 2 mV budget. Every comparator bias is a PTAT leg of the
-reference. The least tail voltage is 220 mV at fs, 1.62 V and 125 C, which confirms that slow nMOS with fast pMOS
-is the tail's worst section. The hand delay at 1 LSB overdrive is longest at ss, 1.62 V and -40 C, at 76 ns. That
-is inside the 80 ns row and nearly twice the architecture's 40 ns budget for the comparator.
+The followers are pfet_01v8 of four fingers of 4 by 0.5 um at 0.75 uA each, the fewest that keep a small-signal
+gain above 0.55 at 292 mV at their worst point. The nMOS pair is two fingers of 4 by 1 um a side, with a hand
+offset sigma of 1.84 mV against the 2 mV budget. Every comparator bias is a PTAT leg of the reference, and the
+block draws 8.5 uA at tt, 27 C and 1.8 V. The device currents come from the EKV table's own body data, so a
+follower or a cascode whose source sits above its bulk is predicted through the table as in the other blocks.
+
+The first stage departs from the architecture. Its load is a res_xhigh_po resistor between the output and the
+mirror's diode, which holds the gain near gm R/2 and keeps the output linear with the input 10 LSB away, and
+the bottom mirror has no cascode. We did not simulate a cascoded mirror in this pass. The change needs the
+architecture's review.
+
+``tclsh design/sizing.tcl check WORK comparator`` compares the hand values with the schematic at the 21 check
+points, the delay at 1 LSB overdrive among them. The deck steps the input from 10 LSB above its threshold to
+1 LSB below it, with the ramp at the middle of the range.
+
+==============================  ==================  =========  =========
+Figure                          Where               Hand       Schematic
+==============================  ==================  =========  =========
+longest delay                   ss, 1.62 V, -40 C   58.1 ns    52.6 ns
+least tail voltage              fs, 1.62 V, 125 C   259 mV     263 mV
+least follower gain at 292 mV   sf, 1.62 V, 125 C   0.811      0.808
+==============================  ==================  =========  =========
+
+The delay misses the architecture's 40 ns budget for the comparator at every -40 C point and stays inside the
+80 ns row. The pair at L = 1 um took the schematic's delay at ss, 1.62 V, -40 C from 57.9 to 50.6 ns. Twelve
+legs in the tail and the gain stage shortened the hand delay but lengthened the schematic's, to 54.4 ns with
+every other change, so they stay at eight.
+
+Every predicted quantity is within 10 % of the schematic except three groups, listed in tests/misses. The
+inverter's current at its switching point is up to 174 % above the hand value, because its 0.42 and 0.84 um
+fingers in strong inversion lie outside the fit. Inverters of 4 um fingers, which the fit describes, would take
+the hand delay at ss, 1.62 V, -40 C from 63 to 160 ns, so the inverter stays small and its current stays a miss.
+At 125 C the pFET diodes and the follower bias miss with the table's pFET specific current (cascode bias
+0.448 V predicted, 0.721 V simulated at tt), and the hand delay runs 15 to 20 % long there. The hand delay is
+also 10.5 % long at fs, 1.62 V, -40 C and 10.3 % at fs, 1.98 V, 27 C.
 
 The follower crossings run the sized followers at the kit's sf and fs sections (``tclsh design/crossings/run.tcl
 WORK``), and the least gain up to 292 mV is given in the table below.
@@ -127,7 +156,7 @@ ramp diode                    pfet_01v8   76        4       19
 ramp sum diode and cascode    nfet_01v8   128       4       32
 ramp sink and cascode         nfet_01v8   4         4       1
 follower                      pfet_01v8   16        0.5     4
-pair, a side                  nfet_01v8   8         2       2
+pair, a side                  nfet_01v8   8         1       2
 ============================  ==========  ========  ======  =======
 
 ======================  ==================  ===========  ======  =====

@@ -53,17 +53,21 @@ proc sizing::comparator::model_point {table sizes name point} {
 
 # Drain current of one named device from node voltages, positive in its normal direction of conduction.
 # Each instance of a matched pair (a and b) is one such device. The table's body data carry the source's
-# rise above the bulk, so a pFET is taken from its well at VDD.
+# rise above the bulk, so a pFET is taken from its well at VDD. ekv::current takes kappa and VT0 at the
+# terminal passed as the source, so a reversed device is passed with its terminals swapped.
 proc sizing::comparator::current {table sizes name point vg vs vd} {
     set device [dict get $sizes devices $name]
     set ekv [model_point $table $sizes $name $point]
     set w [dict get $device w]
     set l [dict get $device l]
-    if {[dict get $device model] eq "nfet_01v8"} {
-        return [ekv::current $ekv $w $l $vg $vs $vd]
+    if {[dict get $device model] ne "nfet_01v8"} {
+        set vdd [dict get $point vdd]
+        lassign [list [expr {$vdd - $vg}] [expr {$vdd - $vs}] [expr {$vdd - $vd}]] vg vs vd
     }
-    set vdd [dict get $point vdd]
-    return [ekv::current $ekv $w $l [expr {$vdd - $vg}] [expr {$vdd - $vs}] [expr {$vdd - $vd}]]
+    if {$vd < $vs} {
+        return [expr {-[ekv::current $ekv $w $l $vg $vd $vs]}]
+    }
+    return [ekv::current $ekv $w $l $vg $vs $vd]
 }
 
 # Root of FUNCTION (a command prefix taking one voltage) between LOW and HIGH by bisection to 1 uV.
@@ -287,15 +291,18 @@ proc sizing::comparator::size {table} {
         $fingers [expr {$legs * $leg * 1e6}] $gain [dict get $where process] [dict get $where vdd] \
         [dict get $where temp]]
 
-    # First stage, gain stage and inverter
-    dict set devices pair [device nfet_01v8 8.0 2 2]
+    # First stage, gain stage and inverter. The pair at L = 1 um has half the gate of a 4 by 2 um side,
+    # which shortens the followers' lag. It took the schematic's delay at ss, 1.62 V, -40 C from 57.9 to
+    # 50.6 ns. Twelve legs in the tail and the gain stage shortened the hand delay but lengthened the
+    # schematic's, to 54.4 ns, so they stay at eight.
+    dict set devices pair [device nfet_01v8 8.0 1 2]
     dict set devices tail [device nfet_01v8 32.0 2 8]
     dict set devices tail_diode [device nfet_01v8 4.0 2 1]
     dict set devices source [device pfet_01v8 16.0 1 8]
     dict set devices source_diode [device pfet_01v8 2.0 1 1]
     dict set devices cascode [device pfet_01v8 4.0 0.5 1]
     # The mirror's fingers are 0.5 um wide so that the gain stage, at the mirror's current density, loads
-    # the first stage's output lightly. The gain stage takes eight legs.
+    # the first stage's output lightly.
     dict set devices mirror_diode [device nfet_01v8 1.0 0.5 2]
     dict set devices mirror_output [device nfet_01v8 1.0 0.5 2]
     dict set devices gain [device nfet_01v8 2.0 0.5 4]
@@ -304,7 +311,8 @@ proc sizing::comparator::size {table} {
     dict set devices inverter_pull_up [device pfet_01v8 0.84 0.5 1]
 
     # Cascode bias: the diode that leaves the most saturation margin to the worse of the folding source and
-    # the cascode over the check points, each margin counted past 4 UT
+    # the cascode over the check points, each margin counted past 4 UT. The best diode of the fit's 4 um
+    # width leaves 5 mV, and its schematic delay at ss, 1.62 V, -40 C is 62 ns, so narrower ones compete.
     set sizes [dict create devices $devices resistors {}]
     set best {}
     foreach {w l} {1 8 1 4 2 8 2 4 4 8 4 4 4 2} {
@@ -327,6 +335,9 @@ proc sizing::comparator::size {table} {
     set resistors [dict create load [dict create model res_xhigh_po_0p35 w 0.35 l $length units 1]]
     lappend notes [format "The first stage's load is a res_xhigh_po_0p35 of %g um between its output and the\
         mirror's diode, which sets its gain to gm R/2 and keeps its output linear at the idle 10 LSB." $length]
+    lappend notes "This first stage departs from the architecture, which names an nMOS cascode mirror: the\
+        bottom mirror has no cascode and the load resistor sets the gain, and the followers take 0.75 uA each\
+        where the architecture gives 0.5 uA. The change needs the architecture's review."
 
     set currents [dict create \
         followers [expr {2 * $legs * $leg}] \
