@@ -8,7 +8,7 @@ Rows 11 and 12 are two cases from a second review, filed as an issue, which we w
 come from *Design review of the architecture*, section Review of the architecture, third version, and their fixes
 are in version 3 of *Tunrung architecture*. The figures in rows 13 to 15 are the reviewer's unless a sentence
 says that we worked them here. Rows 16 and 17 are ours, found while we built the ramp capacitor and the input
-divider, and rows 18 to 21 are ours from the hand sizing (*Hand sizing of the column* in doc/sizing.rst names its
+divider, and rows 18 to 21 are ours from the hand sizing (*Hand sizing of the column* names its
 runs). Their figures come from the runs they name. Rows 22 to 28 come from a review of the change that row 20
 proposes. One reviewer who had no part in the plan read *Tunrung architecture* and the proposed change with its
 predicted drift and ramp start, and worked the window, the trim's reach and the search at the worst corner by hand

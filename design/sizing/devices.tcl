@@ -45,7 +45,7 @@ proc sizing::current {table device point vg vs vd} {
 proc sizing::source {table device point id vg vd} {
     set low 0.0
     set high $vd
-    for {set k 0} {$k < 60} {incr k} {
+    for {set k 0} {$k < 36} {incr k} {
         set middle [expr {($low + $high) / 2}]
         if {[current $table $device $point $vg $middle $vd] > $id} {set low $middle} else {set high $middle}
     }

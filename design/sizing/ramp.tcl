@@ -264,7 +264,7 @@ proc sizing::ramp::currents {table sizes point {code ""}} {
     set legs [dict replace [dict get $d unit] w [expr {4.0 * $units}] fingers $units]
     set low $ramp_level
     set high $vdd
-    for {set k 0} {$k < 60} {incr k} {
+    for {set k 0} {$k < 36} {incr k} {
         set drain [expr {($low + $high) / 2}]
         set ramp [sizing::current $table $legs $point $vsg 0 [expr {$vdd - $drain}]]
         set through [sizing::current $table [dict get $d cascode] $point $vdd [expr {$vdd - $drain}] \

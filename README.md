@@ -5,7 +5,8 @@ built from them. The generators paint common-centroid current mirrors and matche
 rings, unit MiM capacitor arrays inside rings of dummy units, and rows of res_xhigh_po units with end dummies,
 from Magic's sky130A layer types with our own procedures. Each cell gets its layout, a SPICE subcircuit written
 from its parameters and a LEF. Of the ADC column (reference, ramp, comparator and control) the ramp capacitor
-and the input divider are built. The open items stand in `signoff/pending`.
+and the input divider are built, and the whole column is sized by hand from an EKV fit of the kit's devices
+(*Hand sizing of the column*). The open items stand in `signoff/pending`.
 
 ## Setting up
 
@@ -15,6 +16,12 @@ and the sign-off command `signoff` on the PATH. `.ci/run` installs the Debian pa
     make          # every primitive's layout, netlist and LEF into build/
     make test     # unit tests, the layout check, signoff run on each configuration, the comparisons
                   # with the hand values, then signoff/pending
+
+The hand sizing and its studies run outside `make test`:
+
+    tclsh design/sizing.tcl size            # design/sized/column.sizes and report.txt
+    tclsh design/sizing.tcl check WORK      # each block's schematic against its predictions
+    tclsh design/crossings/run.tcl WORK     # tail headroom and follower gain at the kit's sf and fs sections
 
 `make views` copies the built LEF and SPICE views into `views/`, where they are committed and compared with
 each new build.
@@ -38,9 +45,9 @@ pending list, and `make test` counts it as a run that did its job, not as sign-o
 | generators/ | the Tcl package `tunrung` of Magic generators |
 | primitives/ | one parameter file per primitive cell |
 | benches/ | ngspice decks that signoff runs |
-| design/ | hand estimates and short studies |
+| design/ | the EKV fit and its table, the hand sizing of the column and its generated sizes (design/sized/), hand estimates and short studies |
 | checks/ | the layout check (rings, dummies, centroids and array unit sizes from Magic's extraction) and the placement record check |
 | signoff/ | configurations, locked limits and the pending list |
 | views/ | committed LEF and SPICE views |
-| doc/ | generator manual and design review |
+| doc/ | generator manual, hand sizing and design review |
 | tests/ | unit tests, their inputs and planted faults |
