@@ -19,10 +19,16 @@ namespace eval ekv {
     variable fit_range {1e-4 3}
     # The error is judged over the subthreshold range.
     variable error_range {1e-3 0.1}
+    # The pFET's subthreshold slope has a hump, about 0.79 below 1e-10 A and 0.45 from 1e-9 to 1e-7 A at
+    # l=1 and 27 C. At 125 C the hump reaches up to moderate inversion, and a fit whose range follows its own
+    # Ith lands on the hump. The pFET's Ith is therefore read from moderate inversion and held, and kappa,
+    # VT0 and sigma are fitted minimax in ln Id over the inversion coefficients that the column uses.
+    variable anchored_devices {pfet_01v8}
+    variable anchored_range {1e-3 3}
+    variable minimax_rounds 30
     # Worst fit error allowed, in %, from what the fits reach (the table's header gives the worst of each).
-    # The pFET's hump costs it 14.7 % at 27 C with the source at the bulk, and 17.2 % at a raised source,
-    # where Ith and sigma are held.
-    variable tolerance_pct {nfet_01v8 8.0 pfet_01v8 18.0}
+    # The pFET's minimax fit trades its error in weak inversion for the range up to 3.
+    variable tolerance_pct {nfet_01v8 8.0 pfet_01v8 25.0}
     # Below the weak-inversion slope's maximum, a local slope under half of it marks a leakage floor. The fit
     # then starts at 50 times the current there, where the floor is under 1 % of the current.
     variable floor_slope 0.5
@@ -627,6 +633,111 @@ proc ekv::samples_between {sweeps low high} {
     return $samples
 }
 
+# The current of the saturated sweep where d ln(gm/Id) / d ln Id, which equation (1) makes a function of the
+# inversion coefficient alone, takes its value at a coefficient of 1. It is found coming down from strong
+# inversion, so that the hump below it, whose slope of ln(gm/Id) stays above -0.13, cannot set it. gm/Id is
+# read over 4 gate steps and its slope over 8. Returns {gate current gm/Id}.
+proc ekv::moderate_point {pairs} {
+    variable numerical_floor
+    set target [expr {0.5 * (1.0 / (exp(1.0) - 1.0) - 1.0)}]
+    set efficiencies {}
+    for {set k 2} {$k < [llength $pairs] - 2} {incr k} {
+        lassign [lindex $pairs $k-2] va ia
+        lassign [lindex $pairs $k+2] vb ib
+        lassign [lindex $pairs $k] vg id
+        if {$ia > $numerical_floor && $ib > $ia} {
+            lappend efficiencies [list $vg $id [expr {log($ib / $ia) / ($vb - $va)}]]
+        } else {
+            lappend efficiencies ""
+        }
+    }
+    set strong 0
+    for {set k [expr {[llength $efficiencies] - 5}]} {$k >= 4} {incr k -1} {
+        set a [lindex $efficiencies $k-4]
+        set b [lindex $efficiencies $k+4]
+        if {$a eq "" || $b eq ""} break
+        set slope [expr {log([lindex $b 2] / [lindex $a 2]) / log([lindex $b 1] / [lindex $a 1])}]
+        if {$slope <= $target} {
+            set strong 1
+        } elseif {$strong} {
+            return [lindex $efficiencies $k]
+        }
+    }
+    error "the sweep does not pass through moderate inversion"
+}
+
+# Residuals of ln Id and their derivatives in kappa, VT0 and sigma, with ln Ith held.
+proc ekv::held_residuals {log_ith parameters samples ut} {
+    lassign $parameters kappa vt0 sigma
+    set rows [residuals [list $kappa $vt0 $log_ith $sigma] $samples $ut]
+    return [lmap row $rows {lreplace $row 3 3}]
+}
+
+proc ekv::weighted {model weights parameters samples ut} {
+    set rows [{*}$model $parameters $samples $ut]
+    return [lmap row $rows weight $weights {lmap value $row {expr {$value * sqrt($weight)}}}]
+}
+
+# Minimax in ln Id by Lawson's reweighting of least squares: each round multiplies a sample's weight by its
+# residual, which moves the weight onto the samples that set the worst error.
+proc ekv::minimax {model parameters samples ut} {
+    variable minimax_rounds
+    set count [llength $samples]
+    set weights [lrepeat $count 1.0]
+    for {set round 0} {$round < $minimax_rounds} {incr round} {
+        set parameters [least_squares [list weighted $model $weights] $parameters $samples $ut]
+        set rows [{*}$model $parameters $samples $ut]
+        if {$rows eq ""} {error "the minimax fit gives no current"}
+        set weights [lmap weight $weights row $rows {expr {$weight * abs([lindex $row 0]) + 1e-12}}]
+        set total 0.0
+        foreach weight $weights {set total [expr {$total + $weight}]}
+        set weights [lmap weight $weights {expr {$weight * $count / $total}}]
+    }
+    return $parameters
+}
+
+# The worst |I_fit / I_sim - 1| of POINT over the samples {vg vd id} at source VS.
+proc ekv::worst_error {point samples vs} {
+    variable width
+    if {[llength $samples] == 0} {error "no point lies in the subthreshold range at vs $vs V"}
+    set worst 0.0
+    foreach sample $samples {
+        lassign $sample vg vd id
+        set fitted [current $point $width [dict get $point l] $vg $vs $vd]
+        set worst [expr {max($worst, abs($fitted / $id - 1.0))}]
+    }
+    return $worst
+}
+
+# The anchored fit of one pFET length and temperature, as fit_sweeps returns it. At an inversion coefficient
+# of 1 the gate term is 2 UT ln(e - 1) and gm/Id is kappa (1 - 1/e) / UT, which give the first kappa and VT0.
+proc ekv::fit_anchored {sweeps l temp} {
+    variable width
+    variable anchored_range
+    variable error_range
+    variable floor_factor
+    set ut [ut $temp]
+    set floor 0.0
+    dict for {drain pairs} $sweeps {
+        set floor [expr {max($floor, [floor_current $pairs])}]
+    }
+    set saturated [lindex [dict keys $sweeps] 0]
+    lassign [moderate_point [dict get $sweeps $saturated]] vg specific efficiency
+    set kappa [expr {$ut * $efficiency / (1.0 - exp(-1.0))}]
+    set vt0 [expr {$vg - 2.0 * $ut * log(exp(1.0) - 1.0) / $kappa}]
+    set low [expr {max([lindex $anchored_range 0] * $specific, $floor_factor * $floor)}]
+    set samples [samples_between $sweeps $low [expr {[lindex $anchored_range 1] * $specific}]]
+    if {[llength $samples] < 8} {error "only [llength $samples] points lie in the fit range"}
+    set model [list held_residuals [expr {log($specific)}]]
+    lassign [minimax $model [list $kappa $vt0 0.0] $samples $ut] kappa vt0 sigma
+    set point [dict create device - l $l process - temp $temp kappa $kappa vt0 $vt0 \
+        ith [expr {$specific * $l / $width}] sigma $sigma]
+    set low [expr {max([lindex $error_range 0] * $specific, $floor_factor * $floor)}]
+    set worst [worst_error $point [samples_between $sweeps $low [expr {[lindex $error_range 1] * $specific}]] 0.0]
+    return [dict merge $point [dict create error_pct [expr {100.0 * $worst}] floor $floor \
+        cut [expr {$low > [lindex $error_range 0] * $specific}]]]
+}
+
 # Fits one device, length and temperature. SWEEPS is a dict drain -> list of {gate current}, the saturated
 # drain first. Returns kappa, vt0, ith (per square), sigma, error_pct, floor (A, 0 where none) and cut (1
 # where the floor moved the start of the subthreshold range).
@@ -678,19 +789,21 @@ proc ekv::fit_sweeps {sweeps l temp} {
 # Fits kappa and VT0 of a source=bulk POINT to the saturated sweep PAIRS at a raised source VS (from the
 # bulk, drain DRAIN above it), over the point's inversion range. Returns the point with the source's entry
 # added to its body and its error_pct the worse of the two.
-proc ekv::fit_body {point pairs vs drain} {
+proc ekv::fit_body {point pairs vs drain {anchored 0}} {
     variable width
     variable fit_range
+    variable anchored_range
     variable error_range
     variable floor_factor
+    set range [expr {$anchored ? $anchored_range : $fit_range}]
     set l [dict get $point l]
     set ut [ut [dict get $point temp]]
     set vd [expr {$vs + $drain}]
     set specific [expr {[dict get $point ith] * $width / $l}]
     set sigma [dict get $point sigma]
     set floor [floor_current $pairs]
-    set low [expr {max([lindex $fit_range 0] * $specific, $floor_factor * $floor)}]
-    set samples [samples_between [dict create $vd $pairs] $low [expr {[lindex $fit_range 1] * $specific}]]
+    set low [expr {max([lindex $range 0] * $specific, $floor_factor * $floor)}]
+    set samples [samples_between [dict create $vd $pairs] $low [expr {[lindex $range 1] * $specific}]]
     if {[llength $samples] < 8} {error "only [llength $samples] points lie in the fit range at vs $vs V"}
     # VT0 first guessed from the middle sample at the grounded kappa, the reverse term left out.
     set kappa [dict get $point kappa]
@@ -698,17 +811,12 @@ proc ekv::fit_body {point pairs vs drain} {
     set x [expr {2.0 * $ut * log(exp(sqrt($id / $specific)) - 1.0)}]
     set vt0 [expr {$vg - ($x + $vs - $sigma * $vd) / $kappa}]
     set model [list body_residuals [expr {log($specific)}] $sigma $vs]
-    lassign [least_squares $model [list $kappa $vt0] $samples $ut] kappa vt0
+    set fit [expr {$anchored ? "minimax" : "least_squares"}]
+    lassign [$fit $model [list $kappa $vt0] $samples $ut] kappa vt0
     dict lappend point body [list $vs $kappa $vt0]
     set low [expr {max([lindex $error_range 0] * $specific, $floor_factor * $floor)}]
     set compared [samples_between [dict create $vd $pairs] $low [expr {[lindex $error_range 1] * $specific}]]
-    if {[llength $compared] == 0} {error "no point lies in the subthreshold range at vs $vs V"}
-    set worst 0.0
-    foreach sample $compared {
-        lassign $sample vg vd id
-        set fitted [current $point $width $l $vg $vs $vd]
-        set worst [expr {max($worst, abs($fitted / $id - 1.0))}]
-    }
+    set worst [worst_error $point $compared $vs]
     dict set point error_pct [expr {max([dict get $point error_pct], 100.0 * $worst)}]
     if {$floor > 0} {
         dict lappend point floors [list $vs $floor [expr {$low > [lindex $error_range 0] * $specific}]]
@@ -749,6 +857,7 @@ proc ekv::format_row {device l process temp point} {
 # Fits every point of the logs in LOGS (process -> log text). Returns {rows notes}, rows as printed.
 proc ekv::fit_logs {logs} {
     variable devices
+    variable anchored_devices
     variable lengths
     variable temperatures
     variable drains
@@ -765,12 +874,17 @@ proc ekv::fit_logs {logs} {
                         dict set pair $drain [dict get $sweeps [list $temp 0 $drain $device $l]]
                     }
                     set drain [lindex $drains 0]
+                    set anchored [expr {$device in $anchored_devices}]
                     if {[catch {
-                        set point [fit_sweeps $pair $l $temp]
+                        if {$anchored} {
+                            set point [fit_anchored $pair $l $temp]
+                        } else {
+                            set point [fit_sweeps $pair $l $temp]
+                        }
                         dict set point body [list [list 0 [dict get $point kappa] [dict get $point vt0]]]
                         foreach vs [lrange $sources 1 end] {
                             set point [fit_body $point [dict get $sweeps [list $temp $vs $drain $device $l]] \
-                                $vs $drain]
+                                $vs $drain $anchored]
                         }
                     } message]} {
                         error "$device l=$l $process $temp C: $message"
@@ -808,6 +922,8 @@ proc ekv::run_sweeps {work} {
 
 proc ekv::table_text {rows notes} {
     variable first_line
+    variable anchored_devices
+    variable anchored_range
     variable tolerance_pct
     variable fit_range
     variable error_range
@@ -821,10 +937,13 @@ proc ekv::table_text {rows notes} {
         "# in the kit's combined models with res and cap nom. With source and bulk together the drain is at 0.9 and" \
         "# 0.1 V, and kappa, vt0, ith and sigma are fitted. At each raised source of [join $raised ", "] V from the" \
         "# bulk the drain is 0.9 V above the source, and kappa_VS and vt0_VS are fitted with ith and sigma held." \
-        "# The fits span inversion coefficients [lindex $fit_range 0] to [lindex $fit_range 1]. error_pct is the\
-            worst |I_fit / I_sim - 1| over" \
-        "# [lindex $error_range 0] to [lindex $error_range 1] in every sweep of the point, and the fit fails above\
-            [join [dict values [dict map {device pct} $tolerance_pct {string cat "$pct % for $device"}]] " and "]." \
+        "# The fits span inversion coefficients [lindex $fit_range 0] to [lindex $fit_range 1]. For\
+            [join $anchored_devices " and "] ith is read where d ln(gm/Id) / d ln Id takes" \
+        "# its value at a coefficient of 1, and the other parameters are fitted minimax over\
+            [lindex $anchored_range 0] to [lindex $anchored_range 1] of it." \
+        "# error_pct is the worst |I_fit / I_sim - 1| over [lindex $error_range 0] to [lindex $error_range 1]\
+            in every sweep of the point, and the fit" \
+        "# fails above [join [dict values [dict map {device pct} $tolerance_pct {string cat "$pct % for $device"}]] " and "]." \
         "# Units: l in um, vt0 and vt0_VS in V from the bulk, ith in A per square."]
     if {[llength $notes] == 0} {
         lappend lines "# No sweep met a leakage floor."

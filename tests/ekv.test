@@ -119,19 +119,19 @@ test ekv-fit-planted-error {a sweep point 30 % high in the subthreshold range se
 
 test ekv-tolerance-at {errors exactly at each device's tolerance pass} -body {
     ekv::require_tolerance {
-        "nfet_01v8 2 tt 27 0.68 0.6 1e-6 0.005 8.00" "pfet_01v8 1 tt 27 0.56 0.99 2e-7 0.002 18.00"
+        "nfet_01v8 2 tt 27 0.68 0.6 1e-6 0.005 8.00" "pfet_01v8 1 tt 27 0.56 0.99 2e-7 0.002 25.00"
     }
 } -result {}
 
 test ekv-tolerance-nfet-past {an nfet error just past its tolerance fails} -body {
     ekv::require_tolerance {
-        "pfet_01v8 1 tt 27 0.56 0.99 2e-7 0.002 18.00" "nfet_01v8 2 ss 125 0.68 0.6 1e-6 0.005 8.01"
+        "pfet_01v8 1 tt 27 0.56 0.99 2e-7 0.002 25.00" "nfet_01v8 2 ss 125 0.68 0.6 1e-6 0.005 8.01"
     }
-} -returnCodes error -result "1 points fit worse than their tolerance (8.0 % for nfet_01v8, 18.0 % for pfet_01v8):\nnfet_01v8 2 ss 125 0.68 0.6\
+} -returnCodes error -result "1 points fit worse than their tolerance (8.0 % for nfet_01v8, 25.0 % for pfet_01v8):\nnfet_01v8 2 ss 125 0.68 0.6\
     1e-6 0.005 8.01"
 
 test ekv-tolerance-pfet-past {a pfet error just past its tolerance fails} -body {
-    ekv::require_tolerance {"pfet_01v8 1 ff -40 0.56 0.99 2e-7 0.002 18.01"}
+    ekv::require_tolerance {"pfet_01v8 1 ff -40 0.56 0.99 2e-7 0.002 25.01"}
 } -returnCodes error -match glob -result "1 points fit worse than their tolerance*pfet_01v8 1 ff -40*"
 
 test ekv-tolerance-body-row {the error of a row with body columns is read from its ninth field} -body {
