@@ -117,6 +117,42 @@ test ekv-fit-planted-error {a sweep point 30 % high in the subthreshold range se
     list [expr {[dict get $fitted error_pct] > 20}] [catch {ekv::require_tolerance [list $row]}]
 } -result {1 1}
 
+test ekv-moderate-point {the moderate-inversion point of a synthetic sweep lies at its specific current} -body {
+    set pairs [dict get [ekv::parse synthetic $log] {27 0 0.9 pfet_01v8 1}]
+    lassign [ekv::moderate_point $pairs] vg id
+    set ratio [expr {$id / (1e-6 * 4 / 1)}]
+    expr {$ratio > 0.9 && $ratio < 1.1}
+} -result 1
+
+test ekv-moderate-point-weak-only {a sweep that stays in weak inversion has no moderate-inversion point} -body {
+    set pairs [dict get [ekv::parse synthetic $log] {27 0 0.9 pfet_01v8 1}]
+    ekv::moderate_point [lrange $pairs 0 100]
+} -returnCodes error -result "the sweep does not pass through moderate inversion"
+
+test ekv-anchored-recovers {the anchored fit of synthetic pFET sweeps gives back the known parameters} -body {
+    set fitted [ekv::fit_anchored [sweeps_of [ekv::parse synthetic $log] pfet_01v8 1 27] 1 27]
+    list [format %.3f [dict get $fitted kappa]] [format %.3f [dict get $fitted vt0]] \
+        [expr {abs([dict get $fitted ith] / 1e-6 - 1) < 0.1}] [expr {[dict get $fitted error_pct] < 5}]
+} -match regexp -result {^0\.6[6-9][0-9] 0\.(59|60|61)[0-9] 1 1$}
+
+test ekv-anchored-planted-error {a pFET sweep point 30 % high leaves at least half of it in the minimax error} -body {
+    set sweeps [sweeps_of [ekv::parse synthetic $log] pfet_01v8 1 27]
+    # at 0.4 V the known pfet l=1 runs at an inversion coefficient of 0.006
+    set pairs [dict get $sweeps 0.9]
+    lset pairs 80 1 [expr {1.3 * [lindex $pairs 80 1]}]
+    dict set sweeps 0.9 $pairs
+    # the minimax fit splits ln 1.3 between the planted point and its neighbours, 14 % each way
+    expr {[dict get [ekv::fit_anchored $sweeps 1 27] error_pct] > 13}
+} -result 1
+
+test ekv-minimax-worst {the minimax fit of a constant moves to the middle of the two extremes in either order} -body {
+    proc constant {parameters samples ut} {
+        lmap sample $samples {list [expr {[lindex $parameters 0] - $sample}] 1.0}
+    }
+    list [format %.3f [lindex [ekv::minimax constant {0.0} {0.0 0.1 0.2 1.0} 1]]] \
+        [format %.3f [lindex [ekv::minimax constant {0.0} {1.0 0.2 0.1 0.0} 1]]]
+} -result {0.500 0.500}
+
 test ekv-tolerance-at {errors exactly at each device's tolerance pass} -body {
     ekv::require_tolerance {
         "nfet_01v8 2 tt 27 0.68 0.6 1e-6 0.005 8.00" "pfet_01v8 1 tt 27 0.56 0.99 2e-7 0.002 25.00"
