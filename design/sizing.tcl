@@ -142,7 +142,7 @@ proc sizing::main {arguments} {
         if {[string first $sizing::root/ $work/] == 0} {error "the work folder $work lies inside the repository"}
         set worst {}
         foreach block [dict keys $all] {
-            lassign [check_block $work $block $table [dict get $all $block]] rows block_worst
+            lassign [check_block $work $block $table [dict get $all $block]] rows block_worst simulated
             puts "== $block"
             foreach row $rows {
                 lassign $row name quantity predicted simulated disagreement
@@ -150,6 +150,10 @@ proc sizing::main {arguments} {
                     [expr {100 * $disagreement}]]
             }
             if {$worst eq "" || [lindex $block_worst 4] > [lindex $worst 4]} {set worst $block_worst}
+            if {$block eq "ramp"} {
+                puts "== full-scale window from the simulated ramp current and V_L"
+                puts [join [window_table [ramp::simulated_rows $table [dict get $all ramp] $simulated]] \n]
+            }
         }
         lassign $worst name quantity predicted simulated disagreement
         puts [format "worst: %s at %s, predicted %.5g, simulated %.5g, %.2f %% against %.0f %%" $quantity $name \

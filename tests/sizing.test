@@ -23,7 +23,7 @@ proc at {process vdd temp} {
 test sizing-parse-ok {every CHECK line of a process is read with its point} -body {
     set values [sizing::parse sf [read_case ok.out] {ptat_current ptat_gate}]
     list [dict size $values] [dict get $values {27 1.62 ptat_current}] [dict get $values {125 1.98 ptat_gate}]
-} -result {12 2.5e-7 0.4814}
+} -result {18 2.5e-7 0.4814}
 
 test sizing-parse-not-a-number {a garbled number fails} -body {
     sizing::parse sf [read_case not_a_number.out] {ptat_current ptat_gate}
@@ -99,15 +99,15 @@ test sizing-compare-nothing {no prediction at all fails} -body {
 
 # The check's points and deck
 
-test sizing-points {tt, ss and ff at their own supplies and sf and fs at both, each at three temperatures} -body {
+test sizing-points {tt at 1.8 V, ss and ff at 1.8 V and their own supplies, sf and fs at all three, each at three temperatures} -body {
     llength [sizing::points]
-} -result 21
+} -result 33
 
-test sizing-deck-points {the deck for sf runs both supplies at every temperature and tags each CHECK line} -body {
+test sizing-deck-points {the deck for sf runs its three supplies at every temperature and tags each CHECK line} -body {
     set deck [sizing::check_deck [mismatch::kit_folder] sf test {netlist {vsupply vdd 0 1.8} measure {op {echo CHECK v $&v}}}]
     list [regexp -all -line {^alter vsupply} $deck] [regexp -all -line {^echo CHECK 125 1.98 v } $deck] \
         [regexp -line {^\.param sheet_scale=1.0$} $deck]
-} -result {6 1 1}
+} -result {9 1 1}
 
 test sizing-sheet-scale {the high sheet corner is 15 % above nominal, and the low 15 % below} -body {
     set kit [mismatch::kit_folder]

@@ -4,13 +4,14 @@ source [file join [file dirname [file normalize [info script]]] .. mismatch.tcl]
 
 namespace eval sizing {
     variable tolerance 0.10
-    # process, supplies, res and cap corners of the check; every one runs at each temperature
+    # process, supplies, res and cap corners of the check; every one runs at each temperature, and 1.8 V at every
+    # process is where the trim is set
     variable check_processes {
         tt {vdd {1.8} res nom cap nom}
-        ss {vdd {1.62} res high cap high}
-        ff {vdd {1.98} res low cap low}
-        sf {vdd {1.62 1.98} res nom cap nom}
-        fs {vdd {1.62 1.98} res nom cap nom}
+        ss {vdd {1.62 1.8} res high cap high}
+        ff {vdd {1.8 1.98} res low cap low}
+        sf {vdd {1.62 1.8 1.98} res nom cap nom}
+        fs {vdd {1.62 1.8 1.98} res nom cap nom}
     }
     variable temperatures {-40 27 125}
 }
@@ -151,7 +152,7 @@ proc sizing::compare {predictions simulated} {
     return [list $rows $worst]
 }
 
-# Runs BLOCK's deck at every check point and returns {rows worst}.
+# Runs BLOCK's deck at every check point and returns {rows worst simulated}.
 proc sizing::check_block {work block table sizes} {
     variable check_processes
     set kit [mismatch::kit_folder]
@@ -172,5 +173,5 @@ proc sizing::check_block {work block table sizes} {
         }
         dict set simulated $process [parse $process $text $quantities]
     }
-    return [compare $predictions $simulated]
+    return [list {*}[compare $predictions $simulated] $simulated]
 }

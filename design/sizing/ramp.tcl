@@ -175,8 +175,6 @@ proc sizing::ramp::trim_error {} {
 proc sizing::ramp::window_rows {table sizes {edges 0}} {
     variable code_width
     set rows {}
-    set unit [dict get $sizes devices reset_switch]
-    set cox [expr {3.9 * 8.854e-12 / 4.148e-9}]
     foreach point [sizing::points] {
         set trim [dict replace $point vdd 1.8 temp 27]
         set current [dict get [currents $table $sizes $point] ramp_current]
@@ -185,15 +183,42 @@ proc sizing::ramp::window_rows {table sizes {edges 0}} {
         set predicted [predict $table $sizes $point]
         set vl [dict get $predicted vl_voltage]
         set start [expr {$vl + $current * [sizing::at_point [dict get $sizes vl_ohms] $point]}]
-        set vt [dict get [sizing::fet $table $unit $point] vt0]
-        set charge [expr {[dict get $unit w] * [dict get $unit l] * 1e-12 * $cox * ([dict get $point vdd] - $vl - $vt)}]
-        set injection [expr {$charge / 2 / [capacitance [dict get $point cap]]}]
+        set injection [injection $table $sizes $point $vl]
         if {$edges} {
             lappend rows [list [sizing::point_name $point] $code_width [trim_error] $drift 0.019 0.024]
         } else {
             lappend rows [list [sizing::point_name $point] $code_width [trim_error] $drift \
                 [expr {$start - $injection}] [expr {$start + $injection}]]
         }
+    }
+    return $rows
+}
+
+# Half the reset switch's channel charge over the ramp capacitance, the most that the switch and its half-size
+# dummy can leave on the ramp at release when the switch's charge splits anyhow between its two sides.
+proc sizing::ramp::injection {table sizes point vl} {
+    set unit [dict get $sizes devices reset_switch]
+    set cox [expr {3.9 * 8.854e-12 / 4.148e-9}]
+    set vt [dict get [sizing::fet $table $unit $point] vt0]
+    set charge [expr {[dict get $unit w] * [dict get $unit l] * 1e-12 * $cox * ([dict get $point vdd] - $vl - $vt)}]
+    return [expr {$charge / 2 / [capacitance [dict get $point cap]]}]
+}
+
+# Window rows from the check's simulated ramp current and V_L at every check point, each against the simulated
+# current at 27 C and 1.8 V of its own corners.
+proc sizing::ramp::simulated_rows {table sizes simulated} {
+    variable code_width
+    set rows {}
+    foreach point [sizing::points] {
+        set process [dict get $point process]
+        set key [list [dict get $point temp] [format %g [dict get $point vdd]]]
+        set current [dict get $simulated $process [list {*}$key ramp_current]]
+        set base [dict get $simulated $process [list 27 1.8 ramp_current]]
+        set vl [dict get $simulated $process [list {*}$key vl_voltage]]
+        set start [expr {$vl + $current * [sizing::at_point [dict get $sizes vl_ohms] $point]}]
+        set injection [injection $table $sizes $point $vl]
+        lappend rows [list [sizing::point_name $point] $code_width [trim_error] [expr {$current / $base - 1}] \
+            [expr {$start - $injection}] [expr {$start + $injection}]]
     }
     return $rows
 }
