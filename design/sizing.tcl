@@ -142,7 +142,7 @@ proc sizing::main {arguments} {
         if {[string first $sizing::root/ $work/] == 0} {error "the work folder $work lies inside the repository"}
         set worst {}
         foreach block [dict keys $all] {
-            lassign [check_block $work $block $table [dict get $all $block]] rows block_worst simulated
+            lassign [check_block $work $block $table [dict get $all $block]] rows block_worst values
             puts "== $block"
             foreach row $rows {
                 lassign $row name quantity predicted simulated disagreement
@@ -152,7 +152,7 @@ proc sizing::main {arguments} {
             if {$worst eq "" || [lindex $block_worst 4] > [lindex $worst 4]} {set worst $block_worst}
             if {$block eq "ramp"} {
                 puts "== full-scale window from the simulated ramp current and V_L"
-                puts [join [window_table [ramp::simulated_rows $table [dict get $all ramp] $simulated]] \n]
+                puts [join [window_table [ramp::simulated_rows $table [dict get $all ramp] $values]] \n]
             }
         }
         lassign $worst name quantity predicted simulated disagreement
