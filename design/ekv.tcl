@@ -48,13 +48,6 @@ namespace eval ekv {
     }
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
-    variable kit_files {
-        continuous/parameters_fet_PROCESS.spice continuous/parameters_res_nom.spice
-        continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice
-        continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice
-        continuous/models_capacitors.spice corners/PROCESS.spice corners/PROCESS/specialized_cells.spice
-        rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice
-    }
 }
 source [file join $ekv::root design mismatch.tcl]
 
@@ -270,17 +263,7 @@ proc ekv::point {table device l process temp} {
 # The sweeps
 
 proc ekv::kit_includes {process} {
-    variable kit_files
-    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set lines {}
-    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {lappend lines ".param $name=0"}
-    foreach name {corner_factor process_mc_factor mismatch_factor} {lappend lines ".param $name=1"}
-    foreach file $kit_files {
-        set path [file join $kit [string map [list PROCESS $process] $file]]
-        if {![file readable $path]} {error "cannot read the kit's model file $path"}
-        lappend lines ".include $path"
-    }
-    return $lines
+    return [mismatch::run_header [mismatch::kit_folder] $process nom nom]
 }
 
 # The swept cases {source drain}, the source from the bulk and the drain from the source. The source at the

@@ -13,7 +13,10 @@ runs). Their figures come from the runs they name. Rows 22 to 28 come from a rev
 proposes. One reviewer who had no part in the plan read *Tunrung architecture* and the proposed change with its
 predicted drift and ramp start, and worked the window, the trim's reach and the search at the worst corner by hand
 and with short scripts of its own. The figures in rows 22 to 28 are the reviewer's unless a sentence says that we
-worked them here. Rows that name no run or test that exists mark the one that will cover them, by its name in
+worked them here. Rows 29 to 32 come from a second review of the same kind, of the comparator's departures from
+the plan that the sizing made (a plain nMOS mirror with a resistor load in place of the cascode mirror, and
+followers at 0.75 uA), and its reviewer rebuilt the first stage with bias legs of its own. Rows that name no run
+or test that exists mark the one that will cover them, by its name in
 *Tunrung architecture*, section Verification, as "not built yet".
 
 .. list-table::
@@ -284,8 +287,12 @@ worked them here. Rows that name no run or test that exists mark the one that wi
        tenfold from -40 to 125 C, and the comparator's pFET diodes in moderate inversion at 125 C were predicted
        up to 125 % off.
      - medium
-     - FILL
-     - FILL
+     - For the pFET, Ith is read in moderate inversion where d ln(gm/Id) / d ln Id takes its value at an
+       inversion coefficient of 1, and held, and kappa, VT0 and sigma are fitted minimax over 1e-3 to 3. At l = 1
+       um and tt the pFET's kappa is then 0.50, 0.54 and 0.60 and its Ith 2.5e-7, 3.3e-7 and 3.7e-7 A per square.
+       The fit's worst error is 23.3 %, and the fit fails above 25 %.
+     - tests/ekv.test and ``tclsh design/ekv.tcl check`` in make test. The comparator's pFET diodes in strong
+       inversion still miss by up to 26 % (the cascode bias), which tests/misses lists.
    * - 22
      - The proposed change predicted the ramp start V0 from 19.66 to 24.31 mV over the check points, while the
        plan holds V0 to 19 to 24 mV. The spread of 4.65 mV fits in the band, but the reset bench would fail at
@@ -342,6 +349,40 @@ worked them here. Rows that name no run or test that exists mark the one that wi
      - The control maps a decision after the last counted edge to 255, and its Icarus tests put CMP edges and short
        pulses in the last two ramp clocks and the first reset clocks.
      - Not built yet: the control RTL and its Icarus tests.
+   * - 29
+     - The comparator's offset is far over its budget. A reviewer who rebuilt the first stage from the change's sizes
+       with its own ideal bias legs found 9.46 mV sigma over 40 samples at tt with the input at 160 mV, where the
+       hand figure for the pair alone was 1.84 mV. The plain nMOS mirror of 1 by 0.5 um a side added about 9 mV,
+       and the followers and their bias sources 2.98 mV.
+     - high
+     - The whole first stage is to be sized against an input-referred hand estimate of every matched device and a
+       40-sample mismatch run, with long devices of low gm/I in the mirror and the folded sources and a larger
+       pair and followers.
+     - FILL29
+   * - 30
+     - The delay's margin to the 80 ns row is thin once extraction is counted. The first stage's output is limited by
+       its 690 kOhm load, and each fF there added 0.86 ns in the reviewer's deck at ss, 1.62 V, -40 C, so about
+       23 fF of wiring would use up what is left of 80 ns. The resistor's own body capacitance is not in its
+       model.
+     - medium
+     - The 40 ns budget stays as the goal at schematic level, and the delay is to be measured with resistors high,
+       mismatch samples and an estimate of the output node's capacitance.
+     - The hand and simulated delay at every check point in the sizing check, whose ss points have resistors and
+       capacitors high. Not built yet: the comparator_delay bench on the extracted comparator.
+   * - 31
+     - The change stated the column's current as 11.1 uA with about 2.6 uA for the reference, ramp and V_L, where the
+       plan gives the reference and V_L 2 uA each.
+     - low
+     - The sizing gives V_L 1.05 uA, which its 20 kOhm source impedance allows (the dumped 26 nA moves V0 by
+       0.5 mV), and the reference 1.0 uA. The budget table lists each branch.
+     - The current budget in design/sized/report.txt.
+   * - 32
+     - The change gave the least tail voltage without its input. The tail falls by 88 mV from 160 to 28 mV input at
+       fs, 1.62 V, 125 C in the reviewer's deck, and its systematic offset moved by 3.2 mV over temperature at ss.
+     - low
+     - The sizing gives the tail voltage with both inputs at 28 mV, the range's lowest level. The gain stage is to
+       be built from the mirror's unit fingers at the same current density.
+     - The tail voltage at 28 mV in the sizing check. Not built yet: the comparator_offset bench.
 
 The first review also found no fault in divider, kT/C and ramp noise, reset-switch leakage, area, or the mismatch
 budgets of 2 % for the mirror and 2 mV for the comparator. It did not show whether CI fits in 60 minutes, so only
@@ -352,4 +393,9 @@ or the reset at the skewed sections. The review of the change of row 20 found no
 widest code (6.349 mV, at least 189 codes over the range), missing codes, the follower's compression at cold and
 low supply (the ramp top 308.5 mV there), or the reference's temperature law (2.149 over the range, and VGS/R
 rising 4.5 %). It pointed at two labelling slips in the change's summary and at the plan's "+0.15 LSB", which is
-0.145 LSB.
+0.145 LSB. The review of the comparator's change found no fault in the follower's gain at 292 mV (0.806 to 0.808
+at 1.62 V), the folded sources' headroom without the nMOS cascode (137 mV at sf, 1.62 V, -40 C against about 80 mV
+needed), the first stage's gain and linearity (8.8 to 9.6, changing by less than 1 % from 28 to 292 mV), the
+threshold's bow against common mode (0.016 LSB), the supply rejection (0.28 mV per volt) or the delay against
+common mode. It noted that the combined models give the load resistor 885 kOhm with no temperature change, against
+686 kOhm in the ngspice library, which row 16 covers.

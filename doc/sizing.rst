@@ -82,11 +82,12 @@ signoff runs drop it, which design review row 16 explains.
 The ramp source and V_L
 -----------------------
 
-The ramp's current is a sum of 4 PTAT and 12 compensating fingers, 519 nA at tt, into an nMOS diode. A sink of one
+The ramp's current is a sum of 3 PTAT and 13 compensating fingers, 529 nA at tt, into an nMOS diode. A sink of one
 sixty-fourth of that diode feeds the ramp's pFET diode of 19 units, and the trimmed legs of 4 by 4 um mirror it.
-The sizing takes the mix that is flattest at tt over temperature, then the neighbour whose window is widest. Both
-ends fall, by 4.45 % at tt, so the drift is a curvature that no mix of the two currents removes (design review
-row 20). The sum diode and the sink
+The sizing takes the mix that is flattest at tt over temperature, then the neighbour whose window is widest. In
+the hand prediction both ends fall, by 4.45 % at -40 C and 8.28 % at 125 C at tt, so the predicted drift is a
+curvature that no mix of the two currents removes (design review row 20). The schematic is much flatter, as the
+check below shows. The sum diode and the sink
 each sit under an nMOS cascode at the same density, with the reference's nMOS gate as the cascodes' gate. The
 sink's drain then matches the diode's at every temperature and stays still with VDD. Without the cascodes the
 first check of these sizes showed the sink's ratio moving by 7 % over temperature and the ramp current by 6.4 %
@@ -97,15 +98,15 @@ at least 0.45 V at ss, 1.62 V and -40 C with no bias branch. Two nMOS switches s
 ramp or to V_L, which serves as the dump node, so that the source and its cascode stay biased during reset. The
 reset switch is 0.42 by 1 um with a dummy of 0.42 by 0.5 um.
 
-V_L is a mix of 17 PTAT and 15 compensating fingers, 1.05 uA, into one 20.0 kOhm res_xhigh_po unit, 21.0 mV at tt. The mix is the one
+V_L is a mix of 16 PTAT and 16 compensating fingers, 1.07 uA, into one 19.7 kOhm res_xhigh_po unit, 21.0 mV at tt. The mix is the one
 whose I R, not its I, holds over temperature, and the resistor ratio cancels the resistor's corner. The ramp start
 is predicted as V_L plus the dumped ramp current through that unit, give or take half the reset switch's channel
 charge over the ramp capacitance, which bounds what the switch and its half-size dummy leave at release.
 
 The trim spans 38 to 101 units and aims at a code width of W = 6.15 mV at the input (design review rows 20 and
 24). The ramp diode of 19 units centres the units needed for it over every process, resistor and capacitor corner
-at 27 C and 1.8 V, 44.3 to 89.4 units, in that span. Three sigma of a 3 % ramp-current mismatch (the architecture's
-estimate, not measured here) widens that to 40.3 to 97.5 units. The trim sits at code 26 at tt.
+at 27 C and 1.8 V, 43.0 to 87.9 units, in that span. Three sigma of a 3 % ramp-current mismatch (the architecture's
+estimate, not measured here) widens that to 39.1 to 95.8 units. The trim sits at code 25 at tt.
 
 The comparator
 --------------
@@ -196,6 +197,49 @@ total                              9.33 uA
 
 The column's predicted analog current is 9.33 uA, under the 14 uA aim and the specification's 20 uA. The
 inverter and the control logic are not in it.
+
+Check against the schematic
+---------------------------
+
+``tclsh design/sizing.tcl check WORK`` builds each block's devices at schematic level in one deck per process,
+with the kit's combined models as signoff's run header includes them, and prints every predicted quantity
+beside its simulated value at 33 check points. These are tt at 1.8 V, ss with res and cap high at 1.62 and
+1.8 V, ff with res and cap low at 1.8 and 1.98 V, and sf and fs at 1.62, 1.8 and 1.98 V, each at -40, 27 and
+125 C. Ideal sources stand in for the bias inputs of a block's deck, and ideal resistors with the ngspice
+library's coefficients for the res_xhigh_po units of the reference and V_L. The tolerance is 10 %.
+
+The figures of this section come from that command on the sizes that ``tclsh design/sizing.tcl size`` writes.
+
+===================  ===============  ===========  ===========  ========
+Block                Quantity at tt,  Predicted    Simulated    Off by
+                     27 C, 1.8 V
+===================  ===============  ===========  ===========  ========
+reference            PTAT current     250.0 nA     251.1 nA     0.44 %
+reference            comp_sense gate  0.4055 V     0.4059 V     0.10 %
+reference            comp current     250.0 nA     250.3 nA     0.10 %
+ramp                 sum current      528.7 nA     509.0 nA     3.73 %
+ramp                 legs' drain      1.0963 V     1.0997 V     0.31 %
+ramp                 ramp current     27.43 nA     26.40 nA     3.77 %
+ramp                 V_L              21.00 mV     20.14 mV     4.08 %
+===================  ===============  ===========  ===========  ========
+
+==========  ===========================================================  =========
+Block       Worst disagreement                                           Off by
+==========  ===========================================================  =========
+reference   comp_sense current at fs, 1.62 V, -40 C                      5.63 %
+ramp        ramp current at fs, 1.98 V, 27 C (the sink's current, 10.02 %)  10.11 %
+==========  ===========================================================  =========
+
+The ramp current at fs, 1.98 V and 27 C is the one quantity of the reference and ramp blocks past 10 %, by
+0.11 points. Its error starts in the PTAT and compensating copies, whose sum is 6 % high there, and the sink's
+ratio adds the rest.
+
+The check also works the window from the simulated ramp current and V_L at every point, with the trim at 27 C
+and 1.8 V of each point's own corners. The simulated drift lies between -4.40 % (sf, 1.62 V, 125 C) and +1.72 %
+(sf, 1.98 V, -40 C), inside the architecture's 5 % target and within its 3 % goal at all but 2 of the 33
+points, and much flatter than the hand prediction. The window then closes with a least top margin of 24.3 mV
+(sf, 1.62 V, 125 C), a least bottom margin of 15.3 mV (fs, 1.98 V, 125 C) and at most +0.360 LSB of DNL from
+gain.
 
 Full-scale window
 -----------------

@@ -6,16 +6,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root design mismatch.tcl]
 
 set ngspice_library [file join $env(PDK_ROOT) sky130A libs.tech ngspice sky130.lib.spice]
-set combined [file join $env(PDK_ROOT) sky130A libs.tech combined]
-# the files that signoff's run header includes at tt
-set combined_files {
-    continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice continuous/parameters_cap_nom.spice
-    continuous/models_global.spice continuous/models_fet.spice continuous/models_bjt.spice
-    continuous/models_diodes.spice continuous/models_resistors.spice continuous/models_capacitors.spice
-    corners/tt.spice corners/tt/specialized_cells.spice rescap/res_typical__cap_typical.spice
-    rescap/res_typical__cap_typical__lin.spice
-}
-
 # One 1p41 unit of the divider's length at -40, 27 and 125 C, as resistances in Ohm.
 proc unit_resistances {name models} {
     set deck [list "* one divider unit at three temperatures" {*}$models \
@@ -41,10 +31,7 @@ test res-temperature-ngspice-library {the kit's ngspice library gives the archit
 } -result {11.0 -11.8}
 
 test res-temperature-combined {the combined models that signoff runs give the same +11.0 and -11.8 %} -body {
-    set models [list {*}[lmap name {MC_MM_SWITCH MC_PR_SWITCH} {string cat ".param $name=0"}] \
-        ".param corner_factor=1" ".param process_mc_factor=1" ".param mismatch_factor=1"]
-    foreach file $combined_files {lappend models ".include [file join $combined $file]"}
-    changes [unit_resistances combined $models]
+    changes [unit_resistances combined [mismatch::run_header [mismatch::kit_folder] tt nom nom]]
 } -result {11.0 -11.8}
 
 # The cause: ngspice drops a .model card's tc1 on a resistor whose value is an expression of node voltages, as

@@ -27,28 +27,9 @@ namespace eval crossings {
 }
 source [file join $crossings::root design mismatch.tcl]
 
-# The kit's combined model files of one section, included as signoff's run header includes them. ngspice loads
-# them in under a second this way, and in about 9 s through .lib.
+# The kit's combined model files of one section, included as signoff's run header includes them.
 proc crossings::models {kit process res cap} {
-    set corners {nom typical high high low low}
-    if {![dict exists $corners $res] || ![dict exists $corners $cap]} {
-        error "resistor and capacitor corners are nom, high or low, not '$res' and '$cap'"
-    }
-    set rescap res_[dict get $corners $res]__cap_[dict get $corners $cap]
-    set lines {
-        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" ".param process_mc_factor=1"
-        ".param mismatch_factor=1"
-    }
-    foreach name [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
-            continuous/parameters_cap_$cap.spice continuous/models_global.spice continuous/models_fet.spice \
-            continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
-            continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
-            rescap/$rescap.spice rescap/${rescap}__lin.spice] {
-        set path [file join $kit $name]
-        if {![file readable $path]} {error "cannot read the kit's model file $path"}
-        lappend lines ".include \"$path\""
-    }
-    return [join $lines \n]
+    return [join [mismatch::run_header $kit $process $res $cap] \n]
 }
 
 # Runs the deck in FOLDER with CORNER as the text of corner.spice and returns ngspice's log.

@@ -38,24 +38,6 @@ proc sizing::point_name {point} {
     return $name
 }
 
-# The model lines of signoff's run header for one process and its passive corners.
-proc sizing::models {kit process res cap} {
-    set rescap [dict get {nom typical high high low low} $res]__cap_[dict get {nom typical high high low low} $cap]
-    set rescap res_$rescap
-    set lines [list ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
-        ".param process_mc_factor=1" ".param mismatch_factor=1"]
-    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
-            continuous/parameters_cap_$cap.spice continuous/models_global.spice continuous/models_fet.spice \
-            continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
-            continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
-            rescap/$rescap.spice rescap/${rescap}__lin.spice] {
-        set path [file join $kit $file]
-        if {![file readable $path]} {error "cannot read the kit's model file $path"}
-        lappend lines ".include $path"
-    }
-    return $lines
-}
-
 # res_xhigh_po sheet resistance at a passive corner against nominal, which the check's ideal resistors take.
 proc sizing::sheet_scale {kit res} {
     set values {}
@@ -77,7 +59,7 @@ proc sizing::check_deck {kit process block deck} {
     variable temperatures
     set setting [dict get $check_processes $process]
     set lines [list "* sizing check of $block at $process"]
-    lappend lines {*}[models $kit $process [dict get $setting res] [dict get $setting cap]]
+    lappend lines {*}[mismatch::run_header $kit $process [dict get $setting res] [dict get $setting cap]]
     lappend lines ".param sheet_scale=[sheet_scale $kit [dict get $setting res]]"
     lappend lines [dict get $deck netlist] ".control"
     foreach vdd [dict get $setting vdd] {

@@ -135,6 +135,12 @@ proc sizing::ramp::size {table} {
     set high [expr {$greatest * (1 + 3 * $ramp_sigma)}]
     dict set sizes code [expr {int(round([units_needed $table $sizes [sizing::tt]])) - $base_units}]
     set tt [predict $table $sizes [sizing::tt]]
+    set legs [expr {$base_units + [dict get $sizes code]}]
+    dict set sizes drain_currents [dict create unit [expr {[dict get $tt ramp_current] / $legs}] \
+        diode [dict get $tt sink_current] sum_diode [dict get $tt sum_current] \
+        sum_cascode [dict get $tt sum_current] sink [dict get $tt sink_current] \
+        sink_cascode [dict get $tt sink_current] cascode [dict get $tt ramp_current] \
+        ramp_steer [dict get $tt ramp_current]]
     dict set sizes currents [dict create ramp_sum [dict get $tt sum_current] ramp [dict get $tt ramp_current] \
         vl [dict get $tt vl_current]]
     lassign [dict get $sizes sum] sum_ptat sum_comp

@@ -33,27 +33,18 @@ proc sizing::reference::size {table} {
     variable ratio
     set sizes [dict create devices $devices]
     set point [sizing::tt]
-    # PTAT resistor
     set ohms [expr {[ekv::ut 27] * log($ratio) / $ptat_target}]
-    for {set k 0} {$k < 8} {incr k} {
-        dict set sizes ptat_ohms $ohms
-        set current [dict get [solve $table $sizes $point] ptat_current]
-        set ohms [expr {$ohms * $current / $ptat_target}]
-    }
-    set l [sizing::unit_length wide $ohms $ptat_units]
-    dict set sizes resistors ptat [dict create model res_xhigh_po_1p41 w 1.41 l $l units $ptat_units]
-    dict set sizes ptat_ohms [sizing::resistance wide $l $ptat_units]
-    # compensating resistor
-    set ohms [expr {[dict get [solve $table [dict replace $sizes comp_ohms 1e6] $point] sense_gate] / $comp_target}]
-    for {set k 0} {$k < 8} {incr k} {
-        dict set sizes comp_ohms $ohms
-        set current [dict get [solve $table $sizes $point] comp_current]
-        set ohms [expr {$ohms * $current / $comp_target}]
-    }
-    set l [sizing::unit_length narrow $ohms $comp_units]
-    dict set sizes resistors comp [dict create model res_xhigh_po_0p35 w 0.35 l $l units $comp_units]
-    dict set sizes comp_ohms [sizing::resistance narrow $l $comp_units]
+    set sizes [resistor $table $sizes ptat $ohms ptat_current $ptat_target wide $ptat_units res_xhigh_po_1p41]
+    set gate [dict get [solve $table [dict replace $sizes comp_ohms 1e6] $point] sense_gate]
+    set sizes [resistor $table $sizes comp [expr {$gate / $comp_target}] comp_current $comp_target narrow \
+        $comp_units res_xhigh_po_0p35]
     set operating [solve $table $sizes $point]
+    set ptat [dict get $operating ptat_current]
+    set sense [dict get $operating sense_current]
+    set comp [dict get $operating comp_current]
+    dict set sizes drain_currents [dict create diode [dict get $operating diode_current] pair $ptat \
+        mirror [dict get $operating diode_current] mirror_diode $ptat comp_bias $sense comp_sense $sense \
+        comp_follower $comp comp_diode $comp]
     dict set sizes currents [dict create \
         reference_ptat [expr {2 * [dict get $operating ptat_current]}] \
         reference_comp [expr {[dict get $operating sense_current] + [dict get $operating comp_current]}]]
@@ -65,6 +56,21 @@ proc sizing::reference::size {table} {
             [expr {[dict get $sizes comp_ohms] / 1e6}] [expr {[dict get $operating comp_current] * 1e9}]] \
         [format "comp_sense runs at an inversion coefficient of %.3f, in weak inversion, where its gate voltage\
             falls with temperature faster than the resistor does." [dict get $operating sense_ic]]]
+    return $sizes
+}
+
+# Sizes with resistor NAME set so that QUANTITY is TARGET at tt, from a first value of OHMS; the current goes as
+# one over the resistance near the answer, so a few rescalings settle it. The units come out as N of KIND.
+proc sizing::reference::resistor {table sizes name ohms quantity target kind units model} {
+    set point [sizing::tt]
+    for {set k 0} {$k < 8} {incr k} {
+        dict set sizes ${name}_ohms $ohms
+        set ohms [expr {$ohms * [dict get [solve $table $sizes $point] $quantity] / $target}]
+    }
+    set l [sizing::unit_length $kind $ohms $units]
+    set unit [dict get $sizing::resistor_units $kind]
+    dict set sizes resistors $name [dict create model $model w [dict get $unit w] l $l units $units]
+    dict set sizes ${name}_ohms [sizing::resistance $kind $l $units]
     return $sizes
 }
 
