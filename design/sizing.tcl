@@ -126,11 +126,17 @@ proc sizing::main {arguments} {
     variable budget_aim
     variable tolerance
     set command [lindex $arguments 0]
-    if {$command ni {size check} || ($command eq "check" && [llength $arguments] ni {2 3}) ||
-            ($command eq "size" && [llength $arguments] != 1)} {
-        error "usage: tclsh design/sizing.tcl size | check WORKDIR ?BLOCK?"
+    if {$command ni {size check offset} || ($command eq "check" && [llength $arguments] ni {2 3}) ||
+            ($command eq "size" && [llength $arguments] != 1) ||
+            ($command eq "offset" && [llength $arguments] != 2)} {
+        error "usage: tclsh design/sizing.tcl size | check WORKDIR ?BLOCK? | offset WORKDIR"
     }
     set table [ekv::load]
+    if {$command eq "offset"} {
+        set work [file normalize [lindex $arguments 1]]
+        if {[string first $sizing::root/ $work/] == 0} {error "the work folder $work lies inside the repository"}
+        return [comparator::offset_report $table [comparator::size $table] [file join $work comparator_offset]]
+    }
     set all [size_all $table]
     if {[llength $arguments] == 3} {
         set block [lindex $arguments 2]

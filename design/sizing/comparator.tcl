@@ -10,6 +10,10 @@ namespace eval sizing::comparator {
     variable gain_limit 0.5
     variable delay_budget 40e-9
     variable delay_row 80e-9
+    variable offset_budget 2e-3
+    variable offset_limit 4e-3
+    variable sample_count 40
+    variable sample_span 0.05
     # the input's step in the delay run, after the first stage has settled at its idle level
     variable step_time 100e-9
 
@@ -393,6 +397,95 @@ proc sizing::comparator::checked_notes {table sizes} {
     return $notes
 }
 
+# Offset
+
+# Threshold sigma of one device of NAME in V: the kit's per-finger sigma over the root of its fingers.
+proc sizing::comparator::device_sigma {sizes name} {
+    set device [dict get $sizes devices $name]
+    set fingers [dict get $device fingers]
+    set finger [mismatch::finger_sigma_vt [mismatch::kit_folder] [dict get $device model] \
+        [expr {[dict get $device w] / $fingers}] [dict get $device l]]
+    return [expr {$finger / sqrt($fingers)}]
+}
+
+# Slope of one device's current in one of its terminals (gate, source or drain) at the given voltages.
+proc sizing::comparator::conductance {table sizes point name terminal vg vs vd} {
+    set function [list [namespace current]::terminal_current $table $sizes $point $name $terminal $vg $vs $vd]
+    return [expr {abs([slope $function [dict get [list gate $vg source $vs drain $vd] $terminal]])}]
+}
+
+proc sizing::comparator::terminal_current {table sizes point name terminal vg vs vd v} {
+    switch -- $terminal {
+        gate {set vg $v}
+        source {set vs $v}
+        drain {set vd $v}
+    }
+    return [current $table $sizes $name $point $vg $vs $vd]
+}
+
+# Input-referred offset sigma with both inputs at the middle of the range, as the 40-sample run has them.
+# Each matched device's threshold sigma is referred to the input through its gm against the pair's and the
+# followers' gain. Every matched device is counted twice, once for each side. The tail, the bias diodes and
+# the load resistor, which carries no current at balance, add nothing to first order, and the gain stage's
+# share is divided by the first stage's gain of about ten and left out.
+proc sizing::comparator::offset {table sizes point} {
+    variable input_middle
+    set vdd [dict get $point vdd]
+    set bias [follower_bias $table $sizes $point]
+    set out [follower_output $table $sizes $point $input_middle $bias]
+    set gain [follower_gain $table $sizes $point $input_middle $bias]
+    set stage [first_stage $table $sizes $point $out]
+    dict with stage {}
+    set follower_gm [conductance $table $sizes $point follower gate $input_middle $out 0.0]
+    set bias_gm [conductance $table $sizes $point follower_bias gate $bias $vdd $out]
+    set pair_gm [conductance $table $sizes $point pair gate $out $tail $fold]
+    set source_gm [conductance $table $sizes $point source gate $source_bias $vdd $fold]
+    set cascode_gm [conductance $table $sizes $point cascode gate $cascode_bias $fold $first]
+    set cascode_gms [conductance $table $sizes $point cascode source $cascode_bias $fold $first]
+    set fold_conductance [expr {[conductance $table $sizes $point source drain $source_bias $vdd $fold] + \
+        [conductance $table $sizes $point pair drain $out $tail $fold]}]
+    set mirror_gm [conductance $table $sizes $point mirror_diode gate $first 0.0 $first]
+    set output_gm [conductance $table $sizes $point mirror_output gate $first 0.0 $first]
+    # a cascode's threshold moves the folding node, and the current follows through the node's conductance
+    set cascode_share [expr {$cascode_gm * $fold_conductance / ($cascode_gms + $fold_conductance)}]
+    set pair_referred [expr {$pair_gm * $gain}]
+    set ratios [dict create \
+        follower 1.0 \
+        follower_bias [expr {$bias_gm / $follower_gm}] \
+        pair [expr {1.0 / $gain}] \
+        source [expr {$source_gm / $pair_referred}] \
+        cascode [expr {$cascode_share / $pair_referred}] \
+        mirror_diode [expr {$mirror_gm / $pair_referred}] \
+        mirror_output [expr {$output_gm / $pair_referred}]]
+    set terms [dict create]
+    set sum 0.0
+    dict for {name ratio} $ratios {
+        set sigma [device_sigma $sizes $name]
+        set referred [expr {$ratio * $sigma}]
+        dict set terms $name [dict create sigma $sigma ratio $ratio referred $referred]
+        # the mirror's two devices are already one of each side
+        set count [expr {[string match mirror_* $name] ? 1 : 2}]
+        set sum [expr {$sum + $count * $referred ** 2}]
+    }
+    return [dict create total [expr {sqrt($sum)}] terms $terms follower_gain $gain]
+}
+
+# The offset's terms as sentences for the report, each device's share counted over both sides.
+proc sizing::comparator::offset_notes {table sizes point} {
+    variable offset_budget
+    set estimate [offset $table $sizes $point]
+    set parts {}
+    dict for {name term} [dict get $estimate terms] {
+        set count [expr {[string match mirror_* $name] ? 1 : 2}]
+        lappend parts [format "%s %.2f mV (%.2f mV a device times %.2f)" [string map {_ " "} $name] \
+            [expr {1e3 * sqrt($count) * [dict get $term referred]}] [expr {1e3 * [dict get $term sigma]}] \
+            [dict get $term ratio]]
+    }
+    return [list [format "The hand offset sigma at the input, with both inputs at 150 mV at %s, is %.2f mV\
+        against the %.0f mV budget. Its shares are %s." [sizing::point_name $point] \
+        [expr {1e3 * [dict get $estimate total]}] [expr {1e3 * $offset_budget}] [join $parts ", "]]]
+}
+
 # Prediction
 
 proc sizing::comparator::predict {table sizes point} {
@@ -459,6 +552,21 @@ proc sizing::comparator::leg_source {name from to} {
     variable leg
     set ratio "(1 - 1.47e-3 * (temper - 27) + 2.7e-6 * (temper - 27)^2)"
     return "b$name $from $to i = $leg * (temper + 273.15) / 300.15 / ($ratio * {sw_sky130_fd_pr__res_xhigh_po_rs / 2000})"
+}
+
+# The DC search for the input at which CMP crosses VDD/2, with the ramp at the middle of the range: a sweep
+# over SPAN either side in 1 mV steps, then 1 mV either side of its crossing in 20 uV steps. One fine sweep
+# over 50 mV takes a minute in ngspice.
+proc sizing::comparator::threshold_search {span {saved ""}} {
+    variable input_middle
+    return [list "alter vramp $input_middle" "save v(in) v(first) v(second) v(cmp) v(vdd) $saved" \
+        "dc vin [expr {$input_middle - $span}] [expr {$input_middle + $span}] 1e-3" \
+        "let above_half = v(cmp) - v(vdd) / 2" \
+        "meas dc coarse find v(in) when above_half=0" \
+        "let search_low = coarse - 1e-3" "let search_high = coarse + 1e-3" \
+        "dc vin \$&search_low \$&search_high 2e-5" \
+        "let above_half = v(cmp) - v(vdd) / 2" \
+        "meas dc threshold find v(in) when above_half=0"]
 }
 
 proc sizing::comparator::deck {sizes} {
@@ -545,11 +653,8 @@ proc sizing::comparator::deck {sizes} {
     set gain_current [device_current $sizes gain_load gain_load]
     set inverter_current [device_current $sizes inverter_pull_down inverter_pull_down]
     set saved [regexp -all -inline {@m[^ )]*\]} "$gain_current $inverter_current"]
-    lappend measure "alter vramp $input_middle" "save v(in) v(first) v(second) v(cmp) v(vdd) [join $saved]" \
-        "dc vin [expr {$input_middle - 0.01}] [expr {$input_middle + 0.01}] 2e-5" \
+    lappend measure {*}[threshold_search 0.01 [join $saved]] \
         "let gain_current_sweep = $gain_current" "let inverter_current_sweep = $inverter_current" \
-        "let above_half = v(cmp) - v(vdd) / 2" \
-        "meas dc threshold find v(in) when above_half=0" \
         "meas dc gain_switching_point find v(first) when above_half=0" \
         "meas dc inverter_switching_point find v(second) when above_half=0" \
         "meas dc gain_current find gain_current_sweep when above_half=0" \
@@ -566,6 +671,75 @@ proc sizing::comparator::deck {sizes} {
     # the next point's operating points save every node again
     lappend measure "delete all"
     return [dict create netlist [join $lines \n] measure $measure]
+}
+
+# Mismatch samples
+
+# One mismatch sample of the check deck at tt, 1.8 V, 27 C, with signoff's run header and the seed as its
+# sample number. The search spans 50 mV either side, five times the check deck's, to hold the widest sample.
+proc sizing::comparator::sample_deck {kit sizes seed} {
+    variable sample_span
+    set deck [deck $sizes]
+    set models [sizing::models $kit tt nom nom]
+    set models [lreplace $models 0 0 ".param MC_MM_SWITCH=1"]
+    set lines [list "* comparator offset, mismatch sample $seed" {*}$models ".option seed=$seed" \
+        [dict get $deck netlist] ".control" "option temp=27" "alter vsupply 1.8" \
+        {*}[threshold_search $sample_span] "echo SAMPLE $seed threshold \$&threshold" ".endc" ".end"]
+    return [join $lines \n]
+}
+
+proc sizing::comparator::parse_sample {text seed} {
+    mismatch::check_log $text
+    set found [regexp -all -inline -line {^SAMPLE (\S+) threshold (.*)$} $text]
+    if {[llength $found] != 3} {
+        error "sample $seed: ngspice printed [expr {[llength $found] / 3}] threshold lines, not one"
+    }
+    lassign $found - printed value
+    if {$printed ne $seed} {error "sample $seed: the log is of sample $printed"}
+    return [mismatch::decimal [string trim $value] "sample $seed: the threshold"]
+}
+
+# Offsets at the input of samples 1 to COUNT, each from its own folder under WORK.
+proc sizing::comparator::offset_samples {work sizes count} {
+    variable input_middle
+    set kit [mismatch::kit_folder]
+    set offsets {}
+    for {set seed 1} {$seed <= $count} {incr seed} {
+        set text [mismatch::run_ngspice [file join $work sample_$seed] run [sample_deck $kit $sizes $seed]]
+        lappend offsets [expr {[parse_sample $text $seed] - $input_middle}]
+    }
+    return $offsets
+}
+
+# Mean and sample standard deviation, over n - 1.
+proc sizing::comparator::spread {values} {
+    set count [llength $values]
+    if {$count < 2} {error "a spread needs two values or more, not $count"}
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {set sum [expr {$sum + ($value - $mean) ** 2}]}
+    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}
+
+# The hand offset at tt, 1.8 V, 27 C set beside the sigma of the mismatch samples. Returns 1 when the
+# samples' sigma is above the specification's limit.
+proc sizing::comparator::offset_report {table sizes work} {
+    variable sample_count
+    variable offset_budget
+    variable offset_limit
+    set point [sizing::tt]
+    puts [join [offset_notes $table $sizes $point] \n]
+    set hand [dict get [offset $table $sizes $point] total]
+    set offsets [offset_samples $work $sizes $sample_count]
+    set seed 0
+    foreach offset $offsets {
+        puts [format "sample %2d offset %7.3f mV" [incr seed] [expr {1e3 * $offset}]]
+    }
+    lassign [spread $offsets] mean sigma
+    puts [format "%d samples at tt, 1.8 V, 27 C: mean %.3f mV, sigma %.3f mV, hand %.3f mV, ratio %.2f,\
+        against the %.0f mV budget and the %.0f mV limit" $sample_count [expr {1e3 * $mean}] [expr {1e3 * $sigma}] \
+        [expr {1e3 * $hand}] [expr {$sigma / $hand}] [expr {1e3 * $offset_budget}] [expr {1e3 * $offset_limit}]]
+    return [expr {$sigma > $offset_limit}]
 }
 
 # Delay at 1 LSB overdrive
