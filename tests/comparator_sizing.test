@@ -89,6 +89,88 @@ test comparator-delay-order {the first stage crosses its threshold before the ga
         [dict get $delay second] < [dict get $delay total]}
 } -result 1
 
+# The offset's hand estimate and the mismatch samples
+
+test comparator-offset-mirror {the mirror's share is its threshold sigma times its gm over the pair's and the followers' gain} -body {
+    set estimate [sizing::comparator::offset $table $sizes $room]
+    set gain [dict get $estimate follower_gain]
+    set out [sizing::comparator::follower_output $table $sizes $room $sizing::comparator::input_middle \
+        [sizing::comparator::follower_bias $table $sizes $room]]
+    set stage [sizing::comparator::first_stage $table $sizes $room $out]
+    set mirror [dict get $sizes devices mirror_output]
+    set pair [dict get $sizes devices pair]
+    set mirror_gm [ekv::gm [ekv::point $table nfet_01v8 [dict get $mirror l] tt 27] [dict get $mirror w] \
+        [dict get $mirror l] [dict get $stage branch] 0.0 [dict get $stage first]]
+    set pair_gm [ekv::gm [ekv::point $table nfet_01v8 [dict get $pair l] tt 27] [dict get $pair w] \
+        [dict get $pair l] [dict get $stage pair] [dict get $stage tail] [dict get $stage fold]]
+    set sigma [expr {[mismatch::finger_sigma_vt [mismatch::kit_folder] nfet_01v8 [dict get $mirror w] \
+        [dict get $mirror l]] / sqrt([dict get $mirror fingers])}]
+    set hand [expr {$sigma * $mirror_gm / ($pair_gm * $gain)}]
+    set ratio [expr {[dict get $estimate terms mirror_output referred] / $hand}]
+    expr {$ratio > 0.95 && $ratio < 1.05 ? "agrees" : "ratio $ratio"}
+} -result agrees
+
+test comparator-offset-sum {the total counts each matched device on both sides} -body {
+    set estimate [sizing::comparator::offset $table $sizes $room]
+    set sum 0.0
+    dict for {name term} [dict get $estimate terms] {
+        set sides [expr {$name in {mirror_diode mirror_output} ? 1 : 2}]
+        set sum [expr {$sum + $sides * [dict get $term referred] ** 2}]
+    }
+    format %.6f [expr {[dict get $estimate total] / sqrt($sum)}]
+} -result 1.000000
+
+test comparator-offset-follower {a follower's threshold refers to the input one to one} -body {
+    set term [dict get [sizing::comparator::offset $table $sizes $room] terms follower]
+    set device [dict get $sizes devices follower]
+    set finger [mismatch::finger_sigma_vt [mismatch::kit_folder] pfet_01v8 \
+        [expr {[dict get $device w] / [dict get $device fingers]}] [dict get $device l]]
+    format "%.4f %.4f" [dict get $term ratio] [expr {[dict get $term referred] * sqrt([dict get $device fingers]) / $finger}]
+} -result "1.0000 1.0000"
+
+test comparator-spread {mean and sample sigma over n - 1} -body {
+    lmap value [sizing::comparator::spread {1e-3 2e-3 3e-3 4e-3}] {format %.6f $value}
+} -result {0.002500 0.001291}
+
+test comparator-spread-one {a sigma of one sample fails} -body {
+    sizing::comparator::spread {1e-3}
+} -returnCodes error -result "a spread needs two values or more, not 1"
+
+test comparator-sample-parse {a sample's threshold is read from its log} -body {
+    sizing::comparator::parse_sample "threshold = 1.5e-01\nSAMPLE 7 threshold 0.150412\n" 7
+} -result 0.150412
+
+test comparator-sample-missing {a log without the threshold line fails} -body {
+    sizing::comparator::parse_sample "threshold = 1.5e-01\n" 7
+} -returnCodes error -result "sample 7: ngspice printed 0 threshold lines, not one"
+
+test comparator-sample-garbled {a threshold that is not a number fails} -body {
+    sizing::comparator::parse_sample "SAMPLE 7 threshold 0.15x\n" 7
+} -returnCodes error -result "sample 7: the threshold: '0.15x' is not a number"
+
+test comparator-sample-empty {a threshold that the search did not find fails} -body {
+    sizing::comparator::parse_sample "SAMPLE 7 threshold \n" 7
+} -returnCodes error -result "sample 7: the threshold: '' is not a number"
+
+test comparator-sample-seed {a log of another sample fails} -body {
+    sizing::comparator::parse_sample "SAMPLE 8 threshold 0.150412\n" 7
+} -returnCodes error -result "sample 7: the log is of sample 8"
+
+test comparator-sample-error {a log with an error line fails} -body {
+    sizing::comparator::parse_sample "Error: &threshold: no such variable.\nSAMPLE 7 threshold 0.15\n" 7
+} -returnCodes error -result "ngspice reported 'Error: &threshold: no such variable.'"
+
+test comparator-sample-deck {a sample runs the check deck's search with mismatch on and its own seed} -body {
+    set deck [sizing::comparator::sample_deck [mismatch::kit_folder] $sizes 12]
+    set search [sizing::comparator::threshold_search $sizing::comparator::sample_span]
+    set lines [split $deck \n]
+    list [llength [lsearch -all -exact $lines ".param MC_MM_SWITCH=1"]] \
+        [llength [lsearch -all -regexp $lines {MC_MM_SWITCH=0}]] \
+        [lsearch -all -inline -regexp $lines {^\.option seed=}] \
+        [expr {[string first [join $search \n] $deck] > 0}] \
+        [expr {[lindex $search 4] eq [lindex [sizing::comparator::threshold_search 0.01] 4]}]
+} -result {1 0 {{.option seed=12}} 1 1}
+
 # The deck prints what predict gives, and nothing else
 
 test comparator-deck-quantities {every predicted quantity has its CHECK line} -body {

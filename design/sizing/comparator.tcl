@@ -212,13 +212,13 @@ proc sizing::comparator::device {model w l fingers} {
     return [dict create model $model w $w l $l fingers $fingers]
 }
 
-# The followers at L = 0.5 um, the shortest fitted length, which gives the least gate and channel
-# capacitance for a W/L deep enough in subthreshold.
+# The followers on fingers of 4 by 1 um and their bias on 4 by 8 um, whose low gm against the follower's
+# keeps its share of the offset small.
 proc sizing::comparator::follower_candidate {fingers legs} {
     return [dict create devices [dict create \
-        follower [device pfet_01v8 [expr {4.0 * $fingers}] 0.5 $fingers] \
-        follower_bias [device pfet_01v8 [expr {4.0 * $legs}] 4 $legs] \
-        follower_bias_diode [device pfet_01v8 4.0 4 1]]]
+        follower [device pfet_01v8 [expr {4.0 * $fingers}] 1 $fingers] \
+        follower_bias [device pfet_01v8 [expr {4.0 * $legs}] 8 $legs] \
+        follower_bias_diode [device pfet_01v8 4.0 8 1]]]
 }
 
 # Least follower gain over the follower points with the followers' and their bias's sizes in SIZES.
@@ -273,44 +273,41 @@ proc sizing::comparator::size {table} {
     variable input_high
     set notes {}
 
-    # Followers: the fewest fingers with gain above the limit and a tenth to spare for the fit. They take
-    # three legs, not the architecture's two. At two the schematic's delay at ss, 1.62 V, -40 C is 68 ns,
-    # at three 60 ns, and the extracted cell adds diffusion capacitance that the schematic lacks.
+    # Followers. Their threshold refers to the input one to one, so the offset and not the gain sets their
+    # size. Sixteen fingers of 4 by 1 um give 0.73 mV a device. They take three legs, not the architecture's
+    # two, which shortened the schematic's delay at ss, 1.62 V, -40 C from 68 to 60 ns in the second pass.
     set legs 3
-    set chosen {}
-    foreach fingers {4 6 8 10 12 16 20 24} {
-        set candidate [follower_candidate $fingers $legs]
-        lassign [least_follower_gain $table $candidate] gain where
-        if {$gain >= 1.1 * $gain_limit} {
-            set chosen $candidate
-            break
-        }
-    }
-    if {$chosen eq ""} {
-        error "no follower up to 24 fingers reaches a gain of [expr {1.1 * $gain_limit}] at $input_high V"
+    set fingers 16
+    set chosen [follower_candidate $fingers $legs]
+    lassign [least_follower_gain $table $chosen] gain where
+    if {$gain < 1.1 * $gain_limit} {
+        error "the followers of $fingers fingers keep a gain of $gain at $input_high V, under [expr {1.1 * $gain_limit}]"
     }
     set devices [dict get $chosen devices]
-    lappend notes [format "The followers are pfet_01v8 of %d fingers of 4 by 0.5 um at %.2f uA, the fewest\
-        that keep a gain of %.3f at 292 mV at their worst point (%s, %s V, %s C), where the limit is 0.5." \
+    lappend notes [format "The followers are pfet_01v8 of %d fingers of 4 by 1 um at %.2f uA, with a gain of\
+        %.3f at 292 mV at their worst point (%s, %s V, %s C), where the limit is 0.5." \
         $fingers [expr {$legs * $leg * 1e6}] $gain [dict get $where process] [dict get $where vdd] \
         [dict get $where temp]]
 
-    # First stage, gain stage and inverter. The pair at L = 1 um has half the gate of a 4 by 2 um side,
-    # which shortens the followers' lag. It took the schematic's delay at ss, 1.62 V, -40 C from 57.9 to
-    # 50.6 ns. Twelve legs in the tail and the gain stage shortened the hand delay but lengthened the
-    # schematic's, to 54.4 ns, so they stay at eight.
-    dict set devices pair [device nfet_01v8 8.0 1 2]
+    # First stage, gain stage and inverter, sized against the 40-sample offset run. The pair's and the
+    # follower's thresholds refer to the input one to one, and the folding sources' and the mirror's through
+    # their gm against the pair's, so those run at inversion coefficients of about 5 and 8 on long channels.
+    # The sources' share falls as their length grows: sources of 4 by 2 um gave 4.93 mV in the 40 samples
+    # and these of 5 by 4 um 3.32 mV. Sources of 5 by 8 um with a pair of 32 by 2 um gave 1.85 mV, but the
+    # schematic's delay at ss, 1.62 V, -40 C was 152 ns, against 79 ns here, and we have not found which
+    # node of theirs is slow.
+    dict set devices pair [device nfet_01v8 16.0 2 4]
     dict set devices tail [device nfet_01v8 32.0 2 8]
     dict set devices tail_diode [device nfet_01v8 4.0 2 1]
-    dict set devices source [device pfet_01v8 16.0 1 8]
-    dict set devices source_diode [device pfet_01v8 2.0 1 1]
-    dict set devices cascode [device pfet_01v8 4.0 0.5 1]
-    # The mirror's fingers are 0.5 um wide so that the gain stage, at the mirror's current density, loads
-    # the first stage's output lightly.
-    dict set devices mirror_diode [device nfet_01v8 1.0 0.5 2]
-    dict set devices mirror_output [device nfet_01v8 1.0 0.5 2]
-    dict set devices gain [device nfet_01v8 2.0 0.5 4]
-    dict set devices gain_load [device pfet_01v8 16.0 1 8]
+    dict set devices source [device pfet_01v8 5.0 4 8]
+    dict set devices source_diode [device pfet_01v8 0.625 4 1]
+    dict set devices cascode [device pfet_01v8 16.0 0.5 4]
+    # The gain stage runs at the mirror's current density, so that its switching point sits near the
+    # mirror's diode voltage, on a shorter channel for less gate on the first stage's output.
+    dict set devices mirror_diode [device nfet_01v8 1.0 8 1]
+    dict set devices mirror_output [device nfet_01v8 1.0 8 1]
+    dict set devices gain [device nfet_01v8 1.0 4 1]
+    dict set devices gain_load [device pfet_01v8 5.0 4 8]
     dict set devices inverter_pull_down [device nfet_01v8 0.42 0.5 1]
     dict set devices inverter_pull_up [device pfet_01v8 0.84 0.5 1]
 
@@ -374,14 +371,7 @@ proc sizing::comparator::checked_notes {table sizes} {
     variable input_low
     variable delay_budget
     variable delay_row
-    set pair [dict get $sizes devices pair]
-    set fingers [dict get $pair fingers]
-    set finger_sigma [mismatch::finger_sigma_vt [mismatch::kit_folder] [dict get $pair model] \
-        [expr {[dict get $pair w] / $fingers}] [dict get $pair l]]
-    set sigma [expr {1000 * $finger_sigma * sqrt(2.0 / $fingers)}]
-    set notes [list [format "The pair is nfet_01v8 of %d fingers of %g by %g um a side, with an offset sigma\
-        of %.2f mV from the kit's threshold mismatch against the 2 mV budget." $fingers \
-        [expr {[dict get $pair w] / $fingers}] [dict get $pair l] $sigma]]
+    set notes [offset_notes $table $sizes [sizing::tt]]
     set rows {}
     foreach point [sizing::points] {
         set out [follower_output $table $sizes $point $input_low [follower_bias $table $sizes $point]]
