@@ -104,41 +104,98 @@ estimate, not measured here) widens that to 40.3 to 97.5 units. The trim sits at
 The comparator
 --------------
 
-The followers are pfet_01v8 of four fingers of 4 by 0.5 um at 0.75 uA each, the fewest that keep a small-signal
-gain above 0.55 at 292 mV at their worst point. The nMOS pair is two fingers of 4 by 1 um a side, with a hand
-offset sigma of 1.84 mV against the 2 mV budget. Every comparator bias is a PTAT leg of the reference, and the
-block draws 8.5 uA at tt, 27 C and 1.8 V. The device currents come from the EKV table's own body data, so a
-follower or a cascode whose source sits above its bulk is predicted through the table as in the other blocks.
+The followers are pfet_01v8 of sixteen fingers of 4 by 1 um at 0.75 uA each, biased by three fingers of 4 by
+8 um. The nMOS pair is four fingers of 4 by 2 um a side. The folding sources are eight fingers of 0.625 by 4 um,
+the cascodes four fingers of 4 by 0.5 um, and each side of the bottom mirror is one finger of 1 by 8 um. The gain
+stage is one finger of 1 by 4 um at the mirror's current density, so that its switching point sits near the
+mirror's diode voltage. Every comparator bias is a PTAT leg of the reference, and the block draws 8.5 uA at tt,
+27 C and 1.8 V. The device currents come from the EKV table's own body data, so a follower or a cascode whose
+source sits above its bulk is predicted through the table as in the other blocks.
 
 The first stage departs from the architecture. Its load is a res_xhigh_po resistor between the output and the
 mirror's diode, which holds the gain near gm R/2 and keeps the output linear with the input 10 LSB away, and
-the bottom mirror has no cascode. We did not simulate a cascoded mirror in this pass. The change needs the
-architecture's review.
+the bottom mirror has no cascode. We did not simulate a cascoded mirror. The change needs the architecture's
+review.
 
-``tclsh design/sizing.tcl check WORK comparator`` compares the hand values with the schematic at the 21 check
+Offset
+~~~~~~
+
+The kit's combined models, which signoff runs, draw mismatch only in the threshold of nfet_01v8 and
+pfet_01v8, as 3.356 mV and 5.856 mV over the root of one finger's W L in um². They carry no voff term, so the
+2.3 times that the kit's ngspice library gives in subthreshold does not apply to signoff's runs. The nFET's
+term is multiplied by the kit's width and length factors, which make a 0.5 by 0.5 um finger 13.4 mV, twice
+what its area alone gives.
+
+The hand estimate (``sizing::comparator::offset``) refers each matched device's threshold sigma to the input
+through its gm from the EKV equations. A follower's threshold refers one to one, its bias source's through the
+ratio of their gm, the pair's through the followers' gain, and the folding sources', the cascodes' and the
+mirror's through their gm against the pair's. The tail, the bias diodes and the load resistor, which carries
+no current at balance, add nothing to first order. Sources and mirror therefore run on long channels at
+inversion coefficients of about 5 and 8, where gm over the current is low.
+
+``tclsh design/sizing.tcl offset WORK`` prints the hand estimate at tt, 1.8 V, 27 C and then runs the check
+deck's threshold search on 40 mismatch samples with seeds 1 to 40, MC_MM_SWITCH=1 and signoff's run header.
+The search sweeps the input in 1 mV steps over 50 mV either side of the ramp at 150 mV, then in 20 uV steps
+over 1 mV either side of the crossing. The check deck uses the same search over 10 mV.
+
+==========================  ==============  ===========  ==========
+Sizes                       Hand, tt 27 C   40 samples   Mean
+==========================  ==============  ===========  ==========
+second pass                 12.26 mV        12.07 mV     0.55 mV
+this pass                   2.41 mV         3.32 mV      -2.07 mV
+==========================  ==============  ===========  ==========
+
+The samples meet the specification's 4 mV but not the architecture's 2 mV budget, and the hand estimate is
+low by a factor of 1.38. Its largest shares are the folding sources with 1.57 mV, the pair with 1.07 mV and the
+followers with 1.04 mV. We think the sources' share is the one underestimated, since their 0.625 um fingers in
+moderate inversion lie outside the pFET fit, but we did not run samples with mismatch on single devices.
+
+We tried these sizes with the followers, their bias and the mirror as above. Each row gives the 40-sample
+sigma at tt, 27 C and the schematic's delay at ss, 1.62 V, -40 C.
+
+==============================  =====================  ========  ========
+Folding sources, W by L (um)    Pair, a side (um)      Sigma     Delay
+==============================  =====================  ========  ========
+5 by 8                          32 by 2                1.85 mV   152 ns
+16 by 1                         32 by 2                          82 ns
+10 by 8, cascodes 16 by 0.5     32 by 2                          138 ns
+10 by 8, cascodes 16 by 0.5     16 by 2                          120 ns
+5 by 4, cascodes 16 by 0.5      16 by 2                3.32 mV   79 ns
+4 by 2, cascodes 16 by 0.5      16 by 2                4.93 mV   67 ns
+==============================  =====================  ========  ========
+
+Long sources take the offset inside the budget but slow the comparator past the 80 ns row, and we have not
+found which of their nodes is slow. Giving the gain stage's load its own bias diode, so that it no longer
+shares the sources' gate, made it slower still (284 ns with sources of 10 by 8 um). A first-stage load of
+80 um in place of 120 um left the delay at 79 ns. The next step is a transient look at the source bias node,
+or source degeneration, which needs wide resistors because res_xhigh_po draws 4.64 % over the root of W L.
+
+Check against the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tclsh design/sizing.tcl check WORK comparator`` compares the hand values with the schematic at the 33 check
 points, the delay at 1 LSB overdrive among them. The deck steps the input from 10 LSB above its threshold to
 1 LSB below it, with the ramp at the middle of the range.
 
 ==============================  ==================  =========  =========
 Figure                          Where               Hand       Schematic
 ==============================  ==================  =========  =========
-longest delay                   ss, 1.62 V, -40 C   58.1 ns    52.6 ns
-least tail voltage              fs, 1.62 V, 125 C   259 mV     263 mV
-least follower gain at 292 mV   sf, 1.62 V, 125 C   0.811      0.808
+longest delay                   ss, 1.62 V, -40 C   104.9 ns   79.2 ns
+least tail voltage              fs, 1.62 V, 125 C   300 mV     297 mV
+least follower gain at 292 mV   sf, 1.62 V, -40 C   0.805      0.807
 ==============================  ==================  =========  =========
 
-The delay misses the architecture's 40 ns budget for the comparator at every -40 C point and stays inside the
-80 ns row. The pair at L = 1 um took the schematic's delay at ss, 1.62 V, -40 C from 57.9 to 50.6 ns. Twelve
-legs in the tail and the gain stage shortened the hand delay but lengthened the schematic's, to 54.4 ns with
-every other change, so they stay at eight.
+The schematic's delay stays inside the 80 ns row at every point, with 0.8 ns to spare at ss, 1.62 V, -40 C,
+and misses the architecture's 40 ns goal at every point. The hand delay is 22 to 45 % long at every point and
+passes the row at 15 of the 33.
 
-Every predicted quantity is within 10 % of the schematic except three groups, listed in tests/misses. The
-inverter's current at its switching point is up to 174 % above the hand value, because its 0.42 and 0.84 um
-fingers in strong inversion lie outside the fit. Inverters of 4 um fingers, which the fit describes, would take
-the hand delay at ss, 1.62 V, -40 C from 63 to 160 ns, so the inverter stays small and its current stays a miss.
-At 125 C the pFET diodes and the follower bias miss with the table's pFET specific current (cascode bias
-0.448 V predicted, 0.721 V simulated at tt), and the hand delay runs 15 to 20 % long there. The hand delay is
-also 10.5 % long at fs, 1.62 V, -40 C and 10.3 % at fs, 1.98 V, 27 C.
+Four quantities miss the 10 % tolerance at every check point, and the worst disagreement is the inverter's
+current at sf, 1.62 V, -40 C, 90 % above the hand value. The source bias voltage misses by 11 to 43 %, because
+its diode's 0.625 um finger lies outside the EKV table's 4 um width, and the cascode bias voltage by 11 to 26 %. The inverter's
+current misses by 16 to 90 %, because its 0.42 and 0.84 um fingers in strong inversion lie outside the fit.
+Inverters of 4 um fingers, which the fit describes, would take the hand delay at ss, 1.62 V, -40 C from 63 to
+160 ns in the second pass's sizes, so the inverter stays small. At fs, 1.98 V, 125 C the hand follower gain is
+0.654 against the schematic's 0.828 and the tail voltage 12 % high. tests/misses lists the three point checks.
 
 The follower crossings run the sized followers at the kit's sf and fs sections (``tclsh design/crossings/run.tcl
 WORK``), and the least gain up to 292 mV is given in the table below.
@@ -158,8 +215,13 @@ ramp unit (leg)               pfet_01v8   4         4       1
 ramp diode                    pfet_01v8   76        4       19
 ramp sum diode and cascode    nfet_01v8   128       4       32
 ramp sink and cascode         nfet_01v8   4         4       1
-follower                      pfet_01v8   16        0.5     4
-pair, a side                  nfet_01v8   8         1       2
+follower                      pfet_01v8   64        1       16
+follower bias                 pfet_01v8   12        8       3
+pair, a side                  nfet_01v8   16        2       4
+folding source                pfet_01v8   5         4       8
+cascode                       pfet_01v8   16        0.5     4
+mirror, a side                nfet_01v8   1         8       1
+gain stage                    nfet_01v8   1         4       1
 ============================  ==========  ========  ======  =======
 
 ======================  ==================  ===========  ======  =====
