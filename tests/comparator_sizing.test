@@ -45,8 +45,9 @@ test comparator-extreme-unknown {a pick other than least or greatest fails} -bod
 # The hand model
 
 test comparator-current-pfet {a pFET's current is the table's, taken from its well at VDD} -body {
-    set point [ekv::point $table pfet_01v8 0.5 tt 27]
-    set expected [ekv::current $point 16.0 0.5 0.95 0.6 1.8]
+    set follower [dict get $sizes devices follower]
+    set point [ekv::point $table pfet_01v8 [dict get $follower l] tt 27]
+    set expected [ekv::current $point [dict get $follower w] [dict get $follower l] 0.95 0.6 1.8]
     set current [sizing::comparator::current $table $sizes follower $room 0.85 1.2 0.0]
     format %.6f [expr {$current / $expected}]
 } -result 1.000000
@@ -135,6 +136,14 @@ test comparator-spread {mean and sample sigma over n - 1} -body {
 test comparator-spread-one {a sigma of one sample fails} -body {
     sizing::comparator::spread {1e-3}
 } -returnCodes error -result "a spread needs two values or more, not 1"
+
+test comparator-offset-limit {a sigma just past the 4 mV limit fails the run and one just inside passes} -body {
+    list [sizing::comparator::over_limit 4.001e-3] [sizing::comparator::over_limit 3.999e-3]
+} -result {1 0}
+
+test comparator-offset-zero {a sigma of zero is not a pass} -body {
+    sizing::comparator::over_limit 0.0
+} -returnCodes error -result "an offset sigma must be positive, not '0.0'"
 
 test comparator-sample-parse {a sample's threshold is read from its log} -body {
     sizing::comparator::parse_sample "threshold = 1.5e-01\nSAMPLE 7 threshold 0.150412\n" 7

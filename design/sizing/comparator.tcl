@@ -729,6 +729,12 @@ proc sizing::comparator::offset_report {table sizes work} {
     puts [format "%d samples at tt, 1.8 V, 27 C: mean %.3f mV, sigma %.3f mV, hand %.3f mV, ratio %.2f,\
         against the %.0f mV budget and the %.0f mV limit" $sample_count [expr {1e3 * $mean}] [expr {1e3 * $sigma}] \
         [expr {1e3 * $hand}] [expr {$sigma / $hand}] [expr {1e3 * $offset_budget}] [expr {1e3 * $offset_limit}]]
+    return [over_limit $sigma]
+}
+
+proc sizing::comparator::over_limit {sigma} {
+    variable offset_limit
+    if {!($sigma > 0)} {error "an offset sigma must be positive, not '$sigma'"}
     return [expr {$sigma > $offset_limit}]
 }
 
