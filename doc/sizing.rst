@@ -156,8 +156,8 @@ sigma at tt, 27 C and the schematic's delay at ss, 1.62 V, -40 C.
 ==============================  =====================  ========  ========
 Folding sources, W by L (um)    Pair, a side (um)      Sigma     Delay
 ==============================  =====================  ========  ========
-5 by 8                          32 by 2                1.85 mV   152 ns
-16 by 1                         32 by 2                          82 ns
+5 by 8, cascodes 4 by 0.5       32 by 2                1.85 mV   152 ns
+16 by 1, cascodes 4 by 0.5      32 by 2                          82 ns
 10 by 8, cascodes 16 by 0.5     32 by 2                          138 ns
 10 by 8, cascodes 16 by 0.5     16 by 2                          120 ns
 5 by 4, cascodes 16 by 0.5      16 by 2                3.32 mV   79 ns
