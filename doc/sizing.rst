@@ -197,8 +197,10 @@ Inverters of 4 um fingers, which the fit describes, would take the hand delay at
 160 ns in the second pass's sizes, so the inverter stays small. At fs, 1.98 V, 125 C the hand follower gain is
 0.654 against the schematic's 0.828 and the tail voltage 12 % high. tests/misses lists the three point checks.
 
-The follower crossings run the sized followers at the kit's sf and fs sections (``tclsh design/crossings/run.tcl
-WORK``), and the least gain up to 292 mV is given in the table below.
+The follower crossings run the sized followers at the kit's sf and fs sections at 1.62 and 1.98 V and at -40 and
+125 C, and at ss, 1.62 V, -40 C (``tclsh design/crossings/run.tcl --only follower_gain WORK``). The least gain
+over inputs of 28 to 292 mV is 0.806, at sf, 1.62 V, -40 C and 292 mV. The crossings' reader does not take the
+resistor lines of design/sized/column.sizes, so we ran it on a copy with only the device lines.
 
 Sizes
 -----
