@@ -236,6 +236,12 @@ test crossings-sizes-provisional {the provisional sizes give the follower's para
 } -result {.param follower_w=50.0 follower_l=0.5 follower_fingers=10 bias_w=4.0 bias_l=4.0 bias_fingers=1\
     bias_current=5e-7}
 
+test crossings-sizes-resistor {a resistor line of the sizes file is passed over} -body {
+    set path [file join $cases sizes_resistor.sizes]
+    crossings::follower_sizes [crossings::read_sizes $path] $path
+} -result {.param follower_w=50.0 follower_l=0.5 follower_fingers=10 bias_w=4.0 bias_l=4.0 bias_fingers=1\
+    bias_current=5e-7}
+
 test crossings-sizes-no-follower {a sizes file without the follower line fails} -body {
     set path [file join $cases sizes_no_follower.sizes]
     crossings::follower_sizes [crossings::read_sizes $path] $path

@@ -148,8 +148,10 @@ proc crossings::read_sizes {path} {
         incr number
         if {[string trim $line] eq "" || [string index [string trimleft $line] 0] eq "#"} continue
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 11 || [lmap {key value} [lrange $fields 1 end] {set key}] ne
-                {model w l fingers current}} {
+        set keys [lmap {key value} [lrange $fields 1 end] {set key}]
+        # resistors carry their units in series and no current
+        if {[llength $fields] == 9 && $keys eq {model w l units}} continue
+        if {[llength $fields] != 11 || $keys ne {model w l fingers current}} {
             error "$path: line $number is not 'NAME model MODEL w W l L fingers F current I': '$line'"
         }
         set device [lassign $fields name]
