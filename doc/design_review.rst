@@ -355,10 +355,15 @@ or test that exists mark the one that will cover them, by its name in
        hand figure for the pair alone was 1.84 mV. The plain nMOS mirror of 1 by 0.5 um a side added about 9 mV,
        and the followers and their bias sources 2.98 mV.
      - high
-     - The whole first stage is to be sized against an input-referred hand estimate of every matched device and a
+     - The whole first stage is sized against an input-referred hand estimate of every matched device and a
        40-sample mismatch run, with long devices of low gm/I in the mirror and the folded sources and a larger
-       pair and followers.
-     - FILL29
+       pair and followers. We found that the combined models draw only the threshold term, with no voff term,
+       so the reviewer's 2.3 times does not apply to signoff's runs. The resized stage gives 3.32 mV over 40
+       samples, inside the specification's 4 mV and not inside the architecture's 2 mV, and its delay rose to
+       79.2 ns at ss, 1.62 V, -40 C.
+     - ``tclsh design/sizing.tcl offset WORK`` (hand 2.41 mV, 40 samples 3.32 mV at tt, seeds 1 to 40) and its
+       cases in tests/comparator_sizing.test. Not built yet: the comparator_offset bench on the extracted
+       comparator. The case stays open against the 2 mV budget.
    * - 30
      - The delay's margin to the 80 ns row is thin once extraction is counted. The first stage's output is limited by
        its 690 kOhm load, and each fF there added 0.86 ns in the reviewer's deck at ss, 1.62 V, -40 C, so about

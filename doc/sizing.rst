@@ -121,8 +121,9 @@ source sits above its bulk is predicted through the table as in the other blocks
 
 The first stage departs from the architecture. Its load is a res_xhigh_po resistor between the output and the
 mirror's diode, which holds the gain near gm R/2 and keeps the output linear with the input 10 LSB away, and
-the bottom mirror has no cascode. We did not simulate a cascoded mirror. The change needs the architecture's
-review.
+the bottom mirror has no cascode. We did not simulate a cascoded mirror. A review of this change found the
+offset far over its budget in the second pass's sizes, which the sizes above answer, and a thin margin of the
+delay to the 80 ns row (design review rows 29 to 32).
 
 Offset
 ~~~~~~

@@ -141,7 +141,8 @@ proc sizing::ramp::size {table} {
         sum_cascode [dict get $tt sum_current] sink [dict get $tt sink_current] \
         sink_cascode [dict get $tt sink_current] cascode [dict get $tt ramp_current] \
         ramp_steer [dict get $tt ramp_current]]
-    dict set sizes currents [dict create ramp_sum [dict get $tt sum_current] ramp [dict get $tt ramp_current] \
+    dict set sizes currents [dict create ramp_sum [dict get $tt sum_current] ramp_sink [dict get $tt sink_current] \
+        ramp [dict get $tt ramp_current] \
         vl [dict get $tt vl_current]]
     lassign [dict get $sizes sum] sum_ptat sum_comp
     dict set sizes notes [list \
