@@ -279,8 +279,12 @@ or test that exists mark the one that will cover them, by its name in
      - high
      - Proposed: aim the trim at W = 6.1 mV. Each 0.1 mV of W adds about 4.6 mV to the top margin and takes
        0.02 mV from the bottom. The proposal went through a review, whose findings follow this table.
-     - The window in design/sized/report.txt, from ``tclsh design/sizing.tcl size``. Not built yet: the
-       linearity bench's range_margin row at ss, sf and fs at -40 C and 1.62 V.
+     - The window in design/sized/report.txt, from ``tclsh design/sizing.tcl size``. These figures came from the
+       EKV table before the pFET refit of row 21. With the refitted table the predicted drift reaches -8.70 % at
+       fs, 1.98 V and 125 C and the predicted top margin at W = 6.15 mV is 11.64 mV there, 0.36 mV short, while
+       the schematic of the same sizes drifts -4.40 % to +1.72 % and leaves 24.31 mV (``tclsh design/sizing.tcl
+       check WORK``). The case stays open on the hand prediction. Not built yet: the linearity bench's
+       range_margin row.
    * - 21
      - The kit's pfet_01v8 has a hump in its subthreshold slope, about 0.79 below 1e-10 A and about 0.45 from
        1e-9 to 1e-7 A at W = 4 um. The fit then gives a pFET kappa of 0.47, 0.56 and 0.75 and an Ith that falls
@@ -299,7 +303,8 @@ or test that exists mark the one that will cover them, by its name in
        24.31 mV.
      - medium
      - V_L moves down from 21.5 to 21.0 mV, so that the predicted spread lies inside the band.
-     - The V0 columns of the window in design/sized/report.txt. Not built yet: the reset bench.
+     - The V0 columns of the window in design/sized/report.txt, which now span 18.89 to 24.09 mV, 0.11 mV under
+       and 0.09 mV over the band, all of it the bound on the switch's charge. Not built yet: the reset bench.
    * - 23
      - The window was worked with each point's predicted V0, while the plan's inequalities take V0 at the band's
        ends. With V0 = 19 mV the top margin at W = 6.0 mV and ss, 1.62 V, -40 C is 8.68 mV, not 10.48 mV.

@@ -7,15 +7,16 @@ writes the sizes that later cells read, predicts every bias current and node vol
 temperature, checks those predictions against ngspice on the sized devices, and works the full-scale window of
 *Tunrung architecture*, section Full scale and trim, with the predicted drift and ramp start.
 
-==================================  ===================================================================
-Command                             What it does
-==================================  ===================================================================
-tclsh design/ekv.tcl fit WORK       sweeps single devices in ngspice and writes design/ekv_table.txt
-tclsh design/ekv.tcl check WORK     refits and compares with the committed table (a step of make test)
-tclsh design/sizing.tcl size        writes design/sized/column.sizes and design/sized/report.txt
-tclsh design/sizing.tcl check WORK  runs each block's check deck and compares it with the predictions
-tclsh design/crossings/run.tcl WORK the tail headroom and follower gain crossings, outside CI
-==================================  ===================================================================
+====================================  =================================================================
+Command                               What it does
+====================================  =================================================================
+tclsh design/ekv.tcl fit WORK         sweeps single devices in ngspice and writes design/ekv_table.txt
+tclsh design/ekv.tcl check WORK       refits and compares with the committed table (a step of make test)
+tclsh design/sizing.tcl size          writes design/sized/column.sizes and design/sized/report.txt
+tclsh design/sizing.tcl check WORK    runs each block's check deck and compares it with the predictions
+tclsh design/sizing.tcl offset WORK   the comparator's offset, by hand and over 40 mismatch samples
+tclsh design/crossings/run.tcl WORK   the tail headroom and follower gain crossings, outside CI
+====================================  =================================================================
 
 WORK is a scratch folder outside the repository. Both files under design/sized/ are generated and say so in
 their first line.
@@ -213,36 +214,59 @@ resistor lines of design/sized/column.sizes, so we ran it on a copy with only th
 Sizes
 -----
 
-============================  ==========  ========  ======  =======
-Device                        Model       W (um)    L (um)  Fingers
-============================  ==========  ========  ======  =======
-reference pair diode, wide    nfet_01v8   4, 32     4       1, 8
-reference pFET mirror         pfet_01v8   32        4       8
-comp_sense                    nfet_01v8   80        2       20
-comp_follower                 nfet_01v8   4         4       1
-comp_diode                    pfet_01v8   32        1       8
-ramp unit (leg)               pfet_01v8   4         4       1
-ramp diode                    pfet_01v8   76        4       19
-ramp sum diode and cascode    nfet_01v8   128       4       32
-ramp sink and cascode         nfet_01v8   4         4       1
-follower                      pfet_01v8   64        1       16
-follower bias                 pfet_01v8   12        8       3
-pair, a side                  nfet_01v8   16        2       4
-folding source                pfet_01v8   5         4       8
-cascode                       pfet_01v8   16        0.5     4
-mirror, a side                nfet_01v8   1         8       1
-gain stage                    nfet_01v8   1         4       1
-============================  ==========  ========  ======  =======
+These tables are design/sized/column.sizes, which ``tclsh design/sizing.tcl size`` writes. The drain current is
+given where a block records it.
 
-======================  ==================  ===========  ======  =====
-Resistor                Model               l (um)       Units   Value
-======================  ==================  ===========  ======  =====
-reference PTAT          res_xhigh_po_1p41   49.409       4       292.1 kOhm
-reference compensating  res_xhigh_po_0p35   13.768       16      1.62 MOhm
-V_L                     res_xhigh_po_1p41   13.837       1       20.5 kOhm
-======================  ==================  ===========  ======  =====
+================================  ==========  ========  ======  =======  ==========
+Device                            Model       W (um)    L (um)  Fingers  Id at tt
+================================  ==========  ========  ======  =======  ==========
+reference_diode                   nfet_01v8   4         4       1        250.7 nA
+reference_pair                    nfet_01v8   32        4       8        250.0 nA
+reference_mirror                  pfet_01v8   32        4       8        250.7 nA
+reference_mirror_diode            pfet_01v8   32        4       8        250.0 nA
+reference_comp_bias               pfet_01v8   32        4       8        249.5 nA
+reference_comp_sense              nfet_01v8   80        2       20       249.5 nA
+reference_comp_follower           nfet_01v8   4         4       1        250.0 nA
+reference_comp_diode              pfet_01v8   32        1       8        250.0 nA
+reference_startup_upper           nfet_01v8   0.42      8       1
+reference_startup_lower           nfet_01v8   0.42      8       1
+ramp_unit                         pfet_01v8   4         4       1        0.4 nA
+ramp_diode                        pfet_01v8   76.0      4       19       8.3 nA
+ramp_sum_diode                    nfet_01v8   256       4       64       528.7 nA
+ramp_sum_cascode                  nfet_01v8   256       4       64       528.7 nA
+ramp_sink                         nfet_01v8   4         4       1        8.3 nA
+ramp_sink_cascode                 nfet_01v8   4         4       1        8.3 nA
+ramp_cascode                      pfet_01v8   4         4       1        27.4 nA
+ramp_ramp_steer                   nfet_01v8   0.42      0.5     1        27.4 nA
+ramp_dump_steer                   nfet_01v8   0.42      0.5     1
+ramp_reset_switch                 nfet_01v8   0.42      1       1
+ramp_reset_dummy                  nfet_01v8   0.42      0.5     1
+comparator_follower               pfet_01v8   64.0      1       16       750.0 nA
+comparator_follower_bias          pfet_01v8   12.0      8       3        750.0 nA
+comparator_follower_bias_diode    pfet_01v8   4.0       8       1
+comparator_pair                   nfet_01v8   16.0      2       4
+comparator_tail                   nfet_01v8   32.0      2       8
+comparator_tail_diode             nfet_01v8   4.0       2       1
+comparator_source                 pfet_01v8   5.0       4       8
+comparator_source_diode           pfet_01v8   0.625     4       1
+comparator_cascode                pfet_01v8   16.0      0.5     4
+comparator_mirror_diode           nfet_01v8   1.0       8       1
+comparator_mirror_output          nfet_01v8   1.0       8       1
+comparator_gain                   nfet_01v8   1.0       4       1
+comparator_gain_load              pfet_01v8   5.0       4       8
+comparator_inverter_pull_down     nfet_01v8   0.42      0.5     1
+comparator_inverter_pull_up       pfet_01v8   0.84      0.5     1
+comparator_cascode_diode          pfet_01v8   1         8       1
+================================  ==========  ========  ======  =======  ==========
 
-design/sized/column.sizes lists every device, the comparator's gain stage and inverter among them.
+======================  ==================  ===========  ======
+Resistor                Model               l (um)       Units
+======================  ==================  ===========  ======
+reference_ptat          res_xhigh_po_1p41   49.262       4
+reference_comp          res_xhigh_po_0p35   13.772       16
+ramp_vl                 res_xhigh_po_1p41   13.318       1
+comparator_load         res_xhigh_po_0p35   120          1
+======================  ==================  ===========  ======
 
 Current budget
 --------------
@@ -251,17 +275,17 @@ Current budget
 Branch at tt, 27 C, 1.8 V          Current
 =================================  ==========
 reference, both loops              1.00 uA
-ramp sum, sink and ramp            0.29 uA
-V_L                                1.05 uA
-followers                          1.00 uA
+ramp sum, sink and legs            0.56 uA
+V_L                                1.06 uA
+followers                          1.50 uA
 comparator bias legs               1.00 uA
 first stage                        4.00 uA
-gain stage                         1.00 uA
-total                              9.33 uA
+gain stage                         2.00 uA
+total                              11.13 uA
 =================================  ==========
 
-The column's predicted analog current is 9.33 uA, under the 14 uA aim and the specification's 20 uA. The
-inverter and the control logic are not in it.
+The column's predicted analog current is 11.13 uA, under the 14 uA we aim at and the
+specification's 20 uA. The inverter's crossing current and the control logic are not in it.
 
 Check against the schematic
 ---------------------------
@@ -292,16 +316,16 @@ ramp                 V_L              21.00 mV     20.14 mV     4.08 %
 Block       Worst disagreement                                           Off by
 ==========  ===========================================================  =========
 reference   comp_sense current at fs, 1.62 V, -40 C                      5.63 %
-ramp        ramp current at fs, 1.98 V, 27 C (the sink's current, 10.02 %)  10.11 %
+ramp        ramp current at fs, 1.98 V, 27 C                             10.11 %
 ==========  ===========================================================  =========
 
 The ramp current at fs, 1.98 V and 27 C is the one quantity of the reference and ramp blocks past 10 %, by
-0.11 points. Its error starts in the PTAT and compensating copies, whose sum is 6 % high there, and the sink's
+0.11 points, with the sink's current beside it at 10.02 %. Its error starts in the PTAT and compensating copies, whose sum is 6 % high there, and the sink's
 ratio adds the rest.
 
 The check also works the window from the simulated ramp current and V_L at every point, with the trim at 27 C
 and 1.8 V of each point's own corners. The simulated drift lies between -4.40 % (sf, 1.62 V, 125 C) and +1.72 %
-(sf, 1.98 V, -40 C), inside the architecture's 5 % target and within its 3 % goal at all but 2 of the 33
+(sf, 1.98 V, -40 C), inside the architecture's 5 % target and within its 3 % goal at all but 3 of the 33
 points, and much flatter than the hand prediction. The window then closes with a least top margin of 24.3 mV
 (sf, 1.62 V, 125 C), a least bottom margin of 15.3 mV (fs, 1.98 V, 125 C) and at most +0.360 LSB of DNL from
 gain.
@@ -319,45 +343,63 @@ margin and 0.5 LSB of DNL.
 
 The figures come from ``tclsh design/sizing.tcl size``, whose report is design/sized/report.txt.
 
-==================================  =========  ===============  ========  ========  ========
-Point                               d (%)      V0 (mV)          Top (mV)  Bottom    DNL from
-                                                                          (mV)      gain (LSB)
-==================================  =========  ===============  ========  ========  ========
-tt, 1.8 V, -40 C                    -4.45      20.46 to 22.28   25.14     16.53     0.278
-tt, 1.8 V, 27 C                     0.00       20.62 to 22.47   38.57     16.28     0.337
-tt, 1.8 V, 125 C                    -4.45      20.22 to 22.13   24.92     16.67     0.278
-ss, 1.62 V, -40 C, res, cap high    -7.80      20.33 to 21.65   15.02     17.19     0.233
-ss, 1.62 V, 27 C, res, cap high     -2.27      20.68 to 22.03   31.88     16.74     0.307
-ss, 1.62 V, 125 C, res, cap high    -4.11      20.52 to 21.93   26.23     16.87     0.282
-ff, 1.98 V, -40 C, res, cap low     -1.50      20.52 to 22.96   34.00     15.81     0.317
-ff, 1.98 V, 27 C, res, cap low      2.19       20.62 to 23.09   45.10     15.63     0.367
-ff, 1.98 V, 125 C, res, cap low     -4.79      19.95 to 22.50   23.62     16.31     0.273
-sf, 1.62 V, -40 C                   -7.30      19.21 to 20.79   15.40     18.05     0.240
-sf, 1.62 V, 27 C                    -2.23      19.60 to 21.21   30.90     17.56     0.308
-sf, 1.62 V, 125 C                   -3.67      19.71 to 21.39   26.72     17.41     0.288
-sf, 1.98 V, -40 C                   -1.17      19.95 to 22.10   34.40     16.66     0.322
-sf, 1.98 V, 27 C                    2.25       20.07 to 22.24   44.71     16.48     0.367
-sf, 1.98 V, 125 C                   -5.19      19.36 to 21.61   21.84     17.20     0.268
-fs, 1.62 V, -40 C                   -7.69      20.90 to 22.38   15.93     16.46     0.235
-fs, 1.62 V, 27 C                    -2.22      21.19 to 22.71   32.53     16.06     0.308
-fs, 1.62 V, 125 C                   -3.80      21.08 to 22.66   27.71     16.14     0.287
-fs, 1.98 V, -40 C                   -1.48      21.73 to 23.78   35.25     14.98     0.317
-fs, 1.98 V, 27 C                    2.16       21.71 to 23.79   46.09     14.93     0.366
-fs, 1.98 V, 125 C                   -5.26      20.73 to 22.88   22.99     15.93     0.267
-==================================  =========  ===============  ========  ========  ========
+====================================  =========  ===============  ========  ========  ==========
+Point                                 d (%)      V0 (mV)          Top (mV)  Bottom    DNL from
+                                                                            (mV)      gain (LSB)
+====================================  =========  ===============  ========  ========  ==========
+tt, 1.8 V, -40 C                      -4.45      19.94 to 21.76   24.64     17.04     0.278
+tt, 1.8 V, 27 C                       0.00       20.62 to 22.46   38.56     16.28     0.337
+tt, 1.8 V, 125 C                      -8.28      19.78 to 21.69   13.05     17.16     0.227
+ss, 1.62 V, -40 C, res, cap high      -6.25      20.02 to 21.35   19.35     17.48     0.254
+ss, 1.62 V, 27 C, res, cap high       -2.27      20.59 to 21.95   31.78     16.83     0.307
+ss, 1.62 V, 125 C, res, cap high      -8.20      20.03 to 21.44   13.54     17.40     0.228
+ss, 1.8 V, -40 C, res, cap high       -4.22      20.27 to 21.85   25.65     16.95     0.281
+ss, 1.8 V, 27 C, res, cap high        0.00       20.87 to 22.47   38.81     16.28     0.337
+ss, 1.8 V, 125 C, res, cap high       -8.55      19.90 to 21.56   12.36     17.29     0.223
+ff, 1.8 V, -40 C, res, cap low        -4.35      19.62 to 21.73   24.59     17.07     0.279
+ff, 1.8 V, 27 C, res, cap low         0.00       20.30 to 22.45   38.25     16.30     0.337
+ff, 1.8 V, 125 C, res, cap low        -7.69      19.67 to 21.90   14.71     16.95     0.235
+ff, 1.98 V, -40 C, res, cap low       -2.28      19.83 to 22.27   30.98     16.50     0.307
+ff, 1.98 V, 27 C, res, cap low        2.29       20.53 to 23.00   45.31     15.71     0.368
+ff, 1.98 V, 125 C, res, cap low       -7.84      19.52 to 22.06   14.09     16.78     0.232
+sf, 1.62 V, -40 C                     -6.14      18.89 to 20.47   18.53     18.35     0.255
+sf, 1.62 V, 27 C                      -2.38      19.52 to 21.13   30.37     17.65     0.305
+sf, 1.62 V, 125 C                     -8.34      19.27 to 20.95   12.36     17.90     0.226
+sf, 1.8 V, -40 C                      -4.09      19.10 to 20.97   24.85     17.83     0.283
+sf, 1.8 V, 27 C                       0.00       19.77 to 21.66   37.71     17.08     0.337
+sf, 1.8 V, 125 C                      -8.46      19.15 to 21.12   11.88     17.74     0.224
+sf, 1.98 V, -40 C                     -2.01      19.33 to 21.48   31.29     17.29     0.310
+sf, 1.98 V, 27 C                      2.43       20.03 to 22.20   45.20     16.51     0.370
+sf, 1.98 V, 125 C                     -8.51      19.04 to 21.28   11.64     17.57     0.224
+fs, 1.62 V, -40 C                     -7.60      20.55 to 22.03   15.84     16.81     0.236
+fs, 1.62 V, 27 C                      -2.55      21.37 to 22.88   31.71     15.90     0.303
+fs, 1.62 V, 125 C                     -8.29      20.66 to 22.24   13.91     16.61     0.227
+fs, 1.8 V, -40 C                      -5.56      20.79 to 22.56   22.18     16.25     0.263
+fs, 1.8 V, 27 C                       0.00       21.68 to 23.48   39.63     15.27     0.337
+fs, 1.8 V, 125 C                      -8.52      20.52 to 22.38   13.08     16.47     0.223
+fs, 1.98 V, -40 C                     -3.47      21.05 to 23.10   28.64     15.69     0.291
+fs, 1.98 V, 27 C                      2.58       22.00 to 24.09   47.64     14.63     0.372
+fs, 1.98 V, 125 C                     -8.70      20.38 to 22.53   12.41     16.33     0.221
+====================================  =========  ===============  ========  ========  ==========
 
 =========================================  ===========================  ===========================  ==========
 Window                                     Least top margin             Least bottom margin          Greatest DNL
 =========================================  ===========================  ===========================  ==========
-predicted V0                               15.02 mV, ss 1.62 V -40 C    14.93 mV, fs 1.98 V 27 C     0.367 LSB
-V0 at 19 and 24 mV                         13.69 mV, ss 1.62 V -40 C    14.72 mV, sf 1.98 V 27 C     0.367 LSB
-predicted V0, no resistor coefficient      -17.29 mV, sf 1.98 V 125 C   14.69 mV, fs 1.98 V -40 C    0.477 LSB
+predicted V0                               11.64 mV, sf 1.98 V 125 C    14.63 mV, fs 1.98 V 27 C     0.372 LSB
+V0 at 19 and 24 mV                         11.03 mV, fs 1.98 V 125 C    14.71 mV, fs 1.98 V 27 C     0.372 LSB
+predicted V0, no resistor coefficient      -26.08 mV, sf 1.98 V 125 C   14.63 mV, fs 1.98 V 27 C     0.465 LSB
+schematic's drift and V0 (check)           24.31 mV, sf 1.62 V 125 C    15.31 mV, fs 1.98 V 125 C    0.360 LSB
 =========================================  ===========================  ===========================  ==========
 
-The window closes at every check point with the kit's ngspice-library coefficient, both ways. The drift is
-larger than the architecture's 5 % target at 1.62 V and -40 C (7.3 to 7.8 %), where the supply's 2.2 % adds to
-the temperature curvature, and it is the target W of 6.15 mV in place of 6.0 mV that keeps the top margin. We
-propose to reduce the drift rather than rely on the target alone. A third branch with an upward curvature (a
-subthreshold current whose gate voltage is PTAT) would take out the curvature, and cascodes on the reference's
-pFET copies would take out most of the supply term. Without the coefficient, as signoff's combined models run
-the circuit, the ramp falls 17.5 % at 125 C and the top margin goes negative (design review row 16).
+The window as predicted by hand does not close. Its top margin is 11.64 mV at sf, 1.98 V and 125 C, 0.36 mV
+under the specification's 12 mV, and 11.03 mV with V0 at the band's floor, because the predicted drift reaches
+-8.70 % at 125 C. The same sizes in the schematic drift only -4.40 % to +1.72 % and leave 24.31 mV, so the
+shortfall is the hand model's, whose ramp current at 125 C is up to 7 % off the schematic's. The predicted ramp
+start spans 18.89 to 24.09 mV, 0.11 mV below and 0.09 mV above the band, and the excess is the bound we put on
+the reset switch's charge, the whole of half its channel, not a predicted offset. We propose to reduce the
+predicted drift rather than raise the target again. A third branch with an upward curvature (a subthreshold
+current whose gate voltage is PTAT) would take out the curvature, and cascodes on the reference's pFET copies
+would take out most of the supply term.
+
+Without the coefficient, as signoff's combined models run the circuit, the predicted ramp falls 20.8 % at 125 C
+at tt and the top margin goes negative (design review row 16).
