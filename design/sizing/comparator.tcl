@@ -338,7 +338,7 @@ proc sizing::comparator::size {table} {
         mirror's diode, which sets its gain to gm R/2 and keeps its output linear at the idle 10 LSB." $length]
     lappend notes "This first stage departs from the architecture, which names an nMOS cascode mirror: the\
         bottom mirror has no cascode and the load resistor sets the gain, and the followers take 0.75 uA each\
-        where the architecture gives 0.5 uA. The change needs the architecture's review."
+        where the architecture gives 0.5 uA. A review of the change is in design review rows 29 to 32."
 
     set currents [dict create \
         followers [expr {2 * $legs * $leg}] \
