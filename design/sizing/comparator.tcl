@@ -670,7 +670,7 @@ proc sizing::comparator::deck {sizes} {
 proc sizing::comparator::sample_deck {kit sizes seed} {
     variable sample_span
     set deck [deck $sizes]
-    set models [sizing::models $kit tt nom nom]
+    set models [mismatch::run_header $kit tt nom nom]
     set models [lreplace $models 0 0 ".param MC_MM_SWITCH=1"]
     set lines [list "* comparator offset, mismatch sample $seed" {*}$models ".option seed=$seed" \
         [dict get $deck netlist] ".control" "option temp=27" "alter vsupply 1.8" \
