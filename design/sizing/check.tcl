@@ -38,17 +38,15 @@ proc sizing::point_name {point} {
     return $name
 }
 
-# res_xhigh_po sheet resistance at a passive corner against nominal, which the check's ideal resistors take.
+# res_xhigh_po sheet resistance at a passive corner against nominal, which the check's ideal resistors take. The
+# kit's expression is read through the same evaluator as the other hand values.
 proc sizing::sheet_scale {kit res} {
     set values {}
     foreach corner [list nom $res] {
         set path [file join $kit continuous parameters_res_$corner.spice]
-        set text [mismatch::read_text $path "the kit's resistor parameters"]
-        if {![regexp -line {^\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{([-0-9.e+]+)\+corner_factor\*([-0-9.e+]+)\}} \
-                $text -> base shift]} {
-            error "$path: no sheet resistance for res_xhigh_po"
-        }
-        lappend values [expr {$base + $shift}]
+        set scopes [list [mismatch::kit_parameters $path "the kit's resistor parameters"]]
+        lappend values [mismatch::kit_value sw_sky130_fd_pr__res_xhigh_po_rs [mismatch::switches 0] $scopes 0 \
+            "$path: the sheet resistance of res_xhigh_po"]
     }
     return [expr {[lindex $values 1] / [lindex $values 0]}]
 }
