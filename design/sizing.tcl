@@ -38,23 +38,6 @@ proc sizing::size_all {table} {
     return $all
 }
 
-# Every device of every block as NAME -> device dict with its block, and the resistors likewise.
-proc sizing::inventory {all} {
-    set devices [dict create]
-    set resistors [dict create]
-    dict for {block sizes} $all {
-        dict for {name device} [dict get $sizes devices] {
-            dict set devices ${block}_$name $device
-        }
-        if {[dict exists $sizes resistors]} {
-            dict for {name resistor} [dict get $sizes resistors] {
-                dict set resistors ${block}_$name $resistor
-            }
-        }
-    }
-    return [list $devices $resistors]
-}
-
 proc sizing::budget {all} {
     set rows {}
     set total 0.0

@@ -52,14 +52,6 @@ proc sizing::source {table device point id vg vd} {
     return [expr {($low + $high) / 2}]
 }
 
-# A device of the same length and finger width as DEVICE, RATIO times as wide.
-proc sizing::scaled {device ratio} {
-    set w [expr {round(100 * [dict get $device w] * $ratio) / 100.0}]
-    set fingers [expr {max(1, int(floor($w / 0.42 + 1e-9)) < [dict get $device fingers] ? 1 : [dict get $device fingers])}]
-    if {$w < 0.42} {error "a copy of ratio $ratio of w=[dict get $device w] would be $w um wide, under 0.42 um"}
-    return [dict replace $device w $w fingers $fingers]
-}
-
 # The kit's res_xhigh_po temperature coefficients from its ngspice library model, which the combined models
 # lose (design review row 16).
 proc sizing::resistor_tc {} {
