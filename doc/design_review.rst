@@ -15,7 +15,9 @@ predicted drift and ramp start, and worked the window, the trim's reach and the 
 and with short scripts of its own. The figures in rows 22 to 28 are the reviewer's unless a sentence says that we
 worked them here. Rows 29 to 32 come from a second review of the same kind, of the comparator's departures from
 the plan that the sizing made (a plain nMOS mirror with a resistor load in place of the cascode mirror, and
-followers at 0.75 uA), and its reviewer rebuilt the first stage with bias legs of its own. Rows that name no run
+followers at 0.75 uA), and its reviewer rebuilt the first stage with bias legs of its own. Row 33 is the third
+finding of *Design review of the architecture*, section Review of the architecture, fourth version, whose fix the
+control carries. That review's other two findings are not in this table yet. Rows that name no run
 or test that exists mark the one that will cover them, by its name in
 *Tunrung architecture*, section Verification, as "not built yet".
 
@@ -67,7 +69,9 @@ or test that exists mark the one that will cover them, by its name in
      - high
      - RAMP_RST is released two clocks before the first counted edge, so a decision in ramp clock k latches
        code k.
-     - Not built yet: the Icarus test with CMP in each of the first four ramp clocks, and the transitions bench.
+     - The Icarus cases control-first-clocks-0 to -3 and control-near-edge in tests/control.test, the planted
+       fault control_code_offset, which latches k + 2 and fails them, and the d_cosim run of the control
+       (``tclsh checks/conversion.tcl run WORK``) at codes 0 and 1. Not built yet: the transitions bench.
    * - 6
      - The behavioural loop took C from the extracted capacitors, which leave out the follower gate (52 to 59 fF,
        2.6 % of the array). The loop would have missed the transistor-level code at T(192) by about 5.
@@ -103,7 +107,8 @@ or test that exists mark the one that will cover them, by its name in
      - medium
      - A conversion is 248 ramp clocks and 8 reset clocks. Codes 248 to 254 lie above 1.4 V plus the margin and
        never occur, and 255 marks an input above the range.
-     - Not built yet: the Icarus test of the conversion length, and the datasheet.
+     - The Icarus cases control-conversion-length and control-ramp-clocks (256 clocks, 248 low and 8 high) and
+       control-no-decision (255). Not built yet: the datasheet.
    * - 11
      - The trim span only covers the corner spread. Corners spread the ramp slope over 0.7 to 1.5, a ratio of 2.14,
        and the trim spans 58/27 = 2.15, so a slow part already needs the top code. A slow part 9 % low at three sigma
@@ -353,7 +358,9 @@ or test that exists mark the one that will cover them, by its name in
      - low
      - The control maps a decision after the last counted edge to 255, and its Icarus tests put CMP edges and short
        pulses in the last two ramp clocks and the first reset clocks.
-     - Not built yet: the control RTL and its Icarus tests.
+     - The Icarus cases control-top, control-edge-pulse and control-inside-pulse in tests/control.test, which put
+       CMP edges and 30 ns pulses in ramp clocks 246 and 247 and the first reset clock, and the planted fault
+       control_late_decision, which judges one clock more, latches 248 and fails them.
    * - 29
      - The comparator's offset is far over its budget. A reviewer who rebuilt the first stage from the change's sizes
        with its own ideal bias legs found 9.46 mV sigma over 40 samples at tt with the input at 160 mV, where the
@@ -393,6 +400,16 @@ or test that exists mark the one that will cover them, by its name in
      - The sizing gives the tail voltage with both inputs at 28 mV, the range's lowest level. The gain stage is to
        be built from the mirror's unit fingers at the same current density.
      - The tail voltage at 28 mV in the sizing check. Not built yet: the comparator_offset bench.
+   * - 33
+     - With CLK stopped the reference's switched-capacitor resistors have no DC path. A gap of well under 1 us
+       removes most of the bias, which takes about 80 clocks to return. The control runs on CLK, cannot see the
+       gap and marks nothing, so the conversions after a gap give wrong codes unmarked.
+     - medium
+     - CLK must run without gaps and RESET must follow any stop of CLK, and the manual says so. RESET acts without
+       a clock, and the control publishes the first conversion after it with VALID low. A detector of the
+       reference's current that would mark such conversions by itself is not built.
+     - The Icarus cases control-valid, control-power-up, control-held and control-reset-mid in tests/control.test,
+       and *Control of the column*, section Clock and reset. Not built yet: the reference bench's clock-gap run.
 
 The first review also found no fault in divider, kT/C and ramp noise, reset-switch leakage, area, or the mismatch
 budgets of 2 % for the mirror and 2 mV for the comparator. It did not show whether CI fits in 60 minutes, so only
