@@ -3,9 +3,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 GENERATORS := $(wildcard generators/*.tcl)
 PRIMITIVES := $(basename $(notdir $(wildcard primitives/*.params)))
 
-.PHONY: all primitives views test clean
+.PHONY: all primitives control views test clean
 
-all: primitives
+all: primitives control
 
 primitives: $(PRIMITIVES:%=build/mag/%.mag)
 
@@ -21,6 +21,16 @@ build/mag/%.mag: primitives/%.params $(GENERATORS)
 $(PRIMITIVES:%=build/mag/%.mag): | build
 build:
 	mkdir -p build
+
+control: build/rtl/adc_control.so
+
+# The control for ngspice's d_cosim. vlnggen writes into its working folder, and ngspice can exit 0 when Verilator
+# fails, so the library is removed first and looked for after.
+build/rtl/%.so: rtl/%.v
+	@rm -f $@
+	mkdir -p build/rtl
+	cd build/rtl && ngspice -b vlnggen $(CURDIR)/$< > $*.build.log 2>&1 || { cat $*.build.log; rm -f $*.so; exit 1; }
+	@test -s $@ || { cat build/rtl/$*.build.log; echo "$<: vlnggen wrote no $@"; exit 1; }
 
 test: all
 	tclsh tests/suite.tcl

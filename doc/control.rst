@@ -78,11 +78,39 @@ the next ramp. A crossing late in ramp clock 247 that reaches the flip-flops onl
 In simulation an X on CMP takes the untaken branch of the decision and never reaches CODE or VALID. A
 conversion with X on CMP throughout publishes 255.
 
+Co-simulation in ngspice
+------------------------
+
+``make`` builds ``build/rtl/adc_control.so`` from the RTL with ngspice's vlnggen script, which runs Verilator.
+``rtl/adc_control.spice`` wraps the library as the subcircuit ``adc_control``, with the ports of the table above
+and VDD and VSS. Its bridges work in fractions of the supply, so that its thresholds and logic levels follow VDD
+at every corner. The deck that instantiates it gives the d_cosim model line with the library's path under
+``$ROOT``, because signoff replaces ``$ROOT`` only in the deck it runs.
+
+``benches/conversion.sp`` converts one input with the control and an analog model of the core,
+``benches/conversion_model.spice``. The model is a current into a capacitor, a switch that holds it at V_L, the
+4R:R divider and a comparator from a B source, with the values in the deck's ``.param`` lines. It is a test bench,
+not a signed-off block. The transitions bench of the core will replace the model's subcircuit with the extracted
+core and keep the rest of the deck.
+
+``tclsh checks/conversion.tcl run WORK`` runs the deck at each supply of signoff's corners, with inputs in the
+middle of the ramp clocks that it lists, for codes 0, 1, 127, 128, 246, 247 and 255 and one input below V_L. It
+judges the second conversion after RESET, which must carry VALID high, and compares its code with the hand value
+from the modelled slope. The hand code is the whole number of ramp steps I T / C between V_L and the divided input,
+0 below V_L and 255 from ramp clock 248 on. In the run of that command that ``make test`` makes, every one of the
+24 conversions agrees with its hand code.
+
+Each input runs in an ngspice of its own. d_cosim in ngspice 45 compares an output's first change with event
+memory that it never initialises. A reset inside one ngspice hands the new instance the memory of the last run's
+outputs, and an output whose first edge repeats the last run's value is lost. Run that way, DONE lost its first
+edge in the fifth of eight inputs, and only in a copy of the project whose paths were longer.
+
 Verification
 ------------
 
 ``make test`` runs each of these. The Icarus cases, the lint and the synthesis are the cases of
-``tests/control.test``, which drives ``tests/cases/control/adc_control_bench.v`` and judges what it prints.
+``tests/control.test``, which drives ``tests/cases/control/adc_control_bench.v`` and judges what it prints. The
+cases of the d_cosim check itself are in ``tests/conversion.test``.
 
 ==========================================  =================================================================
 Check                                       What it shows
@@ -104,7 +132,8 @@ Icarus, X on CMP                            no X in CODE or VALID with X on CMP 
 Verilator lint                              ``verilator --lint-only -Wall`` finds nothing
 Yosys synthesis                             34 flip-flops, the number counted by hand from the RTL, and no
                                             latch
+d_cosim run                                 ``tclsh checks/conversion.tcl run build/conversion``, as above
 Planted faults                              signoff's fault entries control_code_offset (the code read two
                                             high) and control_late_decision (one more clock judged) fail the
-                                            Icarus cases
+                                            Icarus cases, and control_code_offset_cosim fails the d_cosim run
 ==========================================  =================================================================

@@ -71,7 +71,8 @@ or test that exists mark the one that will cover them, by its name in
        code k.
      - The Icarus cases control-first-clocks-0 to -3 and control-near-edge in tests/control.test, the planted
        fault control_code_offset, which latches k + 2 and fails them, and the d_cosim run of the control
-       (``tclsh checks/conversion.tcl run WORK``) at codes 0 and 1. Not built yet: the transitions bench.
+       (``tclsh checks/conversion.tcl run WORK``) at codes 0 and 1, which the same fault fails as the entry
+       control_code_offset_cosim. Not built yet: the transitions bench.
    * - 6
      - The behavioural loop took C from the extracted capacitors, which leave out the follower gate (52 to 59 fF,
        2.6 % of the array). The loop would have missed the transistor-level code at T(192) by about 5.

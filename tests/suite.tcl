@@ -27,6 +27,8 @@ if {[regexp -line {^unit: (\d+) passed, (\d+) failed$} $output -> p f]} {
     incr failed
 }
 
+step "control conversions under d_cosim against the hand codes" {tclsh checks/conversion.tcl run build/conversion}
+
 # the EKV table refitted from fresh sweeps, in scratch outside the repository
 set ekv_work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ekv-check-[pid]]
 step "EKV table against a fresh fit" [list tclsh design/ekv.tcl check $ekv_work]
