@@ -66,15 +66,9 @@ proc conversion::crossing {input model} {
     return [expr {($input * $ratio - $low) / $step}]
 }
 
-# A crossing in ramp clock k reads k. Below V_L the comparator is high when the ramp starts and the first
-# ramp clock decides. From ramp clock 248 on the ramp is held at V_L and nothing decides.
+# A crossing in ramp clock k reads k.
 proc conversion::hand_code {input model} {
-    variable ramp_clocks
-    variable no_decision
-    set position [crossing $input $model]
-    if {$position < 0} {return 0}
-    set clock [expr {int(floor($position))}]
-    return [expr {$clock < $ramp_clocks ? $clock : $no_decision}]
+    return [clock_code [expr {floor([crossing $input $model])}]]
 }
 
 # The distance in clocks from a crossing to the nearest clock edge that could change its code.
@@ -138,7 +132,8 @@ proc conversion::read_log {output} {
     return $figures
 }
 
-# The code that the middle of a ramp clock stands for, as hand_code gives it.
+# The code of ramp clock k. Below V_L the comparator is high when the ramp starts and the first ramp clock
+# decides. From ramp clock 248 on the ramp is held at V_L and nothing decides.
 proc conversion::clock_code {clock} {
     variable ramp_clocks
     variable no_decision
