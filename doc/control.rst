@@ -3,8 +3,8 @@ Control of the column
 
 The control is the Verilog module ``adc_control`` in ``rtl/adc_control.v``. It counts the 256 clocks of each
 conversion, drives RAMP_RST, passes CMP through two flip-flops and latches the code. It follows *Tunrung
-architecture*, sections Conversion and transfer and Blocks (Control), and synthesises to 34 flip-flops. In ngspice it runs through d_cosim as a library that Verilator builds from the same
-source.
+architecture*, sections Conversion and transfer and Blocks (Control), and synthesises to 34 flip-flops. In
+ngspice it runs through d_cosim as a library that Verilator builds from the same source.
 
 Ports
 -----
