@@ -23,8 +23,8 @@ Xcontrol vdd 0 clk reset cmp ramp_rst code0 code1 code2 code3 code4 code5 code6 
 Xcore vdd 0 vin ramp_rst cmp conversion_model
 
 * The run ends a clock after the DONE of the second conversion, which *Control of the column*, section Clock
-* and reset, times from RESET's release. The 5 ns step bounds the comparator's timing error far inside the half clock that the inputs keep
-* from a clock edge.
+* and reset, times from RESET's release. The 5 ns step bounds the comparator's timing error far inside the half
+* clock that the inputs keep from a clock edge.
 .tran 5n {520*clock_period}
 
 .control

@@ -163,7 +163,7 @@ foreach {k offset expected} {
     248 50 255
     248 79 255
 } {
-    test control-top-$k-$offset "CMP high $offset ns into clock $k after the ramp starts gives code $expected" -body {
+    test control-top-$k-$offset "CMP high $offset ns into clock $k of the ramp gives code $expected" -body {
         last_code crossing clock $k offset $offset
     } -result $expected
 }

@@ -43,7 +43,8 @@ test conversion-hand-middle {the middle of code 128 gives code 128 at 128.5 cloc
 } -result {128 128.5000}
 
 test conversion-hand-edge {0.1 mV either side of the start of code 128 gives 128 and 127} -body {
-    list [conversion::hand_code [expr {0.866905 + 1e-4}] $model] [conversion::hand_code [expr {0.866905 - 1e-4}] $model]
+    list [conversion::hand_code [expr {0.866905 + 1e-4}] $model] \
+        [conversion::hand_code [expr {0.866905 - 1e-4}] $model]
 } -result {128 127}
 
 test conversion-hand-ends {below V_L reads 0, and a crossing in clock 248 reads 255} -body {
