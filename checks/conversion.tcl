@@ -84,13 +84,8 @@ proc conversion::edge_distance {position} {
 proc conversion::supplies {{path ""}} {
     variable limits
     if {$path eq ""} {set path $limits}
-    set text [read_text $path "the limits file"]
-    set starts [lmap match [regexp -all -inline -indices -line {^\[\[[a-z]+\]\]\s*$} $text] {lindex $match 0}]
-    lappend starts [string length $text]
     set supplies {}
-    foreach start [lrange $starts 0 end-1] stop [lrange $starts 1 end] {
-        set block [string range $text $start [expr {$stop - 1}]]
-        if {![string match {\[\[corner\]\]*} $block]} continue
+    foreach block [mismatch::limits_tables $path corner] {
         if {![regexp -line {^vdd\s*=\s*(\S+)\s*$} $block -> vdd]} {
             error "$path: a corner without a vdd"
         }

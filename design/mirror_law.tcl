@@ -59,12 +59,8 @@ proc mirror_law::limit {{path ""}} {
     variable limits
     variable row
     if {$path eq ""} {set path $limits}
-    set text [read_text $path "the limits file"]
-    set found [lmap match [regexp -all -inline -indices -line {^\[\[spec\]\]\s*$} $text] {lindex $match 0}]
-    lappend found [string length $text]
     set limit ""
-    foreach start [lrange $found 0 end-1] stop [lrange $found 1 end] {
-        set block [string range $text $start [expr {$stop - 1}]]
+    foreach block [mismatch::limits_tables $path spec] {
         if {![regexp -line "^name\\s*=\\s*\"$row\"\\s*$" $block]} continue
         if {$limit ne "" || ![regexp -line {^max\s*=\s*(\S+)\s*$} $block -> limit]} {
             error "$path: no single max for the row $row"

@@ -3,7 +3,7 @@
 namespace eval mismatch {
     variable factor 1.5
     variable assignments_read [dict create]
-    namespace export decimal spice_number read_text kit_folder matching_constant subckt_assignments evaluate \
+    namespace export decimal spice_number read_text limits_tables kit_folder matching_constant subckt_assignments evaluate \
         finger_sigma_vt agrees run_ngspice read_row
 }
 
@@ -35,6 +35,19 @@ proc mismatch::read_text {path what} {
     set text [read $f]
     close $f
     return $text
+}
+
+# The text of each [[KIND]] table of a limits file, from its header to the next header of any table.
+proc mismatch::limits_tables {path kind} {
+    set text [read_text $path "the limits file"]
+    set starts [lmap match [regexp -all -inline -indices -line {^\[\[\w+\]\]\s*$} $text] {lindex $match 0}]
+    lappend starts [string length $text]
+    set tables {}
+    foreach start [lrange $starts 0 end-1] stop [lrange $starts 1 end] {
+        set table [string range $text $start [expr {$stop - 1}]]
+        if {[string first "\[\[$kind\]\]" $table] == 0} {lappend tables $table}
+    }
+    return $tables
 }
 
 # ngspice exits 0 after an error inside a control section, so the log is read for error lines.
