@@ -72,6 +72,27 @@ foreach {name device w l fingers rows dummies gates} {
     } -result {}
 }
 
+# wide fingers in Magic's full DRC style, which alone checks the latch-up rules LU.2 and LU.3
+set style [drc list style]
+drc style drc(full)
+foreach {name generator device w l fingers rows shared} {
+    pair-nfet-100x100-one-row  pair   nfet_01v8 100 100 4           1 source
+    pair-pfet-40x10-two-rows   pair   pfet_01v8 40  10  8           2 drain
+    pair-nfet-24x10-one-row    pair   nfet_01v8 24  10  8           1 source
+    pair-nfet-26x10-one-row    pair   nfet_01v8 26  10  8           1 source
+    mirror-nfet-40x10-one-row  mirror nfet_01v8 40  10  {IN 4 OUT 4} 1 {}
+    mirror-pfet-40x10-two-rows mirror pfet_01v8 40  10  {IN 4 OUT 4} 2 {}
+    mirror-nfet-20x10-two-rows mirror nfet_01v8 20  10  {IN 4 OUT 4} 2 {}
+} {
+    test layout-drc-full-$name "Magic's full DRC finds no error in a $name $generator" -body {
+        set parameters [dict create generator $generator cell drc_full_[string map {- _} $name] \
+            device $device w $w l $l fingers $fingers rows $rows dummies 1 tap_pitch 1.0]
+        if {$shared ne ""} {dict set parameters shared $shared}
+        drc_of $parameters
+    } -result {}
+}
+drc style $style
+
 # probe cases of the row geometry
 set probes [file join $root tests cases mirror_probe]
 foreach name {dummy_pads_short_gate odd_grid_length_short odd_grid_length_long device_name_with_digit} {
