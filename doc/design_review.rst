@@ -17,9 +17,9 @@ worked them here. Rows 29 to 32 come from a second review of the same kind, of t
 the plan that the sizing made (a plain nMOS mirror with a resistor load in place of the cascode mirror, and
 followers at 0.75 uA), and its reviewer rebuilt the first stage with bias legs of its own. Row 33 is the third
 finding of *Design review of the architecture*, section Review of the architecture, fourth version, whose fix the
-control carries. That review's other two findings are not in this table yet. Rows that name no run
-or test that exists mark the one that will cover them, by its name in
-*Tunrung architecture*, section Verification, as "not built yet".
+control carries. That review's other two findings are not in this table yet. Row 34 comes from a probe of the
+pair and mirror generators. Rows that name no run or test that exists mark the one that will cover them, by its
+name in *Tunrung architecture*, section Verification, as "not built yet".
 
 .. list-table::
    :header-rows: 1
@@ -411,6 +411,11 @@ or test that exists mark the one that will cover them, by its name in
        reference's current that would mark such conversions by itself is not built.
      - The Icarus cases control-valid, control-power-up, control-held and control-reset-mid in tests/control.test,
        and *Control of the column*, section Clock and reset. Not built yet: the reference bench's clock-gap run.
+   * - 34
+     - With the guard ring as the only tap, wide fingers failed LU.2 or LU.3 in Magic's full DRC.
+     - low
+     - Tap stripes in the rows where the ring does not reach, and a ring tap pitch of at most 30 um.
+     - The layout-drc-full cases in tests/layout.test, and tests/latchup.test.
 
 The first review also found no fault in divider, kT/C and ramp noise, reset-switch leakage, area, or the mismatch
 budgets of 2 % for the mirror and 2 mV for the comparator. It did not show whether CI fits in 60 minutes, so only

@@ -15,8 +15,9 @@ build/lef/CELL.lef       the LEF abstract that Magic writes from the labelled po
 
 No cell of the kit's device generator or of any kit library is placed. The rule values the generators use
 stand in one place, ``generators/rules.tcl``. Sign-off judges the built cells. The unit tests also run
-Magic's DRC on mirrors, pairs and both kinds of array across the parameter space that no signed-off cell
-covers.
+Magic's DRC on a fixed set of mirrors, pairs and arrays beside the signed-off cells. The MiM arrays and the
+wide-finger pairs and mirrors of *Taps and latch-up* are checked in Magic's full style, the other mirrors,
+pairs and resistor arrays in its default style, which leaves out the latch-up rules.
 
 Building a cell
 ---------------
@@ -69,7 +70,7 @@ l               required  gate length in um, 0.15 to 100, on the 0.005 um grid
 fingers         required  device names and finger counts, input first, such as ``{IN 4 OUT 4}``
 dummies         1         dummy fingers at each row end, at least 1
                           (a row holds at most 256 fingers, dummies included)
-tap_pitch       1.0       the ring's largest tap contact pitch in um, at least 0.69
+tap_pitch       1.0       the ring's largest tap contact pitch in um, 0.69 to 30 (*Taps and latch-up*)
 rows            1         1 for one row, 2 for two cross-coupled rows
 gates           none      one device other than the input and the net its gates go to, such as
                           ``{OUT GATE}``
@@ -157,6 +158,10 @@ painting for hours. The build time grows faster than the row. In Magic batch on 
 128 fingers of 100 x 100 um in a ring of 0.69 um pitch took 131 s, and one of 256 such fingers, the largest row
 allowed, took 617 s. A row of 256 fingers of the least size took 0.8 s. Each was measured once.
 
+For the pair and the mirror, the ring's tap pitch is at most 30 um, so that the ring reaches all diffusion
+between its contacts within the latch-up rules' 15 um. Wide fingers need no bound of their own, since the
+generators place tap stripes in the rows wherever the ring does not reach (*Taps and latch-up*).
+
 SPICE and netgen do not tell upper from lower case, so two device names that differ only in case, or a
 device named after the rail in any case, are refused. Instances are named after their device, an underscore
 and a finger number, such as XIN_1, so OUT and OUT1 give XOUT_11 and XOUT1_1 apart. Only the name ``DUMMY``,
@@ -187,7 +192,7 @@ fingers         required  fingers of each device, a multiple of 4
 shared          required  ``source`` for a differential pair, ``drain`` for a pair with separate sources
 rows            1         1 for one interdigitated row, 2 for two cross-coupled rows
 dummies         1         dummy fingers at each row end, at least 1
-tap_pitch       1.0       the ring's largest tap contact pitch in um, at least 0.69
+tap_pitch       1.0       the ring's largest tap contact pitch in um, 0.69 to 30 (*Taps and latch-up*)
 ==============  ========  =========================================================================
 
 The subcircuit's ports are the device nets, the gates, the shared net and the rail, in this order.
@@ -417,7 +422,80 @@ local interconnect along its centre line. The tap pitch is the largest distance 
 centres, measured along the centre line and round the corners. The generator spaces the contacts evenly
 between the corners, no further apart than the pitch, with a contact at each corner. The default pitch is
 1.0 um and the smallest is 0.69 um. Below twice the contact pitch of 0.34 um, even spacing between fixed
-corner contacts cannot always keep every contact a contact pitch from the next.
+corner contacts cannot always keep every contact a contact pitch from the next. The pair and the mirror take
+at most 30 um, for the latch-up rules below.
+
+Taps and latch-up
+-----------------
+
+The kit's latch-up rules LU.2 and LU.3 ask that every n-diffusion lie less than 15 um from a p-tap and every
+p-diffusion less than 15 um from an n-tap. Magic checks them only in its full DRC style ``drc(full)``, not in
+the default ``drc(fast)``. The kit's Magic technology file grows every tap contact by 14.915 um and flags the
+diffusion left outside, the channels under the gates excepted, so a contact of 0.17 um reaches 15 um from its
+centre along x and along y. The generators keep this reach in ``generators/rules.tcl`` as ``latchup_reach``.
+
+The guard ring's contacts stand at most the tap pitch apart, so with a pitch of at most 30 um the ring reaches
+everything within 15 um of its centre line. A larger pitch is refused, for example ``the key 'tap_pitch'
+(30.005 um) is above 30 um: the ring's contacts would leave diffusion between them more than 15 um from a tap
+(LU.2, LU.3)``. The ring runs along the rows, so it alone reaches a row only while the row is low enough. With
+the buses of a mirror without ``gates`` and of any pair, that holds up to a finger width of 24.32 um for a pair
+in one row, 12.66 um for a pair in two rows, whose inner halves face the shared buses, and 26.13 and 13.835 um
+for a mirror in one and in two rows. Neither l nor the finger count moves these edges.
+
+Beyond them the generators place tap stripes in the rows. After planning the rows and the ring, the generator
+finds every stripe of source or drain diffusion that the ring does not reach and adds taps until every stripe
+is reached. A tap stripe is a column of tap diffusion 0.41 um wide and as tall as the row, p-tap in an nFET row
+and n-tap in a pFET row inside the ring's n-well, with one contact along its height. It stands between two
+gates, 0.27 um (diff/tap.3) from the diffusion on either side. The diffusion is cut there, and the stripe that
+it cuts becomes two end stripes of the same net. A tap beside a dummy joins the dummies' local interconnect
+above the row, and any other runs up to the rail's bus on local interconnect, so every tap is on the ring's
+net. A tap widens the row by 1.24 um, or by 0.68 um where the diffusion was already cut.
+
+Every row of a cell takes the same tap places, symmetric about the row's middle. A one-row palindrome stays
+mirror-symmetric about its centre, and in two rows every gate of the second row keeps its offset from the same
+gate of the first row, so the devices' centroids still coincide in x and y. Places that cut no device's own net
+come first: the common stripes between finger pairs, the dummies and the row's ends. From the row's left end,
+each step adds the symmetric pair of places that reaches furthest past the first stripe out of reach. A tap
+cuts a device's own net between its two gates only where no other place reaches a stripe, which happens once
+the finger pitch, l plus 0.29 um, passes about 14 um. In a pair in two rows, whose second row stands a finger
+pitch to the right, long fingers also put the outermost dummies out of the ring's reach, and taps then stand at
+both ends of every row. There the rail stripes of the dummies in both rows meet on the rail's bus, and a tap
+among the dummies would shift one row's stripes against the other's. Where the shift would leave two of them
+less than 0.36 um apart, an mcon and its spacing (mcon.2), the tap widens its gap to a whole number of finger
+pitches.
+
+A cut changes the stress on the fingers beside it, and the devices need not have the same number of fingers
+beside a cut. The symmetric places keep each device's centroid, not its surroundings. No primitive of the
+project needs a tap. The layout check reads the tap stripes as tap diffusion inside the ring and judges rings,
+dummies and centroids as for any other cell.
+
+``tests/layout.test`` runs Magic's full DRC on seven wide-finger pairs and mirrors, from 20 x 10 um to
+100 x 100 um fingers. ``tests/latchup.test`` runs it on the cases in ``tests/cases/latchup/``, chosen at the
+edges above and beyond them:
+
+======================================  ==========================================  =========
+Cases                                   Cell                                        Tap places
+======================================  ==========================================  =========
+pair_two_rows_w12, _w14                 pFET pair, l 10 um, 8 a side, two rows      0, 5
+mirror_one_row_w24, _w26, _w28          nFET mirror, l 10 um, IN 8 OUT 8, one row   0, 0, 7
+mirror_two_rows_w12, _w14               pFET mirror, l 10 um, IN 8 OUT 8, two rows  0, 3
+pair_one_row_edge_in, _past             w 24.32 and 24.325 um, nFET, one row        0, 7
+pair_two_rows_edge_in, _past            w 12.66 and 12.665 um, pFET, two rows       0, 5
+mirror_one_row_edge_in, _past           w 26.13 and 26.135 um, nFET, one row        0, 7
+pair_dummies_two_rows                   nFET pair, 16 x 0.6 um, 26 dummies          2
+pair_long_gates_two_rows                nFET pair, 16 x 20 um, two rows             11
+mirror_gated_two_rows                   pFET mirror, ``gates {OUT G}``, two rows    2
+tap_pitch_at_bound                      a row of 0.42 um fingers, tap pitch 30 um   0
+tap_pitch_past_bound and the mirror's   a pair and a mirror at 30.005 um            refused
+======================================  ==========================================  =========
+
+Each case that builds passes Magic's full DRC. The test also checks that the taps stand only where the ring
+does not reach and are symmetric, that the centroids coincide, that a pFET row takes n-taps and an nFET row
+p-taps, and that the layout check passes two of the cells with taps. With their tap stripes taken out, h09 and
+the three cases just past an edge fail LU.2 or LU.3 and no other rule, so the generators' reach agrees with
+Magic's to the 5 nm grid. The cases just past the tap pitch's bound would pass DRC, since their actual contact
+spacing stays below 30 um, and they are refused all the same. The unit tests run no LVS. Sign-off runs LVS on
+the signed-off cells, none of which has a tap.
 
 Layout check
 ------------

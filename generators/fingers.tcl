@@ -30,11 +30,16 @@ proc tunrung::fingers::palindrome {what counts} {
 }
 
 # The geometry of one row. Gates is the list of gate owners from left to right. Breaks lists the gate
-# indices before which the diffusion is cut, so that each piece has its own end stripes. Returns the shapes,
-# the x centres of gates and stripes, each gate's left edge and the index of the stripe to its left.
-proc tunrung::fingers::row {device w l gates {breaks {}}} {
+# indices before which the diffusion is cut, so that each piece has its own end stripes. Taps lists the places
+# of tap stripes by the same indices: a tap at 0 < i < count cuts the diffusion there and stands in the gap, one
+# at 0 or at count stands outside the row's first or last piece. Returns the shapes, the x centres of gates and
+# stripes, each gate's left edge and the index of the stripe to its left, the x centres of the taps and the
+# row's extent in x. At the inner taps listed in aligned, the stripes on either side stand a whole number of
+# finger pitches apart wherever the tap's own width would bring them within a contact's clearance of that, so
+# that the row's stripes keep clear of those of a row beside it one pitch along.
+proc tunrung::fingers::row {device w l gates {breaks {}} {taps {}} {aligned {}}} {
     namespace upvar ::tunrung::rules licon licon licon_to_gate to_gate diff_enclosure enclosure \
-        diff_spacing diff_spacing
+        diff_spacing diff_spacing tap_width tap_width
     set kind [tunrung::rules::device $device]
     set stripe [expr {$licon + 2 * $to_gate}]
     set pitch [expr {$l + $stripe}]
@@ -44,17 +49,38 @@ proc tunrung::fingers::row {device w l gates {breaks {}}} {
     set gate_left {}
     set gate_stripe {}
     set stripe_x {}
-    set start 0
+    set tap_x {}
     set x 0
+    # a tap stands a diff/tap.3 spacing from the diffusion on either side
+    if {0 in $taps} {
+        lappend tap_x [expr {$tap_width / 2}]
+        set x [expr {$tap_width + $diff_spacing}]
+    }
+    set start $x
     for {set i 0} {$i <= $count} {incr i} {
-        if {$i == $count || ($i > 0 && $i in $breaks)} {
+        if {$i == $count || ($i > 0 && ($i in $breaks || $i in $taps))} {
             # close the piece with its end stripe
             lappend stripe_x [expr {$x + $stripe / 2}]
             lappend shapes [tunrung::draw::rect [dict get $kind diff_contact] \
                 [expr {$x + $to_gate}] $enclosure [expr {$x + $to_gate + $licon}] [expr {$w - $enclosure}]]
             lappend shapes [tunrung::draw::rect [dict get $kind diff] $start 0 [expr {$x + $stripe}] $w]
+            set end [expr {$x + $stripe}]
+            if {$i in $taps} {
+                # from this end stripe to the next piece's first, with the tap in the middle
+                set span [expr {$stripe + 2 * $diff_spacing + $tap_width}]
+                set off [expr {abs($span - $pitch * round(double($span) / $pitch))}]
+                if {$i in $aligned && $i < $count && $off > 0
+                        && $off < $tunrung::rules::mcon + $tunrung::rules::mcon_spacing} {
+                    set span [expr {$pitch * int(ceil(double($span) / $pitch))}]
+                }
+                set tx [expr {$x + $stripe / 2 + $tunrung::rules::grid * ($span / (2 * $tunrung::rules::grid))}]
+                lappend tap_x $tx
+                set end [expr {$tx + $tap_width / 2}]
+                set start [expr {$x + $span}]
+            } else {
+                set start [expr {$x + $stripe + $diff_spacing}]
+            }
             if {$i == $count} break
-            set start [expr {$x + $stripe + $diff_spacing}]
             set x $start
         }
         lappend stripe_x [expr {$x + $stripe / 2}]
@@ -65,8 +91,18 @@ proc tunrung::fingers::row {device w l gates {breaks {}}} {
         lappend gate_x [expr {$x + $stripe + $l / 2.0}]
         set x [expr {$x + $pitch}]
     }
+    # each tap's contact runs the row's height, enclosed by the tap as the ring's contacts are
+    set tap [tunrung::rules::tap [dict get $kind tap]]
+    set inset [expr {($tap_width - $licon) / 2}]
+    set c [expr {$licon / 2}]
+    foreach tx $tap_x {
+        lappend shapes [tunrung::draw::rect [dict get $tap diff] [expr {$tx - $tap_width / 2}] 0 \
+            [expr {$tx + $tap_width / 2}] $w]
+        lappend shapes [tunrung::draw::rect [dict get $tap contact] [expr {$tx - $c}] $inset [expr {$tx + $c}] \
+            [expr {$w - $inset}]]
+    }
     return [dict create shapes $shapes gate_x $gate_x gate_left $gate_left gate_stripe $gate_stripe \
-        stripe_x $stripe_x pitch $pitch stripe $stripe]
+        stripe_x $stripe_x pitch $pitch stripe $stripe tap_x $tap_x extent [list 0 $end]]
 }
 
 # Device centroids from a placement record of {owner x} pairs; dummies are left out.

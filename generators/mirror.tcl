@@ -42,6 +42,7 @@ proc tunrung::mirror::plan {parameters {what ""}} {
     }
     tunrung::params::check_row_fingers $what \
         [expr {[tcl::mathop::+ {*}[dict values $fingers]] / $rows + 2 * $dummies}]
+    tunrung::rows::check_tap_pitch $what $tap_pitch
     set input [lindex [dict keys $fingers] 0]
     lassign [gates $what $gates $fingers $input $rail $l] gated gate_net
     if {$rows == 1} {
@@ -103,49 +104,66 @@ proc tunrung::mirror::plan {parameters {what ""}} {
 
     set private [dict create]
     foreach net $nets {dict set private $net $net}
-    set shapes {}
-    set rows_placed {}
-    set row_number 0
-    foreach order $orders {
-        set local [dict create]
-        foreach bus $buses {
-            lassign $bus net bottom top
-            if {$row_number == 0 && ![dict exists $local $net]} {
-                dict set local $net [list $bottom $top]
-            } elseif {$row_number == 1} {
-                dict set local $net [list [expr {$twice - $top}] [expr {$twice - $bottom}]]
+    # Taps stand in the rows where the ring does not reach their diffusion (LU.2, LU.3); the rows are planned
+    # again with each larger set until every stripe is reached.
+    set taps {}
+    while {1} {
+        set shapes {}
+        set rows_placed {}
+        set frames {}
+        set row_number 0
+        foreach order $orders {
+            set local [dict create]
+            foreach bus $buses {
+                lassign $bus net bottom top
+                if {$row_number == 0 && ![dict exists $local $net]} {
+                    dict set local $net [list $bottom $top]
+                } elseif {$row_number == 1} {
+                    dict set local $net [list [expr {$twice - $top}] [expr {$twice - $bottom}]]
+                }
             }
+            set layout [tunrung::rows::layout $order $dummies $rail $rail $private 0 $taps]
+            set row_gates [dict get $layout gates]
+            set stripes [dict get $layout stripes]
+            set owners [lsearch -all -inline -exact -not [dict keys $fingers] $gated]
+            set bars [list [dict create owners $owners side below offset $input_offset \
+                stripe [lsearch $stripes $input] net $input]]
+            if {$gated ne ""} {
+                lappend bars [dict create owners [list $gated] side above offset $bar_offset gate_contact 1 \
+                    net $gate_net]
+            }
+            set row [tunrung::rows::row $device $w $l $row_gates [dict get $layout breaks] $stripes $local $bars \
+                [dict get $layout taps] $rail]
+            set y [expr {$w / 2.0}]
+            if {$row_number == 0} {
+                lappend shapes {*}[dict get $row shapes]
+                lappend frames [dict create x 0 y1 0 y2 $w]
+                set spec [dict create device $device w $w l $l gates $row_gates breaks [dict get $layout breaks] \
+                    preferred [dict get $layout preferred] align 0]
+            } else {
+                lappend shapes {*}[tunrung::draw::flip [dict get $row shapes] $twice]
+                set y [expr {$twice - $y}]
+                lappend frames [dict create x 0 y1 [expr {$twice - $w}] y2 $twice]
+            }
+            lappend rows_placed [list $row_gates [dict get $row gate_x] $y]
+            incr row_number
         }
-        set layout [tunrung::rows::layout $order $dummies $rail $rail $private 0]
-        set row_gates [dict get $layout gates]
-        set stripes [dict get $layout stripes]
-        set owners [lsearch -all -inline -exact -not [dict keys $fingers] $gated]
-        set bars [list [dict create owners $owners side below offset $input_offset \
-            stripe [lsearch $stripes $input] net $input]]
-        if {$gated ne ""} {
-            lappend bars [dict create owners [list $gated] side above offset $bar_offset gate_contact 1 \
-                net $gate_net]
-        }
-        set row [tunrung::rows::row $device $w $l $row_gates {} $stripes $local $bars]
-        set y [expr {$w / 2.0}]
-        if {$row_number == 0} {
-            lappend shapes {*}[dict get $row shapes]
-        } else {
-            lappend shapes {*}[tunrung::draw::flip [dict get $row shapes] $twice]
-            set y [expr {$twice - $y}]
-        }
-        lappend rows_placed [list $row_gates [dict get $row gate_x] $y]
-        incr row_number
-    }
 
-    set joins [expr {$rows == 2 ? [dict create $input left] : {}}]
-    if {$rows == 2 && $gated ne ""} {dict set joins $gate_net right}
-    set finished [tunrung::rows::finish $device $tap_pitch $shapes $buses $joins $port_order]
+        set joins [expr {$rows == 2 ? [dict create $input left] : {}}]
+        if {$rows == 2 && $gated ne ""} {dict set joins $gate_net right}
+        set finished [tunrung::rows::finish $device $tap_pitch $shapes $buses $joins $port_order]
+        set more [tunrung::rows::latchup_taps $what $spec $frames [dict get $finished ring centre_line] $taps]
+        if {[llength $more] == [llength $taps]} break
+        set taps $more
+    }
     set pins [dict create dummy [list $rail $rail $rail]]
     foreach net [dict keys $fingers] {dict set pins $net [list $net $input $rail]}
     if {$gated ne ""} {dict set pins $gated [list $gated $gate_net $rail]}
-    return [tunrung::rows::plan mirror $cell $kind $w $l $tap_pitch $parameters $finished $rows_placed $pins \
+    set plan [tunrung::rows::plan mirror $cell $kind $w $l $tap_pitch $parameters $finished $rows_placed $pins \
         $port_order]
+    # the places of the taps in each row, as gate indices (see tunrung::fingers::row)
+    dict set plan taps $taps
+    return $plan
 }
 
 # The key 'gates': one device, not the input, whose gates go to a net of their own. Returns the device and

@@ -34,6 +34,7 @@ proc tunrung::pair::plan {parameters {what ""}} {
         error "$what: the key 'rows' must be 1 or 2, not '$rows'"
     }
     tunrung::params::check_row_fingers $what [expr {2 * $fingers / $rows + 2 * $dummies}]
+    tunrung::rows::check_tap_pitch $what $tap_pitch
     set rail [dict get $kind rail]
 
     # the common net lies outside each finger pair, the device's own net between its two gates
@@ -97,39 +98,57 @@ proc tunrung::pair::plan {parameters {what ""}} {
     set bars [list \
         [dict create owners A side below offset $offset contact_nets [list [dict get $private A]] net GA] \
         [dict create owners B side above offset $offset contact_nets [list $common] net GB]]
-    set shapes {}
-    set placed {}
-    set row_number 0
-    foreach order $orders {
-        set local $first_row
-        if {$row_number == 1} {
-            # the last bus of each net seen from the mirrored frame
-            foreach bus $buses {
-                lassign $bus net bottom top
-                dict set local $net [list [expr {$twice - $top}] [expr {$twice - $bottom}]]
+    # Taps stand in the rows where the ring does not reach their diffusion (LU.2, LU.3); the rows are planned
+    # again with each larger set until every stripe is reached.
+    set taps {}
+    while {1} {
+        set shapes {}
+        set placed {}
+        set frames {}
+        set row_number 0
+        foreach order $orders {
+            set local $first_row
+            if {$row_number == 1} {
+                # the last bus of each net seen from the mirrored frame
+                foreach bus $buses {
+                    lassign $bus net bottom top
+                    dict set local $net [list [expr {$twice - $top}] [expr {$twice - $bottom}]]
+                }
             }
+            set layout [tunrung::rows::layout $order $dummies $rail $common $private 1 $taps]
+            set gates [dict get $layout gates]
+            set aligned [expr {$rows == 2 ? [tunrung::rows::dummy_taps $gates $taps] : {}}]
+            set row [tunrung::rows::row $device $w $l $gates [dict get $layout breaks] \
+                [dict get $layout stripes] $local $bars [dict get $layout taps] $rail $aligned]
+            set y [expr {$w / 2.0}]
+            set gate_x [dict get $row gate_x]
+            if {$row_number == 0} {
+                lappend shapes {*}[dict get $row shapes]
+                lappend frames [dict create x 0 y1 0 y2 $w]
+                set spec [dict create device $device w $w l $l gates $gates breaks [dict get $layout breaks] \
+                    preferred [dict get $layout preferred] align [expr {$rows == 2}]]
+            } else {
+                # One finger pitch to the right: unshifted, a stripe of A's own net in one row and one of B's in
+                # the other would share an x and overlap on li between their buses.
+                set pitch [dict get $row pitch]
+                lappend shapes {*}[tunrung::draw::move [tunrung::draw::flip [dict get $row shapes] $twice] \
+                    $pitch 0]
+                set gate_x [lmap x $gate_x {expr {$x + $pitch}}]
+                set y [expr {$twice - $y}]
+                lappend frames [dict create x $pitch y1 [expr {$twice - $w}] y2 $twice]
+            }
+            lappend placed [list $gates $gate_x $y]
+            incr row_number
         }
-        set layout [tunrung::rows::layout $order $dummies $rail $common $private 1]
-        set gates [dict get $layout gates]
-        set row [tunrung::rows::row $device $w $l $gates [dict get $layout breaks] [dict get $layout stripes] \
-            $local $bars]
-        set y [expr {$w / 2.0}]
-        set gate_x [dict get $row gate_x]
-        if {$row_number == 0} {
-            lappend shapes {*}[dict get $row shapes]
-        } else {
-            # One finger pitch to the right: unshifted, a stripe of A's own net in one row and one of B's in the
-            # other would share an x and overlap on li between their buses.
-            set pitch [dict get $row pitch]
-            lappend shapes {*}[tunrung::draw::move [tunrung::draw::flip [dict get $row shapes] $twice] $pitch 0]
-            set gate_x [lmap x $gate_x {expr {$x + $pitch}}]
-            set y [expr {$twice - $y}]
-        }
-        lappend placed [list $gates $gate_x $y]
-        incr row_number
-    }
 
-    set joins [expr {$rows == 2 ? [dict create GA left GB left $common right] : {}}]
-    set finished [tunrung::rows::finish $device $tap_pitch $shapes $buses $joins $ports]
-    return [tunrung::rows::plan pair $cell $kind $w $l $tap_pitch $parameters $finished $placed $pins $ports]
+        set joins [expr {$rows == 2 ? [dict create GA left GB left $common right] : {}}]
+        set finished [tunrung::rows::finish $device $tap_pitch $shapes $buses $joins $ports]
+        set more [tunrung::rows::latchup_taps $what $spec $frames [dict get $finished ring centre_line] $taps]
+        if {[llength $more] == [llength $taps]} break
+        set taps $more
+    }
+    set plan [tunrung::rows::plan pair $cell $kind $w $l $tap_pitch $parameters $finished $placed $pins $ports]
+    # the places of the taps in each row, as gate indices (see tunrung::fingers::row)
+    dict set plan taps $taps
+    return $plan
 }

@@ -71,12 +71,14 @@ proc tunrung::rows::end_stripe {row index} {
 # side (below or above the row), offset (from the diffusion to the bar), stripe (the stripe whose x takes the
 # gate contact), contact_nets (the nets whose stripes may take it) or gate_contact (the contact sits over one
 # of the owner's gates), and net (the bus that a metal1 strap takes the contact to). Dummy gates get their own
-# contacts above the row, tied to the rail stripes beside them.
-proc tunrung::rows::row {device w l gates breaks stripes bus_y bars} {
+# contacts above the row, tied to the rail stripes beside them. Taps lists the places of tap stripes (see
+# tunrung::fingers::row); a tap beside a dummy joins the dummies' contacts on local interconnect, any other
+# runs up to the bus of the rail.
+proc tunrung::rows::row {device w l gates breaks stripes bus_y bars {taps {}} {rail ""} {aligned {}}} {
     namespace upvar ::tunrung::rules licon licon li_enclosure li_enclosure poly_enclosure poly_enclosure \
         poly_endcap endcap polycontact_to_diff pc_to_diff m1_enclosure m1_enclosure \
         m1_enclosure_end m1_end diff_enclosure diff_enclosure grid grid
-    set row [tunrung::fingers::row $device $w $l $gates $breaks]
+    set row [tunrung::fingers::row $device $w $l $gates $breaks $taps $aligned]
     if {[llength $stripes] != [llength [dict get $row stripe_x]]} {
         error "row: [llength $stripes] stripe nets for [llength [dict get $row stripe_x]] stripes"
     }
@@ -105,7 +107,10 @@ proc tunrung::rows::row {device w l gates breaks stripes bus_y bars} {
     set pc_bottom [expr {$dummy_contact_y - $c}]
     set pad_bottom [expr {$pc_bottom - $poly_enclosure}]
     set pad_top [expr {$dummy_contact_y + $c + $poly_enclosure}]
-    foreach group [dummy_groups $gates $breaks] {
+    set count [llength $gates]
+    set tap_at [dict create]
+    foreach place [lsort -integer $taps] tx [dict get $row tap_x] {dict set tap_at $place $tx}
+    foreach group [dummy_groups $gates [concat $breaks $taps]] {
         foreach i $group {
             set left [lindex $gate_left $i]
             lappend shapes [tunrung::draw::rect poly $left [expr {-$endcap}] [expr {$left + $l}] $pad_bottom]
@@ -118,8 +123,29 @@ proc tunrung::rows::row {device w l gates breaks stripes bus_y bars} {
             [expr {[lindex $gate_left $last] + $l + $extension}] $pad_top]
         set a [lindex $stripe_x [lindex $gate_stripe $first]]
         set b [lindex $stripe_x [expr {[lindex $gate_stripe $last] + 1}]]
+        # the bar reaches the taps on either side of the run
+        if {[dict exists $tap_at $first]} {set a [dict get $tap_at $first]}
+        if {[dict exists $tap_at [expr {$last + 1}]]} {set b [dict get $tap_at [expr {$last + 1}]]}
         lappend shapes [tunrung::draw::rect li [expr {$a - $c}] [expr {$dummy_contact_y - $c}] \
             [expr {$b + $c}] [expr {$dummy_contact_y + $c}]]
+    }
+
+    # taps: up to the dummies' bar beside them, or else up to the rail's bus
+    set tap_low [expr {($tunrung::rules::tap_width - $licon) / 2 - $li_enclosure}]
+    dict for {place tx} $tap_at {
+        if {$place == 0 || $place == $count || [lindex $gates [expr {$place - 1}]] eq "dummy"
+                || [lindex $gates $place] eq "dummy"} {
+            lappend shapes [tunrung::draw::rect li [expr {$tx - $c}] $tap_low [expr {$tx + $c}] \
+                [expr {$dummy_contact_y + $c}]]
+            continue
+        }
+        if {![dict exists $bus_y $rail]} {error "row: a tap at gate $place needs the bus of the rail '$rail'"}
+        lassign [dict get $bus_y $rail] bottom top
+        set centre [expr {($bottom + $top) / 2}]
+        lappend shapes [tunrung::draw::rect li [expr {$tx - $c}] $tap_low [expr {$tx + $c}] \
+            [expr {max($high, $centre + $c)}]]
+        lappend shapes [tunrung::draw::rect mcon [expr {$tx - $c}] [expr {$centre - $c}] [expr {$tx + $c}] \
+            [expr {$centre + $c}]]
     }
 
     # active gates to their poly bars, each with a contact strapped to its bus on metal1
@@ -169,32 +195,53 @@ proc tunrung::rows::row {device w l gates breaks stripes bus_y bars} {
     foreach owner $gates {
         if {$owner ne "dummy" && $owner ni $joined} {error "row: no gate bar joins the gates of $owner"}
     }
-    return [dict create shapes $shapes gate_x [dict get $row gate_x] stripe_x $stripe_x pitch [dict get $row pitch]]
+    return [dict create shapes $shapes gate_x [dict get $row gate_x] stripe_x $stripe_x \
+        pitch [dict get $row pitch] tap_x [dict get $row tap_x] extent [dict get $row extent]]
 }
 
 # Gates and stripe nets of a row from its order of drain-sharing finger pairs: dummies at both ends, each pair
 # with the common net outside and the pair's own net between its gates. Private maps a pair's owner to its own
-# net. With apart set, the dummies stand on their own pieces of diffusion, which the row's breaks give.
-proc tunrung::rows::layout {order dummies rail common private apart} {
+# net. With apart set, the dummies stand on their own pieces of diffusion, which the row's breaks give. Taps
+# lists the gate indices where tap stripes stand (see tunrung::fingers::row); an inner one cuts the diffusion,
+# and both of the new end stripes keep the net of the stripe that it cut. Preferred lists the places where a
+# tap cuts no device's own net: the row's ends, the dummies and the common stripes between finger pairs.
+proc tunrung::rows::layout {order dummies rail common private apart {taps {}}} {
     set gates [lrepeat $dummies dummy]
-    set stripes [lrepeat $dummies $rail]
-    set breaks {}
-    if {$apart} {
-        lappend stripes $rail
-        lappend breaks $dummies
-    }
     foreach owner $order {
         lappend gates $owner $owner
-        lappend stripes $common [dict get $private $owner]
-    }
-    lappend stripes $common
-    if {$apart} {
-        lappend breaks [llength $gates]
-        lappend stripes $rail
     }
     lappend gates {*}[lrepeat $dummies dummy]
-    lappend stripes {*}[lrepeat $dummies $rail]
-    return [dict create gates $gates stripes $stripes breaks $breaks]
+    set count [llength $gates]
+    # the nets at each place between gates, as the net that ends the piece on its left and the one that
+    # starts the piece on its right
+    set places {}
+    for {set i 0} {$i < $dummies} {incr i} {lappend places [list $rail $rail]}
+    lappend places [list [expr {$apart ? $rail : $common}] $common]
+    foreach owner $order {
+        set net [dict get $private $owner]
+        lappend places [list $net $net] [list $common $common]
+    }
+    lset places end [list $common [expr {$apart ? $rail : $common}]]
+    for {set i 1} {$i < $dummies} {incr i} {lappend places [list $rail $rail]}
+    lappend places [list $rail $rail]
+    set breaks {}
+    if {$apart} {lappend breaks $dummies [expr {$count - $dummies}]}
+    set stripes {}
+    set preferred {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lassign [lindex $places $i] left right
+        if {$i > 0 && $i < $count && ($i in $breaks || $i in $taps)} {
+            lappend stripes $left $right
+        } else {
+            lappend stripes $left
+        }
+        if {$i <= $dummies || $i >= $count - $dummies || ($i - $dummies) % 2 == 0} {lappend preferred $i}
+    }
+    foreach tap $taps {
+        if {$tap > 0 && $tap < $count && $tap ni $breaks} {lappend breaks $tap}
+    }
+    return [dict create gates $gates stripes $stripes breaks [lsort -integer $breaks] taps [lsort -integer $taps] \
+        preferred $preferred]
 }
 
 # Two rows that together put every device's centroid at the centre. Counts gives each device's pairs in a
@@ -353,4 +400,145 @@ proc tunrung::rows::plan {generator cell kind w l tap_pitch parameters finished 
         subckt [dict create ports $ports devices [lmap device [dict get $records devices] {
             list [lindex $device 0] [concat [lrange $device 1 3] [list $rail]] [dict get $kind model] $w $l
         }]]]
+}
+
+# Latch-up. Magic's full DRC of the kit (rules LU.2 and LU.3) grows every tap contact by 14.915 um, so every
+# point of n-diffusion must lie within 15 um of a p-tap contact's centre and every point of p-diffusion within
+# 15 um of an n-tap contact's centre, along x and along y alike. The guard ring's contacts stand at most
+# tap_pitch apart, so with a pitch of at most twice that reach the ring reaches everything within 15 um of its
+# centre line. A stripe of diffusion that the ring does not reach needs a tap stripe in its row.
+proc tunrung::rows::check_tap_pitch {what tap_pitch} {
+    set most [expr {2 * $tunrung::rules::latchup_reach}]
+    if {$tap_pitch > $most} {
+        error "$what: the key 'tap_pitch' ([tunrung::params::um $tap_pitch] um) is above\
+               [tunrung::params::um $most] um: the ring's contacts would leave diffusion between them more than\
+               [tunrung::params::um $tunrung::rules::latchup_reach] um from a tap (LU.2, LU.3)"
+    }
+}
+
+# The indices of the stripes that no tap reaches in some row. Rows is a list of dictionaries, one for each
+# placed row: x, the offset of its frame in x; y1 and y2, its diffusion in y; stripe_x and tap_x, the centres of
+# its stripes and taps in its frame. Ring is the ring's centre line {cx1 cy1 cx2 cy2}.
+proc tunrung::rows::uncovered {rows ring} {
+    set reach $tunrung::rules::latchup_reach
+    set half [expr {$tunrung::rules::licon / 2 + $tunrung::rules::licon_to_gate}]
+    lassign $ring cx1 cy1 cx2 cy2
+    set result {}
+    foreach row $rows {
+        set x [dict get $row x]
+        # the ring's sides below and above reach the whole row, or no part of its height in between
+        if {[dict get $row y2] <= $cy1 + $reach || [dict get $row y1] >= $cy2 - $reach
+                || $cy1 + $reach >= $cy2 - $reach} continue
+        # the taps stand in order along the row, so the nearest on either side of a stripe decide
+        set taps [dict get $row tap_x]
+        set index 0
+        foreach sx [dict get $row stripe_x] {
+            set a [expr {$x + $sx - $half}]
+            set b [expr {$x + $sx + $half}]
+            set covered [expr {$b <= $cx1 + $reach || $a >= $cx2 - $reach}]
+            set near [lsearch -bisect -real $taps $sx]
+            foreach k [list $near [expr {$near + 1}]] {
+                if {$covered || $k < 0 || $k >= [llength $taps]} continue
+                set tx [expr {$x + [lindex $taps $k]}]
+                if {$a >= $tx - $reach && $b <= $tx + $reach} {set covered 1}
+            }
+            if {!$covered} {lappend result $index}
+            incr index
+        }
+    }
+    return [lsort -integer -unique $result]
+}
+
+# The inner taps with a dummy on either side. In two rows of a pair, which stand a finger pitch apart in x,
+# the rail stripes of the dummies in one row meet those of the other on the rail's bus, so these taps keep the
+# stripes clear of each other (see tunrung::fingers::row).
+proc tunrung::rows::dummy_taps {gates taps} {
+    set result {}
+    foreach tap $taps {
+        if {$tap > 0 && $tap < [llength $gates] && [lindex $gates [expr {$tap - 1}]] eq "dummy"
+                && [lindex $gates $tap] eq "dummy"} {
+            lappend result $tap
+        }
+    }
+    return $result
+}
+
+# The geometry of the row of a spec (see latchup_taps) with the given taps.
+proc tunrung::rows::spec_row {spec taps} {
+    dict with spec {}
+    set aligned [expr {$align ? [dummy_taps $gates $taps] : {}}]
+    return [tunrung::fingers::row $device $w $l $gates [concat $breaks $taps] $taps $aligned]
+}
+
+# The place of a stripe along a row, comparable across tap sets: twice the number of gates on its left, and one
+# more for the stripe that starts a piece where the row is cut.
+proc tunrung::rows::stripe_place {geometry index} {
+    set gate_stripe [dict get $geometry gate_stripe]
+    set left [expr {[lsearch -bisect -integer $gate_stripe [expr {$index - 1}]] + 1}]
+    set before [expr {$index == 0 ? -1 : [lsearch -bisect -integer $gate_stripe [expr {$index - 2}]] + 1}]
+    return [expr {2 * $left + ($before == $left)}]
+}
+
+# The row of a spec with the given taps, placed as the frames give, and the first of its stripes out of reach:
+# a list of the row's geometry, the stripe's index and its place along the row, or an empty index and a place
+# past the row's end when every stripe is reached. Right is the row's end in x as the ring was planned; the
+# ring keeps its distance from the row's ends as taps widen it.
+proc tunrung::rows::first_missing {spec taps frames ring right} {
+    set geometry [spec_row $spec $taps]
+    lassign $ring cx1 cy1 cx2 cy2
+    set moved [list $cx1 $cy1 [expr {$cx2 + [lindex [dict get $geometry extent] 1] - $right}] $cy2]
+    set placed [lmap frame $frames {
+        dict merge $frame [dict create stripe_x [dict get $geometry stripe_x] tap_x [dict get $geometry tap_x]]
+    }]
+    set missing [uncovered $placed $moved]
+    if {[llength $missing] == 0} {return [list $geometry {} [expr {2 * [llength [dict get $spec gates]] + 2}]]}
+    return [list $geometry [lindex $missing 0] [stripe_place $geometry [lindex $missing 0]]]
+}
+
+# The tap places of a row that keep every stripe of the placed rows within reach of a tap. Spec gives the row:
+# device, w, l, gates, breaks (without the taps'), preferred (the places where a tap cuts no device's own net)
+# and align (1 where the taps among dummies must keep the stripes clear of a second row, see dummy_taps).
+# Frames gives each placed row's x, y1 and y2, and ring the ring's centre line as planned with the current
+# taps. Every row of a cell holds the same gates in the same places, so the rows share one set of taps, and
+# the set is symmetric about the row's middle, which keeps each device's centroid. Returns the taps unchanged
+# when nothing is out of reach, or a larger set. Each step adds the symmetric pair of places that reaches
+# furthest along the row past the first stripe out of reach; a place that cuts a device's own net between its
+# two gates is taken only where no other place reaches that stripe.
+proc tunrung::rows::latchup_taps {what spec frames ring taps} {
+    set count [llength [dict get $spec gates]]
+    set right [lindex [dict get [spec_row $spec $taps] extent] 1]
+    lassign [first_missing $spec $taps $frames $ring $right] geometry index first
+    if {$index eq ""} {return $taps}
+    # a tap stands within a span of its place's stripe and moves the stripes past it by at most a span
+    namespace upvar ::tunrung::rules latchup_reach reach licon licon licon_to_gate to_gate \
+        diff_spacing diff_spacing tap_width tap_width
+    set pitch [expr {[dict get $spec l] + $licon + 2 * $to_gate}]
+    set window [expr {$reach + 2 * ($licon + 2 * $to_gate + 2 * $diff_spacing + $tap_width + $pitch)}]
+    while {$index ne ""} {
+        set stripe_x [dict get $geometry stripe_x]
+        set target [lindex $stripe_x $index]
+        set best [dict create 1 {} 0 {}]
+        for {set place 0} {$place <= $count} {incr place} {
+            if {$place in $taps} continue
+            set at [expr {$place == $count ? [lindex $stripe_x end]
+                : [lindex $stripe_x [lindex [dict get $geometry gate_stripe] $place]]}]
+            if {abs($at - $target) > $window} continue
+            set trial [lsort -integer -unique [list {*}$taps $place [expr {$count - $place}]]]
+            set score [lindex [first_missing $spec $trial $frames $ring $right] 2]
+            if {$score <= $first} continue
+            set key [expr {$place in [dict get $spec preferred]}]
+            set held [dict get $best $key]
+            if {$held eq "" || $score > [lindex $held 1]} {dict set best $key [list $trial $score]}
+        }
+        if {[dict get $best 1] ne ""} {
+            set taps [lindex [dict get $best 1] 0]
+        } elseif {[dict get $best 0] ne ""} {
+            set taps [lindex [dict get $best 0] 0]
+        } else {
+            error "$what: no tap stripe in the row brings its diffusion within\
+                   [tunrung::params::um $reach] um of a tap (LU.2, LU.3)"
+        }
+        lassign [first_missing $spec $taps $frames $ring $right] geometry index first
+    }
+    return $taps
 }

@@ -24,6 +24,7 @@ namespace eval tunrung::rules {
     variable poly_enclosure 80
     variable polycontact_to_diff 235
     variable mcon 170
+    variable mcon_spacing 190
     variable li_enclosure 80
     variable m1_enclosure 30
     variable m1_enclosure_end 60
@@ -41,6 +42,10 @@ namespace eval tunrung::rules {
     variable tap_width 410
     variable well_enclosure 180
     variable licon_spacing 170
+
+    # Latch-up (LU.2, LU.3): Magic's full DRC grows each tap contact by 14.915 um and flags any diffusion
+    # outside, so a contact of 0.17 um reaches 15 um from its centre along x and y
+    variable latchup_reach 15000
 
     # the generators' own choices
     variable bus_height 300

@@ -1,5 +1,5 @@
 # run: magic
-# Magic's DRC on generated mirrors across the parameter space, beyond the cells that are signed off.
+# Magic's DRC on a fixed set of generated mirrors and pairs beside the signed-off cells.
 package require tcltest
 namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
