@@ -158,9 +158,11 @@ painting for hours. The build time grows faster than the row. In Magic batch on 
 128 fingers of 100 x 100 um in a ring of 0.69 um pitch took 131 s, and one of 256 such fingers, the largest row
 allowed, took 617 s. A row of 256 fingers of the least size took 0.8 s. Each was measured once.
 
-For the pair and the mirror, the ring's tap pitch is at most 30 um, so that the ring reaches all diffusion
-between its contacts within the latch-up rules' 15 um. Wide fingers need no bound of their own, since the
-generators place tap stripes in the rows wherever the ring does not reach (*Taps and latch-up*).
+For the pair and the mirror, the ring's tap pitch is at most 30 um, twice the latch-up rules' reach, so that
+the ring reaches all diffusion between its contacts. A larger pitch is refused, for example ``the key
+'tap_pitch' (30.005 um) is above 30 um: the ring's contacts would leave diffusion between them more than 15 um
+from a tap (LU.2, LU.3)``. Wide fingers need no bound of their own, since the generators place tap stripes in
+the rows wherever the ring does not reach (*Taps and latch-up*).
 
 SPICE and netgen do not tell upper from lower case, so two device names that differ only in case, or a
 device named after the rail in any case, are refused. Instances are named after their device, an underscore
@@ -422,8 +424,8 @@ local interconnect along its centre line. The tap pitch is the largest distance 
 centres, measured along the centre line and round the corners. The generator spaces the contacts evenly
 between the corners, no further apart than the pitch, with a contact at each corner. The default pitch is
 1.0 um and the smallest is 0.69 um. Below twice the contact pitch of 0.34 um, even spacing between fixed
-corner contacts cannot always keep every contact a contact pitch from the next. The pair and the mirror take
-at most 30 um, for the latch-up rules below.
+corner contacts cannot always keep every contact a contact pitch from the next. The pair and the mirror bound
+the pitch from above as well (*Limits*).
 
 Taps and latch-up
 -----------------
@@ -434,13 +436,13 @@ the default ``drc(fast)``. The kit's Magic technology file grows every tap conta
 diffusion left outside, the channels under the gates excepted, so a contact of 0.17 um reaches 15 um from its
 centre along x and along y. The generators keep this reach in ``generators/rules.tcl`` as ``latchup_reach``.
 
-The guard ring's contacts stand at most the tap pitch apart, so with a pitch of at most 30 um the ring reaches
-everything within 15 um of its centre line. A larger pitch is refused, for example ``the key 'tap_pitch'
-(30.005 um) is above 30 um: the ring's contacts would leave diffusion between them more than 15 um from a tap
-(LU.2, LU.3)``. The ring runs along the rows, so it alone reaches a row only while the row is low enough. With
-the buses of a mirror without ``gates`` and of any pair, that holds up to a finger width of 24.32 um for a pair
-in one row, 12.66 um for a pair in two rows, whose inner halves face the shared buses, and 26.13 and 13.835 um
-for a mirror in one and in two rows. Neither l nor the finger count moves these edges.
+The guard ring's contacts stand at most the tap pitch apart, so with the pitch within its bound (*Limits*) the
+ring reaches everything within 15 um of its centre line. The ring runs along the rows, so it alone reaches a
+row only while the row is low enough. With the buses of a mirror without ``gates`` and of any pair, that holds
+up to a finger width of 24.32 um for a pair in one row, 12.66 um for a pair in two rows, whose inner halves
+face the shared buses, and 26.13 and 13.835 um for a mirror in one and in two rows. Up to these widths no row
+takes a tap, whatever l and the finger count. Past them, a row takes taps once it is long enough that its
+middle lies more than 15 um from the ring's left and right sides.
 
 Beyond them the generators place tap stripes in the rows. After planning the rows and the ring, the generator
 finds every stripe of source or drain diffusion that the ring does not reach and adds taps until every stripe
@@ -482,6 +484,7 @@ mirror_two_rows_w12, _w14               pFET mirror, l 10 um, IN 8 OUT 8, two ro
 pair_one_row_edge_in, _past             w 24.32 and 24.325 um, nFET, one row        0, 7
 pair_two_rows_edge_in, _past            w 12.66 and 12.665 um, pFET, two rows       0, 5
 mirror_one_row_edge_in, _past           w 26.13 and 26.135 um, nFET, one row        0, 7
+mirror_two_rows_edge_in, _past          w 13.835 and 13.84 um, pFET, two rows       0, 3
 pair_dummies_two_rows                   nFET pair, 16 x 0.6 um, 26 dummies          2
 pair_long_gates_two_rows                nFET pair, 16 x 20 um, two rows             11
 mirror_gated_two_rows                   pFET mirror, ``gates {OUT G}``, two rows    2
@@ -492,9 +495,10 @@ tap_pitch_past_bound and the mirror's   a pair and a mirror at 30.005 um        
 Each case that builds passes Magic's full DRC. The test also checks that the taps stand only where the ring
 does not reach and are symmetric, that the centroids coincide, that a pFET row takes n-taps and an nFET row
 p-taps, and that the layout check passes two of the cells with taps. With their tap stripes taken out, h09 and
-the three cases just past an edge fail LU.2 or LU.3 and no other rule, so the generators' reach agrees with
-Magic's to the 5 nm grid. The cases just past the tap pitch's bound would pass DRC, since their actual contact
-spacing stays below 30 um, and they are refused all the same. The unit tests run no LVS. Sign-off runs LVS on
+the four cases just past an edge fail LU.2 or LU.3 and no other rule, so the generators' reach agrees with
+Magic's to the 5 nm grid at each of the four edges above. At each edge, plans with l of 0.15, 1 and 100 um and
+4 or 32 fingers a side take no taps. The cases just past the tap pitch's bound would pass DRC, since their
+actual contact spacing stays below 30 um, and they are refused all the same. The unit tests run no LVS. Sign-off runs LVS on
 the signed-off cells, none of which has a tap.
 
 Layout check

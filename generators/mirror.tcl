@@ -13,7 +13,7 @@ proc tunrung::mirror::plan {parameters {what ""}} {
         {l gate_length -}
         {fingers counts -}
         {dummies count 1 1}
-        {tap_pitch length 1.0}
+        {tap_pitch tap_pitch 1.0}
         {rows count 1}
         {gates text {}}
     }]
@@ -42,7 +42,6 @@ proc tunrung::mirror::plan {parameters {what ""}} {
     }
     tunrung::params::check_row_fingers $what \
         [expr {[tcl::mathop::+ {*}[dict values $fingers]] / $rows + 2 * $dummies}]
-    tunrung::rows::check_tap_pitch $what $tap_pitch
     set input [lindex [dict keys $fingers] 0]
     lassign [gates $what $gates $fingers $input $rail $l] gated gate_net
     if {$rows == 1} {

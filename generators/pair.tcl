@@ -16,7 +16,7 @@ proc tunrung::pair::plan {parameters {what ""}} {
         {shared name -}
         {rows count 1}
         {dummies count 1 1}
-        {tap_pitch length 1.0}
+        {tap_pitch tap_pitch 1.0}
     }]
     dict with p {}
     if {$generator ne "pair"} {
@@ -34,7 +34,6 @@ proc tunrung::pair::plan {parameters {what ""}} {
         error "$what: the key 'rows' must be 1 or 2, not '$rows'"
     }
     tunrung::params::check_row_fingers $what [expr {2 * $fingers / $rows + 2 * $dummies}]
-    tunrung::rows::check_tap_pitch $what $tap_pitch
     set rail [dict get $kind rail]
 
     # the common net lies outside each finger pair, the device's own net between its two gates

@@ -69,7 +69,7 @@ proc tunrung::params::subject {what parameters generator} {
 
 # Keys: a list of {key kind default ?least? ?most?} where a default of "-" marks a required key.
 # Least and most bound a length (in nm) or a count. The kinds width and gate_length take their bounds
-# from the kit's device named by an earlier key 'device'.
+# from the kit's device named by an earlier key 'device', and the kind tap_pitch from the latch-up rules.
 proc tunrung::params::check {what parameters keys} {
     if {[catch {llength $parameters} length] || $length % 2} {
         error "$what: the parameters are not a list of keys and values"
@@ -124,6 +124,13 @@ proc tunrung::params::convert {what key kind value {least ""} {most ""}} {
                 error "$what: the key '$key' names an $message"
             }
             return $value
+        }
+        tap_pitch {
+            # the pair's and mirror's ring, at most twice the latch-up reach (see tunrung::rows::uncovered)
+            set reach $tunrung::rules::latchup_reach
+            set most [expr {2 * $reach}]
+            return [nanometres $what $key $value $most "above [um $most] um: the ring's contacts would leave\
+                diffusion between them more than [um $reach] um from a tap (LU.2, LU.3)"]
         }
         length {
             set nm [nanometres $what $key $value $most]

@@ -405,17 +405,8 @@ proc tunrung::rows::plan {generator cell kind w l tap_pitch parameters finished 
 # Latch-up. Magic's full DRC of the kit (rules LU.2 and LU.3) grows every tap contact by 14.915 um, so every
 # point of n-diffusion must lie within 15 um of a p-tap contact's centre and every point of p-diffusion within
 # 15 um of an n-tap contact's centre, along x and along y alike. The guard ring's contacts stand at most
-# tap_pitch apart, so with a pitch of at most twice that reach the ring reaches everything within 15 um of its
+# tap_pitch apart, and the key's bound of twice that reach lets the ring reach everything within 15 um of its
 # centre line. A stripe of diffusion that the ring does not reach needs a tap stripe in its row.
-proc tunrung::rows::check_tap_pitch {what tap_pitch} {
-    set most [expr {2 * $tunrung::rules::latchup_reach}]
-    if {$tap_pitch > $most} {
-        error "$what: the key 'tap_pitch' ([tunrung::params::um $tap_pitch] um) is above\
-               [tunrung::params::um $most] um: the ring's contacts would leave diffusion between them more than\
-               [tunrung::params::um $tunrung::rules::latchup_reach] um from a tap (LU.2, LU.3)"
-    }
-}
-
 # The indices of the stripes that no tap reaches in some row. Rows is a list of dictionaries, one for each
 # placed row: x, the offset of its frame in x; y1 and y2, its diffusion in y; stripe_x and tap_x, the centres of
 # its stripes and taps in its frame. Ring is the ring's centre line {cx1 cy1 cx2 cy2}.

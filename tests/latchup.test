@@ -26,7 +26,7 @@ foreach name {
     pair_two_rows_w12 pair_two_rows_w14
     mirror_one_row_w24 mirror_one_row_w26 mirror_one_row_w28 mirror_two_rows_w12 mirror_two_rows_w14
     pair_one_row_edge_in pair_one_row_edge_past pair_two_rows_edge_in pair_two_rows_edge_past
-    mirror_one_row_edge_in mirror_one_row_edge_past
+    mirror_one_row_edge_in mirror_one_row_edge_past mirror_two_rows_edge_in mirror_two_rows_edge_past
     pair_dummies_two_rows pair_long_gates_two_rows mirror_gated_two_rows tap_pitch_at_bound
 } {
     test latchup-drc-$name "Magic's full DRC finds no error in the case $name" -body {
@@ -43,10 +43,32 @@ foreach {name expected} {
     pair_one_row_edge_in none    pair_one_row_edge_past some
     pair_two_rows_edge_in none   pair_two_rows_edge_past some
     mirror_one_row_edge_in none  mirror_one_row_edge_past some
+    mirror_two_rows_edge_in none mirror_two_rows_edge_past some
 } {
     test latchup-taps-$name "the case $name has [expr {$expected eq "none" ? "no taps" : "taps"}]" -body {
         expr {[llength [dict get [case_plan $name] taps]] ? "some" : "none"}
     } -result $expected
+}
+foreach {generator device rows w} {
+    pair nfet_01v8 1 24.32  pair pfet_01v8 2 12.66  mirror nfet_01v8 1 26.13  mirror pfet_01v8 2 13.835
+} {
+    test latchup-taps-edge-any-length-$generator-$rows "up to w $w um a $generator in $rows row(s) takes no taps,\
+            whatever l and the finger count" -body {
+        set found {}
+        foreach l {0.15 1 100} {
+            foreach fingers {4 32} {
+                set parameters [dict create generator $generator cell edge device $device w $w l $l rows $rows]
+                if {$generator eq "pair"} {
+                    dict set parameters fingers $fingers
+                    dict set parameters shared source
+                } else {
+                    dict set parameters fingers [list IN $fingers OUT $fingers]
+                }
+                lappend found [llength [dict get [tunrung::plan $parameters] taps]]
+            }
+        }
+        set found
+    } -result {0 0 0 0 0 0}
 }
 test latchup-taps-between-pairs {in one row at l 10 um the taps stand between finger pairs, on the common
         net} -body {
@@ -110,6 +132,7 @@ foreach name {tap_pitch_past_bound mirror_tap_pitch_past_bound} {
 # without their tap stripes, the cases just past each edge and h09 fail the latch-up rule and no other
 foreach {name rule} {
     h09 LU.3  pair_one_row_edge_past LU.2  pair_two_rows_edge_past LU.3  mirror_one_row_edge_past LU.2
+    mirror_two_rows_edge_past LU.3
 } {
     test latchup-drc-finds-missing-taps-$name "$name without its tap stripes has $rule errors and no other" -body {
         set plan [case_plan $name]
